@@ -43,3 +43,9 @@ check: unit signoff
 
 clean:
 	rm -rf build
+
+# Records outside CI (results go to docs/review.md with the run that made them)
+.PHONY: record-d1
+record-d1: netlists logic
+	signoff sim records/records.toml d1 --corner tt --at vdd=1.6
+	signoff sim records/records.toml d1 --corner tt --at vdd=3.6

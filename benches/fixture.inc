@@ -3,7 +3,7 @@
 * The deck sets these .params before including this file:
 *   vin0, vin1, tv0, tv1   VIN: vin0 until tv0, ramps to vin1 at tv1 (DC and .op see vin0)
 *   acvin, acinj           AC on VIN (psrr) / Middlebrook injection between VOUT and VSNS (stab)
-*   cklo, ckhi             CLK levels: 0/vclk runs the chopper; equal values hold it in one phase
+*   cklo, ckhi             CLK levels in units of vclk: 0/1 runs the chopper; 1/1 or 0/0 holds it
 *   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2
 *   k                      trim code -16..15 (two's complement on TRIM4..TRIM0)
 .param kk = {k < 0 ? k + 32 : k}
@@ -12,7 +12,7 @@ RVIN vin_s vin 0.2
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10
 * 1 ns edges; the first edge comes after 10 ns, so the operating point is phase 2 (CLK low)
-VCLK clk_s 0 PULSE({cklo} {ckhi} 10n 1n 1n {0.5/fclk - 1n} {1/fclk})
+VCLK clk_s 0 PULSE({cklo * vclk} {ckhi * vclk} 10n 1n 1n {0.5/fclk - 1n} {1/fclk})
 RCLK clk_s clk 1k
 VT4 t4_s 0 {vclk * (floor(kk / 16) - 2 * floor(kk / 32))}
 VT3 t3_s 0 {vclk * (floor(kk / 8) - 2 * floor(kk / 16))}
@@ -29,3 +29,20 @@ xdut vin 0 vout vsns vref clk t4 t3 t2 t1 t0 ldo
 VINJ vsns vout DC 0 AC {acinj}
 XCL vout 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
 IL vout 0 PWL(0 {il0} {tl1} {il0} {tl1 + 1u} {il1} {tl2} {il1} {tl2 + 1u} {il0})
+* Starting guesses for the operating point (.nodeset; the solution is not forced). With CLK held
+* high the whole loop's operating point did not converge from gmin or source stepping (the bias
+* can fall into its zero-current state while the clock stage on VOUT is unpowered); these guesses,
+* taken from a converged tt solution and written relative to VIN, let Newton start near it.
+.param ph1 = {cklo > 0.5 ? 1 : 0}
+.nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.vfb)=1.0 v(xdut.gate)={vin0 - 0.7} v(xdut.bok)={vin0}
+.nodeset v(xdut.p1)={ph1 * vin0} v(xdut.p1b)={(1 - ph1) * vin0}
+.nodeset v(xdut.p2)={(1 - ph1) * vin0} v(xdut.p2b)={ph1 * vin0}
+.nodeset v(xdut.iea1)=0.64 v(xdut.iea2)=1.02
+.nodeset v(xdut.xbias.ng)=0.62 v(xdut.xbias.pg)={vin0 - 0.67} v(xdut.xbias.vb)=1.02
+.nodeset v(xdut.xbias.nd2)=0.39 v(xdut.xbias.nrs)=0.077 v(xdut.xbias.nbd)=0.71
+.nodeset v(xdut.xbias.pd)={vin0 - 0.68} v(xdut.xbias.y)={vin0 - 0.03} v(xdut.xbias.yb)=0
+.nodeset v(xdut.xea.vrefr)=1.0 v(xdut.xea.ina)=1.0 v(xdut.xea.inb)=1.0 v(xdut.xea.tail)=0.28
+.nodeset v(xdut.xea.da)={vin0 - 0.74} v(xdut.xea.db)={vin0 - 0.74} v(xdut.xea.vcp)={vin0 - 1.23}
+.nodeset v(xdut.xea.dc)={vin0 - 0.35} v(xdut.xea.dd)={vin0 - 0.35}
+.nodeset v(xdut.xea.spa)={vin0 - 0.39} v(xdut.xea.spb)={vin0 - 0.39} v(xdut.xea.n1)=0.75
+.nodeset v(xdut.xea.sna)=0.27 v(xdut.xea.snb)=0.27 v(xdut.xea.dma)=0.25 v(xdut.xea.dmb)=0.25

@@ -7,7 +7,7 @@
 .include $ROOT/benches/fixture.inc
 * replica of the bias resistor, 1 V across it
 VRR rr 0 1.0
-XRR rr 0 0 rppd w=0.5e-6 l=100e-6 m=1 b=0
+XRR rr 0 0 rppd w=0.5e-6 l=160e-6 m=1 b=0
 .control
 set num_threads=1
 save v(vout) v(xdut.xbias.nrs) i(VRR)

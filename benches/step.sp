@@ -2,18 +2,18 @@
 * against the VOUT averaged over whole periods before the step; chopping ripple (peak to peak)
 * over whole periods at 10 mA.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=0 ckhi={vclk} il0=0.1m il1=10m tl1=3u tl2=6u k=0
+.param cklo=0 ckhi=1 il0=0.1m il1=10m tl1=2u tl2=5u k=0
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
 save v(vout)
-tran 0.2n 9u 0 1n
-meas tran v0 avg v(vout) from=2u to=3u
-meas tran vmin min v(vout) from=3u to=6u
-meas tran v10 avg v(vout) from=5u to=6u
-meas tran vmax max v(vout) from=6u to=9u
-meas tran rip pp v(vout) from=5u to=6u
+tran 0.2n 7.5u 0 1n
+meas tran v0 avg v(vout) from=1u to=2u
+meas tran vmin min v(vout) from=2u to=5u
+meas tran v10 avg v(vout) from=4u to=5u
+meas tran vmax max v(vout) from=5u to=7.5u
+meas tran rip pp v(vout) from=4u to=5u
 let undershoot = (v0 - vmin) * 1000
 let overshoot = (vmax - v0) * 1000
 let ripple = rip * 1000

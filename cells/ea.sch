@@ -29,9 +29,10 @@ C {ipin.sym} -1100 -400 0 0 {name=p11 lab=P2}
 C {ipin.sym} -1100 -370 0 0 {name=p12 lab=P2B}
 
 T {D5: series rppd on VREF equal to VFB's source resistance
-(tap Thevenin of fbdiv + switch Ron), so the input
-chopper's charge lands on equal impedances} -800 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -800 -100 0 0 {name=RV w=0.5e-6 l=28e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+(tap Thevenin of fbdiv + switch Ron, 12.0 k at tt by blk_fbdiv):
+W 0.5 / L 23 um = 11.9 k, so the input chopper's charge
+lands on equal impedances} -800 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -800 -100 0 0 {name=RV w=0.5e-6 l=23e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -800 -130 0 0 {name=l1 lab=VREF}
 C {lab_pin.sym} -800 -70 0 0 {name=l2 lab=VREFR}
 

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""trim: the one-point production trim on the whole regulator, as the tester runs it.
+
+1. Calibration: 27 C, VIN 3.3 V, 1 mA, code 0, chopper running; VOUT averaged over whole
+   chopping periods.
+2. trim/trim.py turns that one VOUT into a code.
+3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
+   draw): code 0 and then the trimmed code, each stepping the load 0 to 10 mA.
+   error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the trimmed code over both loads;
+   untrimmed_error_pct the same at code 0.
+
+Run by signoff as a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own
+decks, works in $SIGNOFF_DIR and exits non-zero when a simulation or a measurement fails.
+Nothing is cached between runs.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "trim"))
+import trim  # noqa: E402  (trim/trim.py, the product's trim procedure)
+
+TARGET_V = 1.2
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
+
+CAL = """\
+.param vin0=3.3 vin1=3.3 tv0=1 tv1=2 acvin=0 acinj=0
+.param cklo=0 ckhi=1 il0=1m il1=1m tl1=1 tl2=2 k=0
+.include {root}/cells/ldo.spice
+.include {root}/benches/fixture.inc
+.control
+set num_threads=1
+save v(vout)
+tran 0.2n 2.5u 0 1n
+meas tran vcal avg v(vout) from=1.5u to=2.5u
+echo "vout_v = $&vcal"
+.endc
+.end
+"""
+
+POINT = """\
+.param vin0={{vdd}} vin1={{vdd}} tv0=1 tv1=2 acvin=0 acinj=0
+.param cklo=0 ckhi=1 il0=0 il1=10m tl1=2u tl2=1 k={code}
+.include {root}/cells/ldo.spice
+.include {root}/benches/fixture.inc
+.control
+set num_threads=1
+save v(vout)
+tran 0.2n 5u 0 1n
+meas tran v0 avg v(vout) from=1u to=2u
+meas tran v10 avg v(vout) from=4u to=5u
+echo "vout_0ma_v = $&v0"
+echo "vout_10ma_v = $&v10"
+.endc
+.end
+"""
+
+
+def figures(text):
+    """The 'name = number' lines that a deck printed, as a dict; a repeated name with two
+    different values, or a value that is not a number, is an error."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line.strip())
+        if not m:
+            continue
+        name, value = m.group(1), float(m.group(2))
+        if name in out and out[name] != value:
+            raise ValueError(f"{name} printed twice with different values")
+        out[name] = value
+    return out
+
+
+def error_pct(volts, target=TARGET_V):
+    """Worst relative error of the given output voltages against the target, in percent."""
+    if not volts:
+        raise ValueError("no voltage to judge")
+    return max(abs(v - target) / target * 100.0 for v in volts)
+
+
+def header(temp=None):
+    """The signoff header of this run; with temp, the same with its temperature replaced."""
+    text = open(os.environ["SIGNOFF_HEADER"]).read()
+    if temp is not None:
+        text, n = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if n != 1:
+            raise RuntimeError("header has no single .temp line")
+    return text
+
+
+def run(name, body, temp=None):
+    """Write one deck in $SIGNOFF_DIR, run ngspice on it, return its figures."""
+    work = os.environ["SIGNOFF_DIR"]
+    deck = os.path.join(work, name + ".sp")
+    with open(deck, "w") as f:
+        f.write(f"* trim bench: {name}\n")
+        f.write(header(temp))
+        f.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        f.write(body)
+    log = os.path.join(work, name + ".log")
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=out,
+                            stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if rc != 0 or re.search(r"(?mi)^error|simulation interrupted|timestep too small", text):
+        raise RuntimeError(f"ngspice failed on {deck} (see {log})")
+    return figures(text)
+
+
+def main():
+    cal = run("calibrate", CAL.format(root=ROOT), temp=27)
+    if "vout_v" not in cal:
+        raise RuntimeError("calibration printed no vout_v")
+    code = trim.code_for(cal["vout_v"], TARGET_V)
+    untrimmed = run("code0", POINT.format(root=ROOT, code=0))
+    trimmed = run("trimmed", POINT.format(root=ROOT, code=code))
+    for f in (untrimmed, trimmed):
+        if "vout_0ma_v" not in f or "vout_10ma_v" not in f:
+            raise RuntimeError("a point run printed no output voltage")
+    print(f"cal_vout_v = {cal['vout_v']:.6f}")
+    print(f"trim_code = {code}")
+    print(f"trimmed_vout_0ma_v = {trimmed['vout_0ma_v']:.6f}")
+    print(f"trimmed_vout_10ma_v = {trimmed['vout_10ma_v']:.6f}")
+    print(f"error_pct = {error_pct([trimmed['vout_0ma_v'], trimmed['vout_10ma_v']]):.4f}")
+    print("untrimmed_error_pct = "
+          f"{error_pct([untrimmed['vout_0ma_v'], untrimmed['vout_10ma_v']]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as exc:  # any failure is a failed run, never a figure
+        print(f"trim bench: {exc}", file=sys.stderr)
+        sys.exit(1)

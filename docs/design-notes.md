@@ -1,0 +1,122 @@
+# Design notes: failures met, with cause and fix
+
+Each entry names the run that showed it. "Stand-in run" means a plain ngspice run of the error
+amplifier, pass device and ccomp schematics with behavioural stand-ins for bias, clock path and
+divider (ideal 3 uA sources, tanh-edged phases, an ideal 11.6k/58.4k divider); such runs are
+not part of the sign-off and were used only to size the error amplifier before the other
+blocks existed.
+
+## ea: a chopped offset that grew with VIN
+- Seen: stand-in `reg` runs at tt: VOUT averaged with the chopper running was 7 mV (0.6 %) above
+  the frozen-phase value at VIN 3.3 V and 11 mV at 3.6 V; INA-INB settled to the same 6.6 mV in
+  both phases, so the offset did not alternate.
+- Cause: the PMOS diodes M2A/M2B (W 8 / L 2 um) and their 1:4 copies put ~400 fF on the diode
+  nodes DA/DB; with 1.5 uA a branch the mirror pole (gm/C) sat near 16 MHz, below the 20 MHz
+  chopping frequency. The diode nodes carry the chopped signal, so the copies delivered a
+  filtered, partly averaged current, and the charge the switches moved at each edge did not
+  cancel.
+- Fix: diodes W 4 / L 0.5 um and copies 4 x W 4 / L 0.5 um (pole above 100 MHz; their mismatch
+  is chopped and their output resistance comes from the cascodes), and smaller chopper switches
+  (NMOS W 4 -> 1 um, PMOS demodulator W 4 -> 2 um). The same stand-in run then gave 1.1983 V at
+  VIN 1.6 V and 1.1991 V at 3.6 V against 1.1986 V ideal.
+
+## ea: the loop stuck after the 10 mA load step
+- Seen: stand-in `step` run at tt: VOUT fell to 0.79 V and stayed there while the load was
+  10 mA; GATE stopped moving although the input pair was fully steered.
+- Cause: with the pair steered, each input branch is starved in alternate half periods; the slow
+  diode node of the starved branch (above) could not follow at 20 MHz, so both copies carried
+  about the same current and the OTA's net output averaged to nearly zero: the chopped mirror
+  lost its large-signal drive. The slew B It / Cc = 12 uA / 35 pF was also short of the GATE
+  swing (0.4 V) needed within the 1 us edge.
+- Fix: the fast mirror above, and It 3 -> 6 uA with Cc 35 -> 40 pF (slew 0.6 V/us; the pair
+  moved to W 10 / L 1 um so that Gm, and with it the UGF, stayed near 0.6 MHz). Stand-in `step`:
+  undershoot 143 mV, load regulation 1.5 mV, ripple 4.3 mVpp at 10 mA.
+
+## ea: the PMOS-only input chopper opens the loop below VFB ~0.7 V
+- Seen: in the stuck step run above, VFB fell to 0.69 V, where a PMOS switch with its gate at
+  0 V has no overdrive (Vsg = VFB); the same holds while VOUT rises at start-up.
+- Cause: a PMOS-only switch passes only signals above its threshold.
+- Fix: NMOS halves (W 1 / L 0.6 um, gates P1/P2) beside the PMOS input switches, so the input
+  chopper conducts from 0 V up. This departs from the plan's PMOS-only input chopper (D2/D5);
+  in the stand-in `reg` runs they moved VOUT by at most 0.5 mV (1.1983 / 1.1991 V with them,
+  1.1982 / 1.1986 V without, at VIN 1.6 / 3.6 V).
+
+## Whole circuit: the operating point did not converge
+- Seen: `signoff sim ... stab --corner tt` with CLK held high, `psrr` at VIN 3.6 V, `dropout` and
+  `ea` at slow_cold: dynamic and true gmin stepping and source stepping failed, the transient
+  operating point then ran for minutes or failed with NaN node voltages (22:00-22:40 runs).
+- Cause: the 461 r3_cmc units of the divider. The same deck converged in 10 s with the 373
+  lower units replaced by ideal resistors (a diagnosis run only), and the held-high clock adds a
+  latch flip on the homotopy path (the level shifter defaults to phase 2 while VOUT is low).
+- Fix: the simulator option rshunt = 1e12 (1 Tohm from every node to ground, a few pA a node),
+  and .nodeset starting guesses for the loop's main nodes in benches/fixture.inc (written
+  relative to VIN; guesses only, not forced). The held-high tt case then converged in 1.3 s.
+
+## Whole circuit: simulation time (D9)
+- Seen: `reg` at tt took 6 min 55 s for 6 us of chopped transient (about 70 s per simulated us
+  with four other runs on the machine); the divider's r3_cmc units were 40 % of it (a run with
+  ideal divider resistors took 44 s per us against 75 s).
+- Fix: reltol 1e-3 instead of 1e-4 (42 s per us; averaged VOUT moved by 0.26 mV, 0.02 %), and
+  chopped transients cut to 4 us (reg, iq), 7.5 us (step), 2.5 + 5 + 5 us (trim): the loop settles
+  from the frozen operating point in under 2 us (VOUT averaged over 2-3 us equalled the 3-6 us
+  average to 10 uV).
+
+## Whole circuit: no operating point at slow_cold (open)
+- Seen: at slow_cold (ss, -40 C, VIN 1.5 V) every bench that starts from an operating point
+  failed: gmin and source stepping fail and the transient operating point stops with a time
+  step too small (`reg`, `step`, `noise`, `stab`, `psrr`, `ea` runs, 22:40-23:05). `dropout`
+  (VIN 1.8 V, 10 mA) and `start` (from VIN = 0) did run there: VOUT 1.2005 V after both ramps.
+  rshunt down to 1e8 and gmin 1e-10 did not help. A transient operating point cut to 100 ns
+  "succeeded" with VOUT at 0.59 V, a state that is no operating point at all, so it is not used:
+  a failed operating point must fail the run, not feed it a wrong start.
+- Cause: not found yet. At tt the same deck converged only with the divider's 461 r3_cmc
+  units present as ideal resistors or with rshunt; at -40 C rshunt is not enough.
+- Open: listed in signoff/pending for each row it leaves unmeasured at slow_cold.
+
+## bias (blk_bias runs at tt, slow_cold, fast_hot; block notes in docs/bias.md)
+1. IEA could not sit at 3.0 uA at tt and inside +-40 % at all three corners. Cause: the
+   beta multiplier gives Ut ln K / R, PTAT over rppd: fast_hot/tt = 1.44, slow_cold/tt = 0.72,
+   so 3.0 uA at tt means +44 % at fast_hot; no part of a ratio of like devices and rppd can
+   cancel it. Fix: R set so that IEA is 2.88 uA at tt (-4 %), which keeps fast_hot at +39 % and
+   slow_cold at -31 %.
+2. With the NMOS pair at L = 1u, VR/Ut was 2.10 at slow_cold and 2.23 at fast_hot (6 % apart),
+   which widened the spread of I0 beyond the PTAT/R minimum. Cause: short-channel effects
+   change VR/Ut with temperature and corner. Fix: L = 4u for M1/M2; VR/Ut is now 2.99-3.06
+   (2 % apart).
+3. I0 rose 20 % over VIN 1.5-3.6 V with L = 1u and 3.4 % with L = 4u. Cause: DIBL of M2, whose
+   drain follows VIN. Fix: cascode MC2; I0 now moves 1 % over the VIN range.
+4. The cascode bias first came from four resistor units in series with M1 (drain of MP1 at
+   VGS + 0.3 V). During a slow ramp MP1 lost its headroom first, NG stayed low, and BOK rose at
+   VIN = 0.83 V with the reference at 1 %. Fix: the resistor string moved to its own branch
+   (MPB -> RB -> MBD), which also serves as the bleed reference.
+5. A PMOS cascode (gate at GND) on the comparator's pull-up, tried against failure 4, starved
+   the comparator at slow_cold: Y never rose, the start-up stayed on and IEA read 13.6 uA.
+   Fix: dropped.
+6. With Y's pull-up mirrored from PG, the start-up kick raised Y before NG (about 600 um2 of
+   gate on M1, M2 and the replica) was charged: BOK rose with the reference at 1 % (slow ramp)
+   and 16 % (slow_cold, 1 us ramp), and the start-up let go too early. Cause: the pull-up
+   followed the fast node, the pull-down the slow one. Fix: the pull-up now comes from MU, a
+   copy of M1 at NG, through MPD/MPC, so both sides follow NG; BOK now rises only after the
+   reference is up.
+7. Bleed with L = 1u changed +-10 % over its drain range 0.3-1.65 V. Cause: output
+   conductance at the low end. Fix: L = 3u for MBD/MBL (span 5-8 %).
+8. Bench: figures from the dc sweeps vanished after the transient. Cause: ngspice vectors live
+   in the plot that made them. Fix: the dc figures are printed right after their sweep.
+
+## fbdiv, trimdec, trim.py (blk_fbdiv runs; block notes in docs/trim.md)
+- Tap count: with the brief's 460 units the worst tap error was 0.131 % and one step in the range
+  was two units. Cause: 460/1.2 x 0.0026 is not one unit a step. Fix: 461 units (0.087 %, one unit
+  a step).
+- Pull-down too strong: one LV NMOS of 0.15/40 um passed 0.5..0.6 uA at a pin held at 1.2 V. Cause:
+  the current of a long device at VGS = 1.2 V only falls as 1/L. Fix: two such devices in series,
+  0.24..0.35 uA over the corners.
+- Yosys script: `rename -enumerate` failed with "wrong # args". Cause: under `yosys -import` the
+  name `rename` is Tcl's own command. Fix: `yosys rename -enumerate`.
+- Netlist generator: a cell pin on a bit that no netname holds raised a KeyError. Fix: such a bit
+  is named nbitN, and the checks (one driver, every output read, no constant) still apply.
+- Bench: the first version took 6 minutes at tt (2 ns steps over 66 us) and printed every `meas`
+  result of its loop as a figure. Fix: a 10 ns maximum step, the settling read on the simulator's
+  own points, and the per-code values read from a `linearize`d copy with no `meas`: 1 min 40 s.
+- Bench: `signoff sim ... --corner slow_cold,fast_hot` is refused ("never uses {vdd}"). Cause: this
+  block is on the regulated VOUT, 1.2 V at every corner, not on VIN. Fix: run one corner at a
+  time; a [[spec]] row over this bench would need a reason saying so.
