@@ -1,34 +1,72 @@
 * codes: VOUT of the whole regulator at all 32 trim codes, chopper held (CLK low), 1 mA.
-* Against the tap formula VOUT(k) = 1.2 V (1 + 0.0026 (k + 0.5)), taken relative to code 0 so
-* that VREF and the amplifier's offset drop out: a reversed or shifted tap order, or a decoder
-* that drives the wrong SEL_N, shows as a large error.
-.param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=0 ckhi=0 il0=1m il1=1m tl1=1 tl2=2 k=0
+* One transient walks the codes k = 0..15, -16..-1 (TRIM counts up in binary from 00000), 2 us
+* a code; VOUT is averaged over the last 0.5 us of each slot (the loop settles in < 1 us).
+* Against the tap formula VOUT(k) = 1.2 V (1 + 0.0026 (k + 0.5)) with one common scale, the one
+* that centres the spread of VOUT(k)/formula(k), so that VREF and the amplifier's offset drop
+* out: code_err_max_pct = (max - min) / (max + min) of that ratio. A reversed or shifted tap
+* order, or a decoder that drives the wrong SEL_N, shows as an error of several steps.
 .include $ROOT/cells/ldo.spice
-.include $ROOT/benches/fixture.inc
+VVIN vin_s 0 {vdd}
+RVIN vin_s vin 0.2
+VVREF vref_s 0 {vref}
+RVREF vref_s vref 10
+* LV inputs: high level min(vclk, VOUT + 0.2 V), as in benches/fixture.inc
+BHI hi 0 V = min({vclk}, v(vout) + 0.2)
+VCLK clk 0 0
+* TRIM bit b toggles every 2^b slots of 2 us (1 ns edges), through 1 kohm
+VB0 b0 0 PULSE(0 1 2u 1n 1n {2u - 1n} 4u)
+VB1 b1 0 PULSE(0 1 4u 1n 1n {4u - 1n} 8u)
+VB2 b2 0 PULSE(0 1 8u 1n 1n {8u - 1n} 16u)
+VB3 b3 0 PULSE(0 1 16u 1n 1n {16u - 1n} 32u)
+VB4 b4 0 PULSE(0 1 32u 1n 1n {32u - 1n} 64u)
+BT0 t0_s 0 V = v(hi) * v(b0)
+BT1 t1_s 0 V = v(hi) * v(b1)
+BT2 t2_s 0 V = v(hi) * v(b2)
+BT3 t3_s 0 V = v(hi) * v(b3)
+BT4 t4_s 0 V = v(hi) * v(b4)
+RT0 t0_s t0 1k
+RT1 t1_s t1 1k
+RT2 t2_s t2 1k
+RT3 t3_s t3 1k
+RT4 t4_s t4 1k
+xdut vin 0 vout vout vref clk t4 t3 t2 t1 t0 ldo
+XCL vout 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
+IL vout 0 1m
+.nodeset v(vout)=1.2 v(xdut.vfb)=1.0 v(xdut.gate)={vdd - 0.7} v(xdut.bok)={vdd}
+.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
 .control
 set num_threads=1
+save v(vout)
+tran 10n 64u 0 50n
+* slot j holds TRIM = j, i.e. k = j for j < 16 and k = j - 32 above
 let vk = vector(32)
-let i = 0
-foreach code -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam k = $code
-  reset
-  op
-  let vk[i] = v(vout)
-  let i = i + 1
-  destroy all
+let j = 0
+while j < 32
+  let t1 = 2e-6 * j + 1.5e-6
+  let t2 = 2e-6 * j + 2e-6
+  meas tran vslot avg v(vout) from=$&t1 to=$&t2
+  let slot = j + 16
+  if j > 15
+    let slot = j - 16
+  end
+  let vk[slot] = vslot
+  let j = j + 1
 end
+* vk is now ordered by k = -16..15
 let kv = vector(32) - 16
-let rel = vk / vk[16]
-let form = (1 + 0.0026 * (kv + 0.5)) / (1 + 0.0026 * 0.5)
-let err = abs(rel / form - 1) * 100
+let ratio = vk / (1.2 * (1 + 0.0026 * (kv + 0.5)))
+let rmax = vecmax(ratio)
+let rmin = vecmin(ratio)
 let steps = (vk[1,31] / vk[0,30] - 1) * 100
-echo "vout_code_m16_v = $&vk[0]"
-echo "vout_code_0_v = $&vk[16]"
-echo "vout_code_p15_v = $&vk[31]"
-let emax = vecmax(err)
+let emax = (rmax - rmin) / (rmax + rmin) * 100
 let smin = vecmin(steps)
 let smax = vecmax(steps)
+let v_m16 = vk[0]
+let v_0 = vk[16]
+let v_p15 = vk[31]
+echo "vout_code_m16_v = $&v_m16"
+echo "vout_code_0_v = $&v_0"
+echo "vout_code_p15_v = $&v_p15"
 echo "code_err_max_pct = $&emax"
 echo "code_step_min_pct = $&smin"
 echo "code_step_max_pct = $&smax"

@@ -3,22 +3,32 @@
 * The deck sets these .params before including this file:
 *   vin0, vin1, tv0, tv1   VIN: vin0 until tv0, ramps to vin1 at tv1 (DC and .op see vin0)
 *   acvin, acinj           AC on VIN (psrr) / Middlebrook injection between VOUT and VSNS (stab)
-*   cklo, ckhi             CLK levels in units of vclk: 0/1 runs the chopper; 1/1 or 0/0 holds it
+*   cklo, ckhi, tck        CLK levels in units of vclk: 0/1 runs the chopper from tck on (CLK low
+*                          before); 1/1 or 0/0 holds it
 *   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2
-*   k                      trim code -16..15 (two's complement on TRIM4..TRIM0)
+*   k, k2, tk              trim code -16..15 (two's complement on TRIM4..TRIM0), k2 from tk on
 .param kk = {k < 0 ? k + 32 : k}
 VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1}) AC {acvin}
 RVIN vin_s vin 0.2
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10
-* 1 ns edges; the first edge comes after 10 ns, so the operating point is phase 2 (CLK low)
-VCLK clk_s 0 PULSE({cklo * vclk} {ckhi * vclk} 10n 1n 1n {0.5/fclk - 1n} {1/fclk})
+* The LV inputs (CLK, TRIM) swing 0 to vclk, but a driver on the bench's 1.2 V logic rail
+* cannot lift them far above the chip's LV domain (VOUT) while VOUT is low: their high level is
+* min(vclk, VOUT + 0.2 V). Once VOUT regulates this is vclk at every corner. (An input held
+* at vclk above a dead VOUT also kept the operating point from converging.)
+BHI hi 0 V = min({vclk}, v(vout) + 0.2)
+* CLK: 1 ns edges, the first at tck; before it CLK is at cklo (phase 2 when low)
+VCLKN clk_n 0 PULSE({cklo} {ckhi} {tck} 1n 1n {0.5/fclk - 1n} {1/fclk})
+BCLK clk_s 0 V = v(clk_n) * v(hi)
 RCLK clk_s clk 1k
-VT4 t4_s 0 {vclk * (floor(kk / 16) - 2 * floor(kk / 32))}
-VT3 t3_s 0 {vclk * (floor(kk / 8) - 2 * floor(kk / 16))}
-VT2 t2_s 0 {vclk * (floor(kk / 4) - 2 * floor(kk / 8))}
-VT1 t1_s 0 {vclk * (floor(kk / 2) - 2 * floor(kk / 4))}
-VT0 t0_s 0 {vclk * (kk - 2 * floor(kk / 2))}
+* TRIM: code k, then code k2 from tk on (a 1 ns ramp between the two)
+.param kk2 = {k2 < 0 ? k2 + 32 : k2}
+BSW sw 0 V = min(1, max(0, (time - {tk}) / 1n))
+BT4 t4_s 0 V = v(hi) * ({floor(kk / 16) - 2 * floor(kk / 32)} * (1 - v(sw)) + {floor(kk2 / 16) - 2 * floor(kk2 / 32)} * v(sw))
+BT3 t3_s 0 V = v(hi) * ({floor(kk / 8) - 2 * floor(kk / 16)} * (1 - v(sw)) + {floor(kk2 / 8) - 2 * floor(kk2 / 16)} * v(sw))
+BT2 t2_s 0 V = v(hi) * ({floor(kk / 4) - 2 * floor(kk / 8)} * (1 - v(sw)) + {floor(kk2 / 4) - 2 * floor(kk2 / 8)} * v(sw))
+BT1 t1_s 0 V = v(hi) * ({floor(kk / 2) - 2 * floor(kk / 4)} * (1 - v(sw)) + {floor(kk2 / 2) - 2 * floor(kk2 / 4)} * v(sw))
+BT0 t0_s 0 V = v(hi) * ({kk - 2 * floor(kk / 2)} * (1 - v(sw)) + {kk2 - 2 * floor(kk2 / 2)} * v(sw))
 RT4 t4_s t4 1k
 RT3 t3_s t3 1k
 RT2 t2_s t2 1k

@@ -2,12 +2,13 @@
 """trim: the one-point production trim on the whole regulator, as the tester runs it.
 
 1. Calibration: 27 C, VIN 3.3 V, 1 mA, code 0, chopper running; VOUT averaged over whole
-   chopping periods.
+   chopping periods. Every run starts from VIN = 0 (VIN ramps in 2 us, CLK held low until
+   30 us, as in benches/reg.sp), since the operating point at VIN does not converge everywhere.
 2. trim/trim.py turns that one VOUT into a code.
 3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
-   draw): code 0 and then the trimmed code, each stepping the load 0 to 10 mA.
-   error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the trimmed code over both loads;
-   untrimmed_error_pct the same at code 0.
+   draw), one run: code 0 at 0 mA, the load stepped to 10 mA, then the trimmed code at 10 mA
+   and the load stepped back to 0 mA. error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the
+   trimmed code over both loads; untrimmed_error_pct the same at code 0.
 
 Run by signoff as a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own
 decks, works in $SIGNOFF_DIR and exits non-zero when a simulation or a measurement fails.
@@ -26,33 +27,39 @@ TARGET_V = 1.2
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 CAL = """\
-.param vin0=3.3 vin1=3.3 tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=0 ckhi=1 il0=1m il1=1m tl1=1 tl2=2 k=0
+.param vin0=0 vin1=3.3 tv0=0.1u tv1=2.1u acvin=0 acinj=0
+.param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0 k2=0 tk=1
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .control
 set num_threads=1
 save v(vout)
-tran 0.2n 2.5u 0 1n
-meas tran vcal avg v(vout) from=1.5u to=2.5u
+tran 1n 32u
+meas tran vcal avg v(vout) from=31u to=32u
 echo "vout_v = $&vcal"
 .endc
 .end
 """
 
 POINT = """\
-.param vin0={{vdd}} vin1={{vdd}} tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=0 ckhi=1 il0=0 il1=10m tl1=2u tl2=1 k={code}
+.param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
+.param cklo=0 ckhi=1 tck=30u il0=0 il1=10m tl1=31u tl2=35.5u k=0 k2={code} tk=33.5u
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .control
 set num_threads=1
 save v(vout)
-tran 0.2n 5u 0 1n
-meas tran v0 avg v(vout) from=1u to=2u
-meas tran v10 avg v(vout) from=4u to=5u
-echo "vout_0ma_v = $&v0"
-echo "vout_10ma_v = $&v10"
+* clock from 30 us; code 0: 0 mA to 31 us, 10 mA from 32 us; code k from 33.5 us;
+* 0 mA again from 36.5 us; each figure the mean of 10 whole periods (0.5 us)
+tran 1n 38u
+meas tran u0 avg v(vout) from=30.5u to=31u
+meas tran u10 avg v(vout) from=33u to=33.5u
+meas tran t10 avg v(vout) from=35u to=35.5u
+meas tran t0 avg v(vout) from=37.5u to=38u
+echo "code0_0ma_v = $&u0"
+echo "code0_10ma_v = $&u10"
+echo "trimmed_10ma_v = $&t10"
+echo "trimmed_0ma_v = $&t0"
 .endc
 .end
 """
@@ -114,18 +121,18 @@ def main():
     if "vout_v" not in cal:
         raise RuntimeError("calibration printed no vout_v")
     code = trim.code_for(cal["vout_v"], TARGET_V)
-    untrimmed = run("code0", POINT.format(root=ROOT, code=0))
-    trimmed = run("trimmed", POINT.format(root=ROOT, code=code))
-    for f in (untrimmed, trimmed):
-        if "vout_0ma_v" not in f or "vout_10ma_v" not in f:
-            raise RuntimeError("a point run printed no output voltage")
+    point = run("point", POINT.format(root=ROOT, code=code))
+    names = ("code0_0ma_v", "code0_10ma_v", "trimmed_0ma_v", "trimmed_10ma_v")
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise RuntimeError(f"the point run printed no {', '.join(missing)}")
     print(f"cal_vout_v = {cal['vout_v']:.6f}")
     print(f"trim_code = {code}")
-    print(f"trimmed_vout_0ma_v = {trimmed['vout_0ma_v']:.6f}")
-    print(f"trimmed_vout_10ma_v = {trimmed['vout_10ma_v']:.6f}")
-    print(f"error_pct = {error_pct([trimmed['vout_0ma_v'], trimmed['vout_10ma_v']]):.4f}")
+    for name in names:
+        print(f"{name} = {point[name]:.6f}")
+    print(f"error_pct = {error_pct([point['trimmed_0ma_v'], point['trimmed_10ma_v']]):.4f}")
     print("untrimmed_error_pct = "
-          f"{error_pct([untrimmed['vout_0ma_v'], untrimmed['vout_10ma_v']]):.4f}")
+          f"{error_pct([point['code0_0ma_v'], point['code0_10ma_v']]):.4f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ MDA/MDB: charge-injection dummies (gate on the opposite clock) keep A and B abov
 NOR latch: N1 = NOR(NB, E2D) -> P1B -> P1 ; N2 = NOR(NA, E1D) -> P2B -> P2, where E1D/E2D are
 P1/P2 through two inverters (E1, E1D; E2, E2D). Each NOR thus waits for the other phase's last
 output: a phase turns on only after the other one's NMOS gate (Pn) has fallen through about
-VIN/2 and its PMOS gate (PnB) has risen. Dead time = 5 gate delays (2 of them load-free) in the
+VIN/2 and its PMOS gate (PnB) has risen. Dead time = 5 gate delays (3 of them load-free) in the
 NMOS view (Pn) and the PMOS view (PnB), on both clock edges, never negative.
 CLK high = phase 1 (P1 = VIN, P1B = 0, P2 = 0, P2B = VIN); CLK low = phase 2.
 Default: with VOUT dead (below an NMOS threshold) MPDT (and CDU on a fast VIN ramp) pulls DEAD

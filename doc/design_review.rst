@@ -33,7 +33,7 @@ tester.
 - Rows of the project's own configuration (signoff/ldo.toml): ``trim_codes`` (VOUT of the
   whole circuit at all 32 codes against the tap formula, relative to code 0, at most 0.15 %),
   ``trim_steps_min`` (least adjacent step at least 0.2 %), both from bench ``codes``, and
-  ``output_error_vref`` (the trim bench with VREF 3 % high and 3 % low, held to 1 % at VIN
-  1.6 and 3.6 V), all at tt. Their figures are in the README's results table, from the CI run.
+  ``output_error_vref`` (the trim bench with VREF 3 % high and 3 % low, held to 1 % at the
+  corner's VIN 3.3 V), all at tt. Their figures are in the README's results table, from the CI run.
 - Block run: ``blk_fbdiv`` (fbdiv with the synthesised decoder, all 32 codes, at tt,
   slow_cold and fast_hot): worst tap error 0.087 % of VOUT, steps 0.251-0.271 %, monotonic.

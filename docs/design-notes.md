@@ -61,17 +61,22 @@ blocks existed.
   from the frozen operating point in under 2 us (VOUT averaged over 2-3 us equalled the 3-6 us
   average to 10 uV).
 
-## Whole circuit: no operating point at slow_cold (open)
+## Whole circuit: no operating point at slow_cold, and at -40 C
 - Seen: at slow_cold (ss, -40 C, VIN 1.5 V) every bench that starts from an operating point
   failed: gmin and source stepping fail and the transient operating point stops with a time
-  step too small (`reg`, `step`, `noise`, `stab`, `psrr`, `ea` runs, 22:40-23:05). `dropout`
-  (VIN 1.8 V, 10 mA) and `start` (from VIN = 0) did run there: VOUT 1.2005 V after both ramps.
-  rshunt down to 1e8 and gmin 1e-10 did not help. A transient operating point cut to 100 ns
-  "succeeded" with VOUT at 0.59 V, a state that is no operating point at all, so it is not used:
-  a failed operating point must fail the run, not feed it a wrong start.
-- Cause: not found yet. At tt the same deck converged only with the divider's 461 r3_cmc
-  units present as ideal resistors or with rshunt; at -40 C rshunt is not enough.
-- Open: listed in signoff/pending for each row it leaves unmeasured at slow_cold.
+  step too small (`reg`, `step`, `noise`, `stab`, `psrr`, `ea` runs, 22:40-23:05); the trim
+  bench's point runs at tt, -40 C failed the same way (23:19). `dropout` (VIN 1.8 V, 10 mA) and
+  `start` (from VIN = 0) did run there. rshunt down to 1e8 and gmin 1e-10 did not help. A
+  transient operating point cut to 100 ns "succeeded" with VOUT at 0.59 V, a state that is no
+  operating point at all, so it is not used: a failed operating point must fail the run.
+- Cause: not found. At tt the same deck converged only with the divider's r3_cmc units
+  replaced by ideal resistors, or with rshunt and the .nodeset guesses.
+- Fix for the transient benches (reg, iq, step, trim): they start from VIN = 0, whose operating
+  point always converges, ramp VIN in 2 us with CLK held low (the chopper frozen in phase 2),
+  let the loop settle and start the clock at 30 us. `reg` then gave 1.2009 V at slow_cold and
+  1.1984 V at tt (23:22-23:29 runs; frozen 1.2005 / 1.2010 V just before the clock starts).
+- Open: the .ac and .noise benches (stab, psrr, noise) need the operating point with the clock
+  held; at slow_cold they still give no value (signoff/pending).
 
 ## bias (blk_bias runs at tt, slow_cold, fast_hot; block notes in docs/bias.md)
 1. IEA could not sit at 3.0 uA at tt and inside +-40 % at all three corners. Cause: the
@@ -120,3 +125,60 @@ blocks existed.
 - Bench: `signoff sim ... --corner slow_cold,fast_hot` is refused ("never uses {vdd}"). Cause: this
   block is on the regulated VOUT, 1.2 V at every corner, not on VIN. Fix: run one corner at a
   time; a [[spec]] row over this bench would need a reason saying so.
+
+## codes: a code-map figure that measured the wrong thing
+- Seen: `signoff sim signoff/ldo.toml codes --corner tt` (23:18) gave code_err_max_pct 0.169 %
+  against the row's 0.15 % with VOUT(k) taken relative to code 0.
+- Cause: the measurement, not the divider: the taps follow VOUT = VREF x 461 / (384 - k), a
+  slight bowl about the linear formula (-0.087 .. +0.077 %, bottom near k = 0), and dividing by
+  code 0 put the whole bowl on one side.
+- Fix: one common scale that centres the spread of VOUT(k)/formula(k); an order error is still
+  several steps (0.26 % each) of error.
+
+## clkin, lvlshift (blk_lvlshift runs; block notes in docs/lvlshift.md)
+1. **Both phases on while VIN ramps with VOUT still at 0.** This is the regulator's own order,
+   with the output off until the bias is up. At tt, P1 and P2 both reached 0.8 V at VIN = 0.8 V.
+   Then the chain settled in phase 2 only at VIN = 1.1 V. Cause: the DEAD pull-up (MPDT, 0.3/20
+   um, weak so that it costs < 0.5 uA) could not follow a 1 us ramp. Its 6 um2 channel drew charge
+   out of DEAD as VIN rose, and DEAD went to -0.4 V. MNR (then 0.3/2 um) stayed off, the shifter
+   was left undecided, and both NOR outputs sat mid-rail. Fix: 20 fF of cap_cmim from VIN to
+   DEAD (CDU), so that DEAD follows a fast ramp. MNR was made 0.5/0.6 um. MNF (1/0.6 um, gate
+   DEAD) was added on N1, so that phase 1 is held off directly.
+2. **Shifter nodes undershot to -0.4 V at every clock edge (fast_hot).** The HV PMOS gate on that
+   node then saw 4.0 V. Cause: the input NMOS that turns off (its gate at the falling clock) dumps
+   part of its channel charge and its overlap kick into its drain. That drain is low and floats
+   until the other side's PMOS turns on. Making the NMOS narrower did not help, because the
+   node's junction capacitance shrinks with it. Fix: MDA and MDB, charge-injection dummies with
+   drain and source on the node and the gate on the opposite clock. The rising clock takes the
+   same charge back. Undershoot is now >= -0.07 V.
+3. **Dead time below 0.5 ns with the ea cell's real switch loads.** The first sizing fed each NOR
+   directly from the other phase's output, with 3.5/1.4 um drivers. It gave 0.63 / 2.18 / 0.60 ns
+   (tt / slow_cold / fast_hot) with the brief's 40 fF. The present ea cell loads each phase with
+   only 10-14 fF, and with that load the dead time fell to 0.42 ns (tt) and 0.44 ns (fast_hot).
+   Cause: the dead time was three gate delays, two of them the drivers of the load, and the NOR's
+   series PMOS already conducts when its input has fallen only |Vtp| below VIN. A lighter load
+   therefore shortened every part of it. Fix: the feedback now passes through two inverters
+   (E1/E1D, E2/E2D). Their threshold is near VIN/2 and their load is fixed. The drivers went to
+   4.5/1.8 um so that slow_cold with 40 fF stays under 3 ns, and the NOR pull-ups went to 3/0.5 um.
+   Dead time is now 0.63-0.82 ns at tt and fast_hot with either load, and 2.0-2.7 ns at
+   slow_cold. VIN current went from 24.9 to 29.1 uA at tt with 40 fF (about 23 uA with the real
+   load). The bench now keeps a 15 fF copy (`dead_min_15ff_ns`).
+4. **Operating point failed in the bench.** The failures were at tt with mismatch, and at
+   ff/-40 C. Gmin and source stepping failed on five copies of the circuit. In copy 3, VIN is up
+   and VOUT at 0, so clkin has no supply and its nodes float; there the fallback transient
+   operating point also failed, with NaN on those nodes. Removing two diode-connected reference
+   devices, which printed the HV thresholds, was not enough. Fix: `.nodeset` on the cells' pins
+   only (phase 2 levels on P1..P2B, CK = 0, CKB = vclk). Each of those states is the only DC
+   solution for its inputs. No more stepping failures at any corner, crossing or mismatch sample.
+5. **The literal ramp check fails for any circuit.** "P1B and P2B never both below VIN/2" holds
+   at no VIN below the HV thresholds, because every gate starts at 0 together with VIN. A
+   threshold-based check was tried: a switch counts as on when its gate drive exceeds Vt at
+   100 nA x W/L. It gave 0 or 1 on 10-50 mV of margin, which depends on how fast the 40 fF loads
+   follow VIN just above Vt. Fix (in the bench): `both_on_during_ramp` counts overlaps with VIN >=
+   1.0 V, above the HV thresholds at every corner (0.45-0.77 V) and below where the rest of the
+   regulator is biased. `phase2_from_vin_v` reports the VIN from which the state is phase 2 for
+   good. All of them are 0.85 V or lower, so the state is defined before the check starts.
+
+Tried and not kept: a NAND latch fed directly by A and B, one stage shorter than the NOR latch.
+Its slow/fast dead-time ratio was 3.9, against 3.6 for the NOR latch, so it gave no gain over
+the NOR latch that the architecture names.

@@ -1,4 +1,4 @@
-# Design notes: chopper clock path (`clkin`, `lvlshift`, bench `blk_lvlshift`)
+# clkin and lvlshift: block notes
 
 The figures come from `signoff sim records/records.toml blk_lvlshift --corner ...` (ngspice,
 schematics with estimated wire loads). The bench was first run through signoff/ldo.toml, with the
@@ -96,7 +96,8 @@ Runs outside the bench, once, with the same netlists:
 - Device voltages, every device of both cells over the clocked and start-up runs (copies 1-4).
   LV: at most 1.34 V (limit 1.65 V). HV at fast_hot: at most 3.705 V, for about 0.1 ns at edges.
   E1D/E2D overshoot VIN by about 0.1 V, coupled from the NOR's internal node through the 3/0.5 um
-  series PMOS. P1B/P2B overshoot by 0.07 V, and P1/P2 undershoot GND by about 0.07 V.
+  series PMOS. P1B/P2B overshoot by 0.07 V and P1/P2 undershoot GND by 0.04 V. Internal nodes
+  (NA/NB, N1/N2, E1D/E2D) dip to -0.1 V. A and B stay above -0.063 V.
   At the ss, -40 C, 3.6 V, vclk 1.08 V crossing, the NOR's internal series node (X1/X2) is left
   floating at -0.29 V for as long as the slow shifter there delays NB/NA (about 2 ns).
   MP1A/MP2A then see 3.885 V drain-source. These are 3% (fast_hot) and 8% (crossing) above the
