@@ -6,9 +6,9 @@
    30 us, as in benches/reg.sp), since the operating point at VIN does not converge everywhere.
 2. trim/trim.py turns that one VOUT into a code.
 3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
-   draw), one run: code 0 at 0 mA, the load stepped to 10 mA, then the trimmed code at 10 mA
-   and the load stepped back to 0 mA. error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the
-   trimmed code over both loads; untrimmed_error_pct the same at code 0.
+   draw): code 0 and then the trimmed code, each run at 0 mA and stepped to 10 mA.
+   error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the trimmed code over both loads;
+   untrimmed_error_pct the same at code 0.
 
 Run by signoff as a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own
 decks, works in $SIGNOFF_DIR and exits non-zero when a simulation or a measurement fails.
@@ -43,23 +43,20 @@ echo "vout_v = $&vcal"
 
 POINT = """\
 .param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=0 il1=10m tl1=31u tl2=35.5u k=0 k2={code} tk=33.5u
+.param cklo=0 ckhi=1 tck=30u il0=0 il1=10m tl1=31u tl2=1 k={code} k2={code} tk=1
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .control
 set num_threads=1
 save v(vout)
-* clock from 30 us; code 0: 0 mA to 31 us, 10 mA from 32 us; code k from 33.5 us;
-* 0 mA again from 36.5 us; each figure the mean of 10 whole periods (0.5 us)
-tran 1n 38u
-meas tran u0 avg v(vout) from=30.5u to=31u
-meas tran u10 avg v(vout) from=33u to=33.5u
-meas tran t10 avg v(vout) from=35u to=35.5u
-meas tran t0 avg v(vout) from=37.5u to=38u
-echo "code0_0ma_v = $&u0"
-echo "code0_10ma_v = $&u10"
-echo "trimmed_10ma_v = $&t10"
-echo "trimmed_0ma_v = $&t0"
+* clock from 30 us; 0 mA to 31 us, 10 mA from 32 us (the step up recovers within 1 us; a step
+* down would leave VOUT high for long, since only the bleed and the divider discharge it);
+* each figure the mean of 10 whole periods (0.5 us)
+tran 1n 34u
+meas tran v0 avg v(vout) from=30.5u to=31u
+meas tran v10 avg v(vout) from=33.5u to=34u
+echo "vout_0ma_v = $&v0"
+echo "vout_10ma_v = $&v10"
 .endc
 .end
 """
@@ -121,18 +118,20 @@ def main():
     if "vout_v" not in cal:
         raise RuntimeError("calibration printed no vout_v")
     code = trim.code_for(cal["vout_v"], TARGET_V)
-    point = run("point", POINT.format(root=ROOT, code=code))
-    names = ("code0_0ma_v", "code0_10ma_v", "trimmed_0ma_v", "trimmed_10ma_v")
-    missing = [name for name in names if name not in point]
-    if missing:
-        raise RuntimeError(f"the point run printed no {', '.join(missing)}")
+    untrimmed = run("code0", POINT.format(root=ROOT, code=0))
+    trimmed = run("trimmed", POINT.format(root=ROOT, code=code))
+    for f in (untrimmed, trimmed):
+        if "vout_0ma_v" not in f or "vout_10ma_v" not in f:
+            raise RuntimeError("a point run printed no output voltage")
     print(f"cal_vout_v = {cal['vout_v']:.6f}")
     print(f"trim_code = {code}")
-    for name in names:
-        print(f"{name} = {point[name]:.6f}")
-    print(f"error_pct = {error_pct([point['trimmed_0ma_v'], point['trimmed_10ma_v']]):.4f}")
+    print(f"code0_0ma_v = {untrimmed['vout_0ma_v']:.6f}")
+    print(f"code0_10ma_v = {untrimmed['vout_10ma_v']:.6f}")
+    print(f"trimmed_0ma_v = {trimmed['vout_0ma_v']:.6f}")
+    print(f"trimmed_10ma_v = {trimmed['vout_10ma_v']:.6f}")
+    print(f"error_pct = {error_pct([trimmed['vout_0ma_v'], trimmed['vout_10ma_v']]):.4f}")
     print("untrimmed_error_pct = "
-          f"{error_pct([point['code0_0ma_v'], point['code0_10ma_v']]):.4f}")
+          f"{error_pct([untrimmed['vout_0ma_v'], untrimmed['vout_10ma_v']]):.4f}")
 
 
 if __name__ == "__main__":

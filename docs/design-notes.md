@@ -182,3 +182,12 @@ blocks existed.
 Tried and not kept: a NAND latch fed directly by A and B, one stage shorter than the NOR latch.
 Its slow/fast dead-time ratio was 3.9, against 3.6 for the NOR latch, so it gave no gain over
 the NOR latch that the architecture names.
+
+## trim bench: a 0 mA reading taken after a load release
+- Seen: a trial of the trim bench with one point run (code 0 at 0 and 10 mA, then the trimmed
+  code at 10 mA and back to 0 mA) at tt, 125 C, VIN 1.6 V (23:28-23:39): the trimmed 0 mA
+  reading was 1.2415 V, 3.5 % high.
+- Cause: after the 10 to 0 mA release VOUT overshoots, and only the bleed and the divider
+  (about 60 uA into 140 pF) pull it back: some 0.4 mV per us. The loop cannot sink current.
+- Fix: two point runs again, each at 0 mA first and then stepped up to 10 mA. The release
+  overshoot itself is the `step` bench's overshoot_mv.
