@@ -43,7 +43,35 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
+loads; nothing is extracted yet). "CI" is the clean-clone run of `.ci/run` on commit 8fde16b
+started 2026-12-22 23:40 (its `signoff run` had finished `reg` and 17 of the 40 trim commands
+when this table was written); the other figures are single benches at one corner
+(`signoff sim signoff/ldo.toml BENCH --corner C`) on the same cells, at the time given, and
+are not sign-off figures. signoff/pending lists every row that is not met or not seen met.
+
+| row | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2009 V | 1.1993 V | CI |
+| output_error: after the 27 C trim, worst of 0 and 10 mA (at VIN 1.6 / 3.6 V, -40 / 27 / 125 C) | <= 1 % | 0.32 / 0.15 % (-40 C), 0.32 % / no value (27 C), 0.60 / 0.39 % (125 C) | 1.54 / 0.21 % (-40 C), 1.59 % / ... (27 C) | not yet | CI (partial) |
+| dropout at 10 mA | <= 250 mV | | 112.9 mV | | 00:08 |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.1 deg | no value (operating point) | 69.9 deg | 22:10, 22:44 |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 22:44 |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.2 mV | | | 21:33 |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.6 uVrms | no value (operating point) | | 22:12 |
+| iq at no load | <= 150 uA | 115.6 uA | | | 21:33 |
+| ripple at 10 mA (stretch) | <= 5 mVpp | 6.5 mVpp | | | 21:33 |
+| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | 21:33, 22:44, 23:08 |
+| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | same runs |
+| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 23:19 |
+| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 23:19 |
+| model_psrr, logic_bench, logic_reset, flow_* | | not built | | | |
+
+Also printed (no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the LV
+devices): 2.063 V at tt, 1.2005 V at slow_cold, 2.324 V at fast_hot; stab's loop gain at fclk
+-21.1 dB (tt), -20.6 dB (fast_hot); D1 record (chopper running minus frozen): +0.025 % at
+VIN 1.6 V, -0.24 % at 3.6 V (tt). Single runs before 23:00 predate the last change of VREF's series resistor
+(D5), and those before 22:20 also the last level-shifter netlist; all times are 2026-12-22/23.
 
 ## Use
 
@@ -57,4 +85,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
   what CI (`.ci/run`) runs.
 - `make record-d1`: the D1/D5 record (chopper running against frozen), outside CI.
 
-CI_TIME_TABLE
+## CI time (D9)
+
+Measured on this machine (8 cores): a chopped transient of the whole circuit costs about
+40 s per simulated us at reltol 1e-3 with several runs side by side (70 s at 1e-4). Each
+transient bench starts from VIN = 0 and settles for 30 us with the clock held, then runs
+4-7.5 us chopped. In the CI run above: `reg` took about 4 min per corner (the three side by
+side); a trim command (calibration plus two point runs) about 14 min, eight side by side, and
+there are 40 of them (output_error 18, output_error_mismatch 20, output_error_vref 2), so the
+trim rows alone take about 70 min of CI. The whole run is longer than the 30 minutes the
+specification aims at; the total had not been measured when this was written.
