@@ -59,7 +59,7 @@ are not sign-off figures. signoff/pending lists every row that is not met or not
 | psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 22:44 |
 | undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.2 mV | | | 21:33 |
 | noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.6 uVrms | no value (operating point) | | 22:12 |
-| iq at no load | <= 150 uA | 115.6 uA | | | 21:33 |
+| iq at no load | <= 150 uA | 120.0 uA | | | 00:15 |
 | ripple at 10 mA (stretch) | <= 5 mVpp | 6.5 mVpp | | | 21:33 |
 | startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | 21:33, 22:44, 23:08 |
 | bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | same runs |
