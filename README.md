@@ -46,14 +46,15 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
 loads; nothing is extracted yet). "CI" is the clean-clone run of `.ci/run` on commit 8fde16b
 started 2026-12-22 23:40 (its `signoff run` had finished `reg` and 17 of the 40 trim commands
-when this table was written); the other figures are single benches at one corner
+when this table was written; "aborted": the point run stopped at the load step, a transient
+time-step failure); the other figures are single benches at one corner
 (`signoff sim signoff/ldo.toml BENCH --corner C`) on the same cells, at the time given, and
 are not sign-off figures. signoff/pending lists every row that is not met or not seen met.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2009 V | 1.1993 V | CI |
-| output_error: after the 27 C trim, worst of 0 and 10 mA (at VIN 1.6 / 3.6 V, -40 / 27 / 125 C) | <= 1 % | 0.32 / 0.15 % (-40 C), 0.32 % / no value (27 C), 0.60 / 0.39 % (125 C) | 1.54 / 0.21 % (-40 C), 1.59 % / ... (27 C) | not yet | CI (partial) |
+| output_error: after the 27 C trim, worst of 0 and 10 mA (VIN 1.6 / 3.6 V at -40, 27, 125 C) | <= 1 % | 0.32 / 0.15 %, 0.32 % / aborted, 0.60 / 0.39 % | 1.54 / 0.21 %, 1.59 % / aborted, 2.43 / 0.26 % | 0.04 / 0.15 %, 0.05 / 0.15 %, 0.65 % / not yet | CI (partial) |
 | dropout at 10 mA | <= 250 mV | | 112.9 mV | | 00:08 |
 | phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.1 deg | no value (operating point) | 69.9 deg | 22:10, 22:44 |
 | psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 22:44 |

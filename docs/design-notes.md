@@ -193,14 +193,15 @@ the NOR latch that the architecture names.
   overshoot itself is the `step` bench's overshoot_mv.
 
 ## Output error at 1.6 V, slow corner (open)
-- Seen: CI run of 8fde16b, trim rows: after the 27 C trim, 1.54 % at slow_cold, -40 C, VIN 1.6 V
-  and 1.59 % at slow_cold, 27 C, 1.6 V, against 1 %; at tt the worst was 0.60 % (125 C, 1.6 V).
+- Seen: CI run of 8fde16b, trim rows: after the 27 C trim, at slow_cold and VIN 1.6 V 1.54 %
+  (-40 C), 1.59 % (27 C) and 2.43 % (125 C), against 1 %; at tt the worst was 0.60 % and at
+  fast_hot 0.65 % (125 C, 1.6 V).
 - Cause: not yet taken apart; the code-0 readings at 1.6 V fall between 0 and 10 mA by more
   than the 0.3 % line-plus-load budget (at tt, 125 C: 1.2075 V at 0 mA, 1.1891 V at 10 mA in a
   trial run), which points at the pass device near dropout and the loop gain left there.
 - Open: listed in signoff/pending.
 
 ## trim bench: a point run that aborted at the load step (open)
-- Seen: CI run of 8fde16b, trim at tt, 27 C, VIN 3.6 V: the code-0 point run stopped ("tran
-  simulation(s) aborted") just after the 0 to 10 mA step began at 31 us.
+- Seen: CI run of 8fde16b, trim at 27 C, VIN 3.6 V, at tt and at slow_cold: the code-0 point
+  run stopped ("tran simulation(s) aborted") just after the 0 to 10 mA step began at 31 us.
 - Open: the bench fails that point, as it must; listed under output_error in signoff/pending.
