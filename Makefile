@@ -45,7 +45,10 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to docs/review.md with the run that made them)
-.PHONY: record-d1
+.PHONY: record-d1 record-trim-vref
 record-d1: netlists logic
 	signoff sim records/records.toml d1 --corner tt --at vdd=1.6
 	signoff sim records/records.toml d1 --corner tt --at vdd=3.6
+
+record-trim-vref: netlists logic
+	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03

@@ -32,11 +32,11 @@ tester.
   level connects SEL_N31..SEL_N0 by name.
 - Rows of the project's own configuration (signoff/ldo.toml): ``trim_codes`` (VOUT of the
   whole circuit at all 32 codes against the tap formula, relative to code 0, at most 0.15 %),
-  ``trim_steps_min`` (least adjacent step at least 0.2 %), both from bench ``codes``, and
-  ``output_error_vref`` (the trim bench with VREF 3 % high and 3 % low, held to 1 % at the
-  corner's VIN 3.3 V), all at tt. Their figures are in the README's results table, from the CI run.
+  ``trim_steps_min`` (least adjacent step at least 0.2 %), both from bench ``codes``, at tt.
+  The trim with VREF 3 % high and 3 % low is a record outside CI (``make record-trim-vref``,
+  held to 1 %); CI's time left no room for its two trim runs. Their figures are in the README's results table, from the CI run.
 - Status: fixed for the code map: ``codes`` at tt (2026-12-22 23:19): all 32 codes in order,
-  0.085 % worst from the formula, least step 0.242 %. ``output_error_vref`` first runs in CI
-  and stays in ``signoff/pending`` until it is seen met.
+  0.085 % worst from the formula, least step 0.242 %. The VREF record has not been run
+  yet (listed in ``signoff/pending``).
 - Block run: ``blk_fbdiv`` (fbdiv with the synthesised decoder, all 32 codes, at tt,
   slow_cold and fast_hot): worst tap error 0.087 % of VOUT, steps 0.251-0.271 %, monotonic.

@@ -46,7 +46,7 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
 loads; nothing is extracted yet). "CI" is the clean-clone run of `.ci/run` on commit 8fde16b
 started 2026-12-22 23:40, still running at 00:25 (its `signoff run` had finished `reg` and 17 of the 18 output_error trim commands
-when this table was written; "aborted": the point run stopped at the load step, a transient
+when this table was written; that run still held the VREF row, since moved to a record; "aborted": the point run stopped at the load step, a transient
 time-step failure); the other figures are single benches at one corner
 (`signoff sim signoff/ldo.toml BENCH --corner C`) on the same cells, at the time given, and
 are not sign-off figures. signoff/pending lists every row that is not met or not seen met.
@@ -85,6 +85,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `make check`: the unit tests, then `signoff run` on each configuration in signoff/. This is
   what CI (`.ci/run`) runs.
 - `make record-d1`: the D1/D5 record (chopper running against frozen), outside CI.
+- `make record-trim-vref`: the one-point trim with VREF 3 % high and low, outside CI.
 
 ## CI time (D9)
 
@@ -93,6 +94,7 @@ Measured on this machine (8 cores): a chopped transient of the whole circuit cos
 transient bench starts from VIN = 0 and settles for 30 us with the clock held, then runs
 4-7.5 us chopped. In the CI run above: `reg` took about 4 min per corner (the three side by
 side); a trim command (calibration plus two point runs) about 14 min, eight side by side, and
-there are 40 of them (output_error 18, output_error_mismatch 20, output_error_vref 2), so the
-trim rows alone take about 70 min of CI. The whole run is longer than the 30 minutes the
+there are 38 of them (output_error 18, output_error_mismatch 20), so the trim rows alone take
+about 65 min of CI. The trim with VREF 3 % off (review case 2) was moved out of CI to a record
+(`make record-trim-vref`) for this reason. The whole run is longer than the 30 minutes the
 specification aims at; the total had not been measured when this was written.
