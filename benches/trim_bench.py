@@ -34,8 +34,8 @@ CAL = """\
 .control
 set num_threads=1
 save v(vout)
-tran 1n 32u
-meas tran vcal avg v(vout) from=31u to=32u
+tran 1n 31u
+meas tran vcal avg v(vout) from=30.5u to=31u
 echo "vout_v = $&vcal"
 .endc
 .end
@@ -49,12 +49,12 @@ POINT = """\
 .control
 set num_threads=1
 save v(vout)
-* clock from 30 us; 0 mA to 31 us, 10 mA from 32 us (the step up recovers within 1 us; a step
-* down would leave VOUT high for long, since only the bleed and the divider discharge it);
-* each figure the mean of 10 whole periods (0.5 us)
-tran 1n 34u
+* clock from 30 us; 0 mA to 31 us, 10 mA from 32 us (a step down would leave VOUT high for
+* long, since only the bleed and the divider discharge it); each figure the mean of 10 whole
+* periods (0.5 us), the 10 mA one from 0.5 us after the step
+tran 1n 33u
 meas tran v0 avg v(vout) from=30.5u to=31u
-meas tran v10 avg v(vout) from=33.5u to=34u
+meas tran v10 avg v(vout) from=32.5u to=33u
 echo "vout_0ma_v = $&v0"
 echo "vout_10ma_v = $&v10"
 .endc

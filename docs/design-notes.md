@@ -205,3 +205,11 @@ the NOR latch that the architecture names.
 - Seen: CI run of 8fde16b, trim at 27 C, VIN 3.6 V, at tt and at slow_cold: the code-0 point
   run stopped ("tran simulation(s) aborted") just after the 0 to 10 mA step began at 31 us.
 - Open: the bench fails that point, as it must; listed under output_error in signoff/pending.
+
+## CI time: the trim rows (D9)
+- Seen: CI run of 8fde16b: 18 trim commands in about 40 min with eight side by side, so the
+  38 of them and the other benches would take the whole run close to CI's 120-minute limit.
+- Fix, in part: the VREF 3 % trim case became a record outside CI, and each trim transient
+  averages 10 whole periods (0.5 us) instead of 20: calibration over 30.5-31 us, the 10 mA
+  reading 0.5 us after the step's 1 us edge (a reading taken before the loop has settled can
+  only read low, so it can only fail a point, not pass one). Not re-run before this commit.
