@@ -211,5 +211,6 @@ the NOR latch that the architecture names.
   38 of them and the other benches would take the whole run close to CI's 120-minute limit.
 - Fix, in part: the VREF 3 % trim case became a record outside CI, and each trim transient
   averages 10 whole periods (0.5 us) instead of 20: calibration over 30.5-31 us, the 10 mA
-  reading 0.5 us after the step's 1 us edge (a reading taken before the loop has settled can
-  only read low, so it can only fail a point, not pass one). Not re-run before this commit.
+  reading 0.5 us after the step's 1 us edge. Whether the loop has settled by then was not
+  checked: an unsettled reading is low, which can move the error either way. Not re-run
+  before this commit; the CI figures in the README come from the longer windows.
