@@ -92,9 +92,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 Measured on this machine (8 cores): a chopped transient of the whole circuit costs about
 40 s per simulated us at reltol 1e-3 with several runs side by side (70 s at 1e-4). Each
 transient bench starts from VIN = 0 and settles for 30 us with the clock held, then runs
-4-7.5 us chopped. In the CI run above: `reg` took about 4 min per corner (the three side by
-side); a trim command (calibration plus two point runs) about 14 min, eight side by side, and
-there are 38 of them (output_error 18, output_error_mismatch 20), so the trim rows alone take
-about 65 min of CI. The trim with VREF 3 % off (review case 2) was moved out of CI to a record
-(`make record-trim-vref`) for this reason. The whole run is longer than the 30 minutes the
+1-7.5 us chopped. In the CI run above: `reg` took about 4 min per corner (the three side by
+side); the trim commands (calibration plus two point runs, then with 2 + 4 + 4 us chopped)
+finished at about 0.45 a minute with eight side by side. Since then the trim with VREF 3 % off
+(review case 2) has left CI for a record (`make record-trim-vref`), and the trim transients
+average 10 periods instead of 20 (1 + 3 + 3 us chopped), which should bring the 38 trim
+commands (output_error 18, output_error_mismatch 20) to about an hour of CI; not yet measured. The whole run is longer than the 30 minutes the
 specification aims at; the total had not been measured when this was written.
