@@ -1,7 +1,7 @@
 * dropout: VIN swept down at 10 mA, chopper held (CLK low): VOUT(VIN 1.8 V) is the regulated
 * value; dropout_mv = VIN - VOUT where VOUT has fallen to 0.99 of it.
 .param vin0=1.8 vin1=1.8 tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=0 ckhi=0 tck=10n il0=10m il1=10m tl1=1 tl2=2 k=0 k2=0 tk=1
+.param cklo=0 ckhi=0 tck=10n il0=10m il1=10m tl1=1 tl2=2 k=0
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

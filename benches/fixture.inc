@@ -6,7 +6,7 @@
 *   cklo, ckhi, tck        CLK levels in units of vclk: 0/1 runs the chopper from tck on (CLK low
 *                          before); 1/1 or 0/0 holds it
 *   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2
-*   k, k2, tk              trim code -16..15 (two's complement on TRIM4..TRIM0), k2 from tk on
+*   k                      trim code -16..15 (two's complement on TRIM4..TRIM0)
 .param kk = {k < 0 ? k + 32 : k}
 VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1}) AC {acvin}
 RVIN vin_s vin 0.2
@@ -21,14 +21,11 @@ BHI hi 0 V = min({vclk}, v(vout) + 0.2)
 VCLKN clk_n 0 PULSE({cklo} {ckhi} {tck} 1n 1n {0.5/fclk - 1n} {1/fclk})
 BCLK clk_s 0 V = v(clk_n) * v(hi)
 RCLK clk_s clk 1k
-* TRIM: code k, then code k2 from tk on (a 1 ns ramp between the two)
-.param kk2 = {k2 < 0 ? k2 + 32 : k2}
-BSW sw 0 V = min(1, max(0, (time - {tk}) / 1n))
-BT4 t4_s 0 V = v(hi) * ({floor(kk / 16) - 2 * floor(kk / 32)} * (1 - v(sw)) + {floor(kk2 / 16) - 2 * floor(kk2 / 32)} * v(sw))
-BT3 t3_s 0 V = v(hi) * ({floor(kk / 8) - 2 * floor(kk / 16)} * (1 - v(sw)) + {floor(kk2 / 8) - 2 * floor(kk2 / 16)} * v(sw))
-BT2 t2_s 0 V = v(hi) * ({floor(kk / 4) - 2 * floor(kk / 8)} * (1 - v(sw)) + {floor(kk2 / 4) - 2 * floor(kk2 / 8)} * v(sw))
-BT1 t1_s 0 V = v(hi) * ({floor(kk / 2) - 2 * floor(kk / 4)} * (1 - v(sw)) + {floor(kk2 / 2) - 2 * floor(kk2 / 4)} * v(sw))
-BT0 t0_s 0 V = v(hi) * ({kk - 2 * floor(kk / 2)} * (1 - v(sw)) + {kk2 - 2 * floor(kk2 / 2)} * v(sw))
+BT4 t4_s 0 V = v(hi) * {floor(kk / 16) - 2 * floor(kk / 32)}
+BT3 t3_s 0 V = v(hi) * {floor(kk / 8) - 2 * floor(kk / 16)}
+BT2 t2_s 0 V = v(hi) * {floor(kk / 4) - 2 * floor(kk / 8)}
+BT1 t1_s 0 V = v(hi) * {floor(kk / 2) - 2 * floor(kk / 4)}
+BT0 t0_s 0 V = v(hi) * {kk - 2 * floor(kk / 2)}
 RT4 t4_s t4 1k
 RT3 t3_s t3 1k
 RT2 t2_s t2 1k

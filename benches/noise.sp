@@ -4,7 +4,7 @@
 * fclk, so their flicker coefficients are zeroed here and their white noise stays. Unchopped
 * devices (cascodes, tail, bias, divider, pass) keep all their noise. The worse phase is printed.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=1 acinj=0
-.param cklo=1 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0 k2=0 tk=1
+.param cklo=1 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

@@ -1,7 +1,7 @@
 * psrr: AC on VIN, 1 kHz, chopper held with CLK high and with CLK low, loads 0 and 10 mA.
 * Prints the worst (least) rejection -20 log|vout/vin| over the four cases.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=1 acinj=0
-.param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 k2=0 tk=1
+.param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

@@ -2,7 +2,7 @@
 * with CLK high and with CLK low, loads 0, 0.1, 1, 10 mA. T = -v(vout)/v(vsns).
 * Prints the worst phase margin, and the least UGF, least gain margin, largest gain at fclk.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=0 acinj=1
-.param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 k2=0 tk=1
+.param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

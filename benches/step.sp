@@ -2,7 +2,7 @@
 * against the VOUT averaged over whole periods before the step; chopping ripple (peak to peak)
 * over whole periods at 10 mA.
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=35u k=0 k2=0 tk=1
+.param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=35u k=0
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

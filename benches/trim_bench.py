@@ -28,7 +28,7 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 CAL = """\
 .param vin0=0 vin1=3.3 tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0 k2=0 tk=1
+.param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .control
@@ -43,7 +43,7 @@ echo "vout_v = $&vcal"
 
 POINT = """\
 .param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=0 il1=10m tl1=31u tl2=1 k={code} k2={code} tk=1
+.param cklo=0 ckhi=1 tck=30u il0=0 il1=10m tl1=31u tl2=1 k={code}
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .control
