@@ -34,8 +34,8 @@ CAL = """\
 .control
 set num_threads=1
 save v(vout)
-tran 1n 31u
-meas tran vcal avg v(vout) from=30.5u to=31u
+tran 1n 32u
+meas tran vcal avg v(vout) from=31u to=32u
 echo "vout_v = $&vcal"
 .endc
 .end
@@ -51,10 +51,11 @@ set num_threads=1
 save v(vout)
 * clock from 30 us; 0 mA to 31 us, 10 mA from 32 us (a step down would leave VOUT high for
 * long, since only the bleed and the divider discharge it); each figure the mean of 10 whole
-* periods (0.5 us), the 10 mA one from 0.5 us after the step
-tran 1n 33u
+* periods (0.5 us), the 10 mA one from 1.5 us after the step (0.5 us was too early: 1.1403 V
+* against 1.1929 V settled, at tt, 125 C, VIN 1.6 V)
+tran 1n 34u
 meas tran v0 avg v(vout) from=30.5u to=31u
-meas tran v10 avg v(vout) from=32.5u to=33u
+meas tran v10 avg v(vout) from=33.5u to=34u
 echo "vout_0ma_v = $&v0"
 echo "vout_10ma_v = $&v10"
 .endc

@@ -95,7 +95,7 @@ transient bench starts from VIN = 0 and settles for 30 us with the clock held, t
 1-7.5 us chopped. In the CI run above: `reg` took about 4 min per corner (the three side by
 side); the trim commands (calibration plus two point runs, then with 2 + 4 + 4 us chopped)
 finished at about 0.45 a minute with eight side by side. Since then the trim with VREF 3 % off
-(review case 2) has left CI for a record (`make record-trim-vref`), and the trim transients
-average 10 periods instead of 20 (1 + 3 + 3 us chopped), which should bring the 38 trim
-commands (output_error 18, output_error_mismatch 20) to about an hour of CI; not yet measured. The whole run is longer than the 30 minutes the
+(review case 2) has left CI for a record (`make record-trim-vref`), leaving 38 trim commands
+(output_error 18, output_error_mismatch 20): about 85 min for them and the remaining benches
+by that rate, within CI's 120 minutes but far over the 30 minutes aimed at; not yet measured. The whole run is longer than the 30 minutes the
 specification aims at; the total had not been measured when this was written.

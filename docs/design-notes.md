@@ -208,9 +208,10 @@ the NOR latch that the architecture names.
 
 ## CI time: the trim rows (D9)
 - Seen: CI run of 8fde16b: 18 trim commands in about 40 min with eight side by side, so the
-  38 of them and the other benches would take the whole run close to CI's 120-minute limit.
-- Fix, in part: the VREF 3 % trim case became a record outside CI, and each trim transient
-  averages 10 whole periods (0.5 us) instead of 20: calibration over 30.5-31 us, the 10 mA
-  reading 0.5 us after the step's 1 us edge. Whether the loop has settled by then was not
-  checked: an unsettled reading is low, which can move the error either way. Not re-run
-  before this commit; the CI figures in the README come from the longer windows.
+  40 of them and the other benches would take the whole run close to CI's 120-minute limit.
+- Tried: averaging 10 periods instead of 20 and reading 10 mA 0.5 us after the step's edge. A
+  trial at tt, 125 C, VIN 1.6 V (00:26-00:41) read 1.1403 V at 10 mA against 1.1929 V from the
+  longer window: the loop had not settled, and the calibration moved by 0.26 mV, enough to
+  change the code from 1 to 0 at this point, which sits near a code boundary.
+- Fix: the transients are back to the windows of the CI run (calibration 31-32 us, 10 mA
+  reading 33.5-34 us); the VREF 3 % trim case became a record outside CI, two commands fewer.
