@@ -54,7 +54,7 @@ are not sign-off figures. signoff/pending lists every row that is not met or not
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2009 V | 1.1993 V | CI |
-| output_error: after the 27 C trim, worst of 0 and 10 mA (VIN 1.6 / 3.6 V at -40, 27, 125 C) | <= 1 % | 0.32 / 0.15 %, 0.32 % / aborted, 0.60 / 0.39 % | 1.54 / 0.21 %, 1.59 % / aborted, 2.43 / 0.26 % | 0.04 / 0.15 %, 0.05 / 0.15 %, 0.65 % / not yet | CI (partial) |
+| output_error: after the 27 C trim, worst of 0 and 10 mA (VIN 1.6 / 3.6 V at -40, 27, 125 C) | <= 1 % | 0.32 / 0.15 %, 0.32 % / aborted, 0.60 / 0.39 % | 1.54 / 0.21 %, 1.59 % / aborted, 2.43 / 0.26 % | 0.04 / 0.15 %, 0.05 / 0.15 %, 0.65 / 0.31 % | CI |
 | dropout at 10 mA | <= 250 mV | | 112.9 mV | | 00:08 |
 | phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.1 deg | no value (operating point) | 69.9 deg | 22:10, 22:44 |
 | psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 22:44 |
@@ -64,6 +64,7 @@ are not sign-off figures. signoff/pending lists every row that is not met or not
 | ripple at 10 mA (stretch) | <= 5 mVpp | 6.5 mVpp | | | 21:33 |
 | startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | 21:33, 22:44, 23:08 |
 | bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | same runs |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.27-0.39 % (-40 C, 1.6 V), one sample failed to simulate and 0.19-0.21 % (-40 C, 3.6 V), 125 C not yet | | | CI (partial) |
 | trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 23:19 |
 | trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 23:19 |
 | model_psrr, logic_bench, logic_reset, flow_* | | not built | | | |
