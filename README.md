@@ -45,7 +45,7 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
 loads; nothing is extracted yet). "CI" is the clean-clone run of `.ci/run` on commit 8fde16b
-started 2026-12-22 23:40, still running at 00:25 (its `signoff run` had finished `reg` and 17 of the 18 output_error trim commands
+started 2026-12-22 23:40, still running at 00:45 (its `signoff run` had finished `reg`, the 18 output_error trim commands and 8 of the 20 mismatch samples
 when this table was written; that run still held the VREF row, since moved to a record; "aborted": the point run stopped at the load step, a transient
 time-step failure); the other figures are single benches at one corner
 (`signoff sim signoff/ldo.toml BENCH --corner C`) on the same cells, at the time given, and
