@@ -1,6 +1,8 @@
 * codes: VOUT of the whole regulator at all 32 trim codes, chopper held (CLK low), 1 mA.
 * One transient walks the codes k = 0..15, -16..-1 (TRIM counts up in binary from 00000), 2 us
-* a code; VOUT is averaged over the last 0.5 us of each slot (the loop settles in < 1 us).
+* a code; VOUT is averaged over the last 0.5 us of each slot. Settling was not checked slot by
+* slot: at the wrap from k = +15 to -16 VOUT must fall 8 % with only the 1 mA load, the bleed and
+* the divider to discharge it, so the k = -16 reading may sit slightly high.
 * Against the tap formula VOUT(k) = 1.2 V (1 + 0.0026 (k + 0.5)) with one common scale, the one
 * that centres the spread of VOUT(k)/formula(k), so that VREF and the amplifier's offset drop
 * out: code_err_max_pct = (max - min) / (max + min) of that ratio. A reversed or shifted tap
@@ -12,7 +14,8 @@ VVREF vref_s 0 {vref}
 RVREF vref_s vref 10
 * LV inputs: high level min(vclk, VOUT + 0.2 V), as in benches/fixture.inc
 BHI hi 0 V = min({vclk}, v(vout) + 0.2)
-VCLK clk 0 0
+VCLK clk_s 0 0
+RCLK clk_s clk 1k
 * TRIM bit b toggles every 2^b slots of 2 us (1 ns edges), through 1 kohm
 VB0 b0 0 PULSE(0 1 2u 1n 1n {2u - 1n} 4u)
 VB1 b1 0 PULSE(0 1 4u 1n 1n {4u - 1n} 8u)
