@@ -2,7 +2,7 @@
 * 1 mA: VOUT with the chopper frozen in each phase (operating points), VOUT averaged over whole
 * periods with it running, and the difference of the running average from the frozen mean.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0
+.param cklo=0 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

@@ -5,7 +5,7 @@
 * plus 5 fF of wire); the demodulator swaps the copy drain (cdd of M2C/M2D) and the NMOS chopper
 * the mirror drain (cdd of M4A/M4B), each plus 5 fF. Printed in ns; the worst is tau_max_ns.
 .param vin0=1.44 vin1=1.44 tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo=1 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0
+.param cklo=1 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

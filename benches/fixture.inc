@@ -5,6 +5,8 @@
 *   acvin, acinj           AC on VIN (psrr) / Middlebrook injection between VOUT and VSNS (stab)
 *   cklo, ckhi, tck        CLK levels in units of vclk: 0/1 runs the chopper from tck on (CLK low
 *                          before); 1/1 or 0/0 holds it
+*   tps, tpe               the clock paused (CLK low, chopper frozen in phase 2) from tps to tpe;
+*                          each inside a low half-period, so that no period is cut (1, 2: none)
 *   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2
 *   k                      trim code -16..15 (two's complement on TRIM4..TRIM0)
 .param kk = {k < 0 ? k + 32 : k}
@@ -19,7 +21,8 @@ RVREF vref_s vref 10
 BHI hi 0 V = min({vclk}, v(vout) + 0.2)
 * CLK: 1 ns edges, the first at tck; before it CLK is at cklo (phase 2 when low)
 VCLKN clk_n 0 PULSE({cklo} {ckhi} {tck} 1n 1n {0.5/fclk - 1n} {1/fclk})
-BCLK clk_s 0 V = v(clk_n) * v(hi)
+VCKEN cken 0 PWL(0 1 {tps} 1 {tps + 1n} 0 {tpe} 0 {tpe + 1n} 1)
+BCLK clk_s 0 V = v(clk_n) * v(hi) * v(cken)
 RCLK clk_s clk 1k
 BT4 t4_s 0 V = v(hi) * {floor(kk / 16) - 2 * floor(kk / 32)}
 BT3 t3_s 0 V = v(hi) * {floor(kk / 8) - 2 * floor(kk / 16)}

@@ -2,13 +2,13 @@
 * Starts from VIN = 0 (an operating point that always converges), VIN ramps to vdd in 2 us with
 * CLK held low (frozen in phase 2), the loop settles, and the clock starts at 30 us.
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0
+.param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
 save v(vout)
-tran 1n 34u
+tran 1n 34u 0 5n
 * frozen VOUT just before the clock starts, then 40 whole periods from 32 us
 meas tran vout_frozen_v avg v(vout) from=28u to=30u
 meas tran vout_v avg v(vout) from=32u to=34u

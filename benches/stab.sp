@@ -2,7 +2,11 @@
 * with CLK high and with CLK low, loads 0, 0.1, 1, 10 mA. T = -v(vout)/v(vsns).
 * Prints the worst phase margin, and the least UGF, least gain margin, largest gain at fclk.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=0 acinj=1
-.param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0
+.param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
+* This bench starts from the operating point at VIN, which did not converge at VIN 3.3 V
+* without more Newton iterations (itl1) and finer gmin and source steps than the defaults
+* (docs/design-notes.md)
+.option itl1=1000 gminsteps=100 srcsteps=100
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

@@ -2,7 +2,7 @@
 * beta-multiplier current (V(NRS)/R, R taken from a replica rppd of the same geometry in this
 * bench, so it follows the corner). Then VIN 0 -> vdd in 1 us: the highest VOUT (D7).
 .param vin0=0 vin1={vdd} tv0=1u tv1=101u acvin=0 acinj=0
-.param cklo=0 ckhi=0 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0
+.param cklo=0 ckhi=0 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 * replica of the bias resistor, 1 V across it

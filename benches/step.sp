@@ -1,20 +1,24 @@
-* step: load 0.1 -> 10 -> 0.1 mA with 1 us edges, chopper running. Undershoot and overshoot
-* against the VOUT averaged over whole periods before the step; chopping ripple (peak to peak)
-* over whole periods at 10 mA.
+* step: load 0.1 -> 10 -> 0.1 mA with 1 us edges, chopper running through both edges.
+* Undershoot and overshoot against the VOUT averaged over whole periods before the step up (the
+* level the release returns to); chopping ripple (peak to peak) over whole periods at
+* 10 mA once the loop has settled.
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=35u k=0
+.param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=43u k=0 tps=35.03u tpe=40.99u
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
 save v(vout)
-* VIN from 0 (ramp 0.1-2.1 us), CLK held low until 30 us (as reg), step up at 32 us, down at 35 us
-tran 1n 37.5u
+* VIN from 0 (ramp 0.1-2.1 us), CLK held low until 30 us (as reg); step up at 32-33 us. The
+* clock pauses (CLK low, chopper frozen) from 35.03 to 40.99 us while the loop settles at 10 mA
+* (at slow_cold it was still 35 mV low 1-2 us after the edge), restarts at 41 us; ripple and
+* the 10 mA level over 42-43 us; step down at 43-44 us with the clock running.
+tran 1n 46u 0 5n
 meas tran v0 avg v(vout) from=31u to=32u
 meas tran vmin min v(vout) from=32u to=35u
-meas tran v10 avg v(vout) from=34u to=35u
-meas tran vmax max v(vout) from=35u to=37.5u
-meas tran rip pp v(vout) from=34u to=35u
+meas tran v10 avg v(vout) from=42u to=43u
+meas tran vmax max v(vout) from=43u to=46u
+meas tran rip pp v(vout) from=42u to=43u
 let undershoot = (v0 - vmin) * 1000
 let overshoot = (vmax - v0) * 1000
 let ripple = rip * 1000

@@ -34,3 +34,47 @@ def test_figures_rejects_garbled_and_conflicting_values():
         trim_bench.figures("vout_v = 1.2x\n")
     with pytest.raises(ValueError):
         trim_bench.figures("vout_v = 1.2\nvout_v = 1.3\n")
+
+
+def _env(monkeypatch, tmp_path, header_text):
+    head = tmp_path / "header.sp"
+    head.write_text(header_text)
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt x a b\nR1 a b 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(head))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    return net
+
+
+HEAD = ".lib m.lib mos_ss\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def test_calibration_key_ignores_the_points_temp_and_vdd(monkeypatch, tmp_path):
+    keys = []
+    for temp, vdd in ((-40, 1.6), (125, 3.6)):
+        _env(monkeypatch, tmp_path, HEAD.format(seed=3, temp=temp, vdd=vdd))
+        keys.append(trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n"))
+    assert keys[0] == keys[1]
+
+
+def test_calibration_key_follows_seed_and_netlist(monkeypatch, tmp_path):
+    net = _env(monkeypatch, tmp_path, HEAD.format(seed=3, temp=27, vdd=1.6))
+    k3 = trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n")
+    _env(monkeypatch, tmp_path, HEAD.format(seed=4, temp=27, vdd=1.6))
+    k4 = trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n")
+    assert k3 != k4
+    net.write_text(".subckt x a b\nR1 a b 2k\n.ends\n")
+    assert trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n") != k4
+
+
+def test_header_without_vdd_line_fails(monkeypatch, tmp_path):
+    _env(monkeypatch, tmp_path, ".temp 27\n")
+    with pytest.raises(RuntimeError):
+        trim_bench.header(27, 3.3)
+
+
+def test_calibration_key_ignores_comment_lines(monkeypatch, tmp_path):
+    _env(monkeypatch, tmp_path, "* slow_cold temp=-40 vdd=1.6\n" + HEAD.format(seed=1, temp=-40, vdd=1.6))
+    a = trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n")
+    _env(monkeypatch, tmp_path, "* slow_cold temp=125 vdd=3.6\n" + HEAD.format(seed=1, temp=125, vdd=3.6))
+    assert trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n") == a

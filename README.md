@@ -44,36 +44,36 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 ## Results
 
 All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
-loads; nothing is extracted yet). "CI" is the clean-clone run of `.ci/run` on commit 8fde16b
-started 2026-12-22 23:40, still running at 00:45 (its `signoff run` had finished `reg`, the 18 output_error trim commands and 8 of the 20 mismatch samples
-when this table was written; that run still held the VREF row, since moved to a record; "aborted": the point run stopped at the load step, a transient
-time-step failure); the other figures are single benches at one corner
-(`signoff sim signoff/ldo.toml BENCH --corner C`) on the same cells, at the time given, and
-are not sign-off figures. signoff/pending lists every row that is not met or not seen met.
+loads; nothing is extracted yet), each from a single bench at one corner
+(`signoff sim signoff/ldo.toml BENCH --corner C`) at the time given (2026-12-22/23), on the
+cells and benches of this commit unless said otherwise; they are not sign-off figures.
+signoff/pending lists every row that is not met or not yet seen met in CI.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2009 V | 1.1993 V | CI |
-| output_error: after the 27 C trim, worst of 0 and 10 mA (VIN 1.6 / 3.6 V at -40, 27, 125 C) | <= 1 % | 0.32 / 0.15 %, 0.32 % / aborted, 0.60 / 0.39 % | 1.54 / 0.21 %, 1.59 % / aborted, 2.43 / 0.26 % | 0.04 / 0.15 %, 0.05 / 0.15 %, 0.65 / 0.31 % | CI |
-| dropout at 10 mA | <= 250 mV | | 112.9 mV | | 00:08 |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.1 deg | no value (operating point) | 69.9 deg | 22:10, 22:44 |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 22:44 |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.2 mV | | | 21:33 |
-| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.6 uVrms | no value (operating point) | | 22:12 |
-| iq at no load | <= 150 uA | 120.0 uA | | | 00:15 |
-| ripple at 10 mA (stretch) | <= 5 mVpp | 6.5 mVpp | | | 21:33 |
-| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | 21:33, 22:44, 23:08 |
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2010 V | 1.1993 V | 03:14, 02:43 (no rshunt), 01:38 (1 ns step cap) |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.14-0.61 % | 0.13-0.45 % | 0.14-0.93 % | 02:13, 03:04, 03:14 |
+| untrimmed_error (stretch): the same at code 0 | <= 4 % | 0.07-0.35 % | 0.07-0.19 % | 0.04-0.66 % | same runs |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | see CI | | | |
+| dropout at 10 mA | <= 250 mV | | 112.9 mV | | 2026-12-22 00:08 (earlier netlist) |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.8 deg | no value (operating point) | 69.9 deg | 02:43-03:12 |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 02:50; fast_hot 2026-12-22 22:44 (earlier netlist) |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | 03:20-03:30 |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.6 uVrms | no value (operating point) | | 2026-12-22 22:12 (earlier netlist) |
+| iq at no load | <= 150 uA | 120.1 uA | | | 02:50 (no rshunt) |
+| ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | 03:20-03:30 |
+| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | 02:50 (no rshunt), 2026-12-22 22:44, 03:14 |
 | bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | same runs |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.27-0.39 % (-40 C, 1.6 V), one sample failed to simulate and 0.19-0.21 % (-40 C, 3.6 V), 125 C not yet | | | CI (partial) |
-| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 23:19 |
-| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 23:19 |
+| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 01:56 |
+| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 01:56 |
 | model_psrr, logic_bench, logic_reset, flow_* | | not built | | | |
 
-Also printed (no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the LV
-devices): 2.063 V at tt, 1.2005 V at slow_cold, 2.324 V at fast_hot; stab's loop gain at fclk
--21.1 dB (tt), -20.6 dB (fast_hot); D1 record (chopper running minus frozen): +0.025 % at
-VIN 1.6 V, -0.24 % at 3.6 V (tt). Single runs before 23:00 predate the last change of VREF's series resistor
-(D5), and those before 22:20 also the last level-shifter netlist; all times are 2026-12-22/23.
+"no rshunt": a run made while the simulator option rshunt was briefly left out of the
+transient benches, and their load ramped up with VIN (docs/design-notes.md); "1 ns step cap": before the 5 ns cap. Also printed
+(no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the LV devices):
+2.064 V at tt, 2.324 V at fast_hot; stab's loop gain at fclk -21.0 dB (tt), -20.5 dB
+(fast_hot); D1 record (chopper running minus frozen): +0.025 % at VIN 1.6 V, -0.24 % at 3.6 V
+(tt, 2026-12-22 23:05).
 
 ## Use
 
@@ -90,13 +90,14 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## CI time (D9)
 
-Measured on this machine (8 cores): a chopped transient of the whole circuit costs about
-40 s per simulated us at reltol 1e-3 with several runs side by side (70 s at 1e-4). Each
-transient bench starts from VIN = 0 and settles for 30 us with the clock held, then runs
-1-7.5 us chopped. In the CI run above: `reg` took about 4 min per corner (the three side by
-side); the trim commands (calibration plus two point runs, then with 2 + 4 + 4 us chopped)
-finished at about 0.45 a minute with eight side by side. Since then the trim with VREF 3 % off
-(review case 2) has left CI for a record (`make record-trim-vref`), leaving 38 trim commands
-(output_error 18, output_error_mismatch 20): about 85 min for them and the remaining benches
-by that rate, within CI's 120 minutes but far over the 30 minutes aimed at; not yet measured. The whole run is longer than the 30 minutes the
-specification aims at; the total had not been measured when this was written.
+Measured on this machine (8 cores). Every transient bench starts from VIN = 0 and settles for
+30 us with the clock held, then runs chopped. With the time step capped at 5 ns (the
+simulator's default cap was the 1 ns print step) the frozen settling costs about 30 s and a
+chopped microsecond about 30 s; `reg` takes about 2.5 min a corner (it took 4 min before the
+cap). A trim command is a calibration (shared by the points of one corner and mismatch sample)
+and two point runs of 3.5 us chopped each: the six points of one corner took 8 min on six
+cores (2026-12-23 02:13-03:22 runs). CI runs 38 trim commands (output_error 18,
+output_error_mismatch 20); the benches at slow_cold whose operating point does not converge
+(stab, psrr, noise) each spend up to their 30-minute limit failing. The whole run's time is
+not yet measured on this commit; it is expected to be longer than the 30 minutes the
+specification aims at.

@@ -51,6 +51,12 @@ blocks existed.
 - Fix: the simulator option rshunt = 1e12 (1 Tohm from every node to ground, a few pA a node),
   and .nodeset starting guesses for the loop's main nodes in benches/fixture.inc (written
   relative to VIN; guesses only, not forced). The held-high tt case then converged in 1.3 s.
+- Seen again (2026-12-23 01:56): `stab` at tt (VIN 3.3 V, CLK held high) failed its operating
+  point after the later level-shifter and VREF-resistor changes, while `psrr` at VIN 1.8 and
+  3.6 V converged. Fix: the decks that start from the operating point at VIN set itl1 = 1000,
+  gminsteps = 100 and srcsteps = 100; with them the direct Newton solve converged in 2 s, and
+  `stab` gave 71.8 deg at tt and 69.9 deg at fast_hot (02:56-03:00 runs). At slow_cold the
+  same `stab` still failed every operating point (02:43-03:12, 29 min).
 
 ## Whole circuit: simulation time (D9)
 - Seen: `reg` at tt took 6 min 55 s for 6 us of chopped transient (about 70 s per simulated us
@@ -192,19 +198,39 @@ the NOR latch that the architecture names.
 - Fix: two point runs again, each at 0 mA first and then stepped up to 10 mA. The release
   overshoot itself is the `step` bench's overshoot_mv.
 
-## Output error at 1.6 V, slow corner (open)
+## Output error at 1.6 V, slow corner: a 10 mA reading taken before the loop had settled
 - Seen: CI run of 8fde16b, trim rows: after the 27 C trim, at slow_cold and VIN 1.6 V 1.54 %
-  (-40 C), 1.59 % (27 C) and 2.43 % (125 C), against 1 %; at tt the worst was 0.60 % and at
-  fast_hot 0.65 % (125 C, 1.6 V).
-- Cause: not yet taken apart; the code-0 readings at 1.6 V fall between 0 and 10 mA by more
-  than the 0.3 % line-plus-load budget (at tt, 125 C: 1.2075 V at 0 mA, 1.1891 V at 10 mA in a
-  trial run), which points at the pass device near dropout and the loop gain left there.
-- Open: listed in signoff/pending.
+  (-40 C), 1.59 % (27 C) and 2.43 % (125 C), against 1 %; the code-0 readings fell between 0
+  and 10 mA by 23-35 mV (single trim run at slow_cold, 2026-12-23 01:38-01:44).
+- Cause: the measurement. A run of the code-0 point at slow_cold, 125 C, 1.6 V carried on to
+  40 us (01:51-01:58) showed VOUT 1.1675 V over 33.5-34 us, 1.5 us after the 0 -> 10 mA edge,
+  1.1999 V at 36 us and 1.2005 V from 37 us on: with GATE near 0.61 V the amplifier recovers
+  from the step slowly, and the bench read the recovery, not the settled output.
+- Fix: the point run pauses the clock (CLK low, chopper frozen) from 31.53 to 38.99 us while
+  the load steps at 32-33 us and the loop settles, restarts it at 39 us and reads 10 mA over
+  40-41 us. At that point (02:12-02:21 run) the 10 mA reading is 1.20046 V; 39.5-40, 40-41 and
+  41-42 us agree to 42 uV. The 0 mA reading (30.5-31.5 us) is 1.20225 V; its two halves differ by
+  0.4 mV, so it is still moving slightly 0.5-1.5 us after the clock starts.
 
-## trim bench: a point run that aborted at the load step (open)
-- Seen: CI run of 8fde16b, trim at 27 C, VIN 3.6 V, at tt and at slow_cold: the code-0 point
-  run stopped ("tran simulation(s) aborted") just after the 0 to 10 mA step began at 31 us.
-- Open: the bench fails that point, as it must; listed under output_error in signoff/pending.
+## trim bench: a point run that stopped at a clock edge (VIN 3.6 V)
+- Seen: CI run of 8fde16b, trim at 27 C, VIN 3.6 V, at tt and slow_cold: the code-0 point run
+  stopped ("tran simulation(s) aborted"); in the slow_cold trim run of 01:38 all three 3.6 V
+  points stopped the same way, 0.1-0.45 us into the 0 -> 10 mA edge (time step too small,
+  trouble with node "vin").
+- Cause: a run of that point saving every node (01:46-01:50) stopped at a CLK rising edge,
+  in the level shifter's flip, while VOUT was falling fast with the load edge (1.20 to 1.05 V
+  in 100 ns, the amplifier still slewing GATE down from 3.01 V). The same deck with itl4 = 100,
+  with method = trap, with gmin = 1e-10, and with rshunt at 1e11 and 1e13 stopped at the same
+  place; without rshunt it ran through. Without rshunt, though, `step` and the same start-up
+  at slow_cold stopped in the VIN ramp (1.96 us, time step too small) and ran with it (runs
+  02:43-03:04), so rshunt stays. (In those runs the fixture also ramped the load up with VIN,
+  so that no load current pulled VOUT below ground at VIN = 0; that let the operating point at
+  VIN = 0 converge without rshunt at slow_cold, and was dropped with it.)
+- Fix: the trim bench's point run pauses the clock during the load step (the 10 mA reading
+  needed the pause for its settling anyway, see above): no clock edge falls in the edge. The
+  slow_cold trim run of 03:04-03:12 then gave all six points, 3.6 V among them. The `step`
+  bench, which steps the load with the chopper running, ran at tt (VIN 3.3 V) and fast_hot
+  (3.6 V).
 
 ## CI time: the trim rows (D9)
 - Seen: CI run of 8fde16b: 18 trim commands in about 40 min with eight side by side, so the
@@ -214,4 +240,16 @@ the NOR latch that the architecture names.
   longer window: the loop had not settled, and the calibration moved by 0.26 mV, enough to
   change the code from 1 to 0 at this point, which sits near a code boundary.
 - Fix: the transients are back to the windows of the CI run (calibration 31-32 us, 10 mA
-  reading 33.5-34 us); the VREF 3 % trim case became a record outside CI, two commands fewer.
+  reading 33.5-34 us; both since replaced, see the two notes above); the VREF 3 % trim case
+  became a record outside CI, two commands fewer.
+- Found later: the transients ran with the simulator's default time-step cap, the 1 ns print
+  step, in the frozen settling too. With a 5 ns cap (tran 1n T 0 5n) `reg` to 32 us took 91 s
+  against 223 s, and VOUT averaged over 30.5-32 us moved by 4 uV (1.198483 against 1.198487 V,
+  runs of the reg deck at tt, 01:36-01:46); a 2 ns cap took 137 s; a 10 ns cap stopped 1 us into
+  the VIN ramp (time step too small). The KLU solver took 12 % off, and is not used (the kit's
+  own .spiceinit says it does not yet work for every simulation).
+- Fix: reg, iq, step and the trim decks cap the step at 5 ns (`step` at tt and fast_hot, `reg`
+  at slow_cold and `start` at tt ran with it, 02:30-03:00, in runs without rshunt). The chopped part now costs about
+  30 s per simulated us and the 30 us frozen settling about 30 s. The trim points of one corner
+  and mismatch sample share one calibration, as one die is trimmed once on the tester: at tt
+  the six points with their calibration took 8 min on six cores (02:13-02:21).
