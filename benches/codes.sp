@@ -7,10 +7,6 @@
 * that centres the spread of VOUT(k)/formula(k), so that VREF and the amplifier's offset drop
 * out: code_err_max_pct = (max - min) / (max + min) of that ratio. A reversed or shifted tap
 * order, or a decoder that drives the wrong SEL_N, shows as an error of several steps.
-* This bench starts from the operating point at VIN, which did not converge at VIN 3.3 V
-* without more Newton iterations (itl1) and finer gmin and source steps than the defaults
-* (docs/design-notes.md)
-.option itl1=1000 gminsteps=100 srcsteps=100
 .include $ROOT/cells/ldo.spice
 VVIN vin_s 0 {vdd}
 RVIN vin_s vin 0.2

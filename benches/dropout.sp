@@ -2,10 +2,6 @@
 * value; dropout_mv = VIN - VOUT where VOUT has fallen to 0.99 of it.
 .param vin0=1.8 vin1=1.8 tv0=1 tv1=2 acvin=0 acinj=0
 .param cklo=0 ckhi=0 tck=10n il0=10m il1=10m tl1=1 tl2=2 k=0 tps=1 tpe=2
-* This bench starts from the operating point at VIN, which did not converge at VIN 3.3 V
-* without more Newton iterations (itl1) and finer gmin and source steps than the defaults
-* (docs/design-notes.md)
-.option itl1=1000 gminsteps=100 srcsteps=100
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

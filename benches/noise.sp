@@ -5,8 +5,8 @@
 * devices (cascodes, tail, bias, divider, pass) keep all their noise. The worse phase is printed.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=1 acinj=0
 .param cklo=1 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
-* This bench starts from the operating point at VIN, which did not converge at VIN 3.3 V
-* without more Newton iterations (itl1) and finer gmin and source steps than the defaults
+* The operating point at VIN with the clock held is the one that stab needs more Newton
+* iterations (itl1) and finer gmin and source steps for at VIN 3.3 V; set as in stab
 * (docs/design-notes.md)
 .option itl1=1000 gminsteps=100 srcsteps=100
 .include $ROOT/cells/ldo.spice

@@ -2,10 +2,6 @@
 * Prints the worst (least) rejection -20 log|vout/vin| over the four cases.
 .param vin0={vdd} vin1={vdd} tv0=1 tv1=2 acvin=1 acinj=0
 .param cklo=1 ckhi=1 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
-* This bench starts from the operating point at VIN, which did not converge at VIN 3.3 V
-* without more Newton iterations (itl1) and finer gmin and source steps than the defaults
-* (docs/design-notes.md)
-.option itl1=1000 gminsteps=100 srcsteps=100
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control

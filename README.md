@@ -44,36 +44,37 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 ## Results
 
 All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
-loads; nothing is extracted yet), each from a single bench at one corner
-(`signoff sim signoff/ldo.toml BENCH --corner C`) at the time given (2026-12-22/23), on the
-cells and benches of this commit unless said otherwise; they are not sign-off figures.
-signoff/pending lists every row that is not met or not yet seen met in CI.
+loads; nothing is extracted yet). "CI 848be00" is the clean-clone `.ci/run` of commit 848be00
+(2026-12-23 03:32-04:38, 66 min): its `signoff run` ended SIGNOFF FAIL, because `codes` (tt),
+`dropout` (slow_cold) and `psrr` (tt, 3.6 V) failed their operating points under a simulator
+setting since taken out of those benches (docs/design-notes.md). Other figures are single
+benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at the time given,
+on the cells and benches of the commit after it; they are not sign-off figures.
+signoff/pending lists every row that is not met.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2010 V | 1.1993 V | 03:14, 02:43 (no rshunt), 01:38 (1 ns step cap) |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.14-0.61 % | 0.13-0.45 % | 0.14-0.93 % | 02:13, 03:04, 03:14 |
-| untrimmed_error (stretch): the same at code 0 | <= 4 % | 0.07-0.35 % | 0.07-0.19 % | 0.04-0.66 % | same runs |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | see CI | | | |
-| dropout at 10 mA | <= 250 mV | | 112.9 mV | | 2026-12-22 00:08 (earlier netlist) |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.8 deg | no value (operating point) | 69.9 deg | 02:43-03:12 |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 02:50; fast_hot 2026-12-22 22:44 (earlier netlist) |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | 03:20-03:30 |
-| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.6 uVrms | no value (operating point) | | 2026-12-22 22:12 (earlier netlist) |
-| iq at no load | <= 150 uA | 120.1 uA | | | 02:50 (no rshunt) |
-| ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | 03:20-03:30 |
-| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | 02:50 (no rshunt), 2026-12-22 22:44, 03:14 |
-| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | same runs |
-| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 01:56 |
-| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 01:56 |
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2010 V | 1.1993 V | CI 848be00 |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.14-0.61 % | 0.13-0.45 % | 0.14-0.93 % | CI 848be00 |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.06-0.64 % | | | CI 848be00 |
+| untrimmed_error (stretch): the same at code 0 | <= 4 % | | | worst 0.66 % | CI 848be00 |
+| dropout at 10 mA | <= 250 mV | | 112.9 mV | | 04:39 |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.8 deg | no value (operating point) | 69.9 deg | CI 848be00 |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 04:39 |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | CI 848be00 |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.5 uVrms | no value (operating point) | 42.1 uVrms | CI 848be00 |
+| iq at no load | <= 150 uA | 120.1 uA | | | CI 848be00 |
+| ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | CI 848be00 |
+| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | CI 848be00 |
+| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI 848be00 |
+| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 04:39 |
+| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 04:39 |
 | model_psrr, logic_bench, logic_reset, flow_* | | not built | | | |
 
-"no rshunt": a run made while the simulator option rshunt was briefly left out of the
-transient benches, and their load ramped up with VIN (docs/design-notes.md); "1 ns step cap": before the 5 ns cap. Also printed
-(no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the LV devices):
-2.064 V at tt, 2.324 V at fast_hot; stab's loop gain at fclk -21.0 dB (tt), -20.5 dB
-(fast_hot); D1 record (chopper running minus frozen): +0.025 % at VIN 1.6 V, -0.24 % at 3.6 V
-(tt, 2026-12-22 23:05).
+Also printed (no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the
+LV devices): 2.064 V at tt, 2.324 V at fast_hot (CI 848be00); stab's loop gain at fclk
+-21.1 dB (tt), -20.6 dB (fast_hot), gain margin 26.8 / 26.4 dB (CI 848be00); D1 record
+(chopper running minus frozen): +0.025 % at VIN 1.6 V, -0.24 % at 3.6 V (tt, 2026-12-22 23:05).
 
 ## Use
 
@@ -93,11 +94,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 Measured on this machine (8 cores). Every transient bench starts from VIN = 0 and settles for
 30 us with the clock held, then runs chopped. With the time step capped at 5 ns (the
 simulator's default cap was the 1 ns print step) the frozen settling costs about 30 s and a
-chopped microsecond about 30 s; `reg` takes about 2.5 min a corner (it took 4 min before the
-cap). A trim command is a calibration (shared by the points of one corner and mismatch sample)
-and two point runs of 3.5 us chopped each: the six points of one corner took 8 min on six
-cores (2026-12-23 02:13-03:22 runs). CI runs 38 trim commands (output_error 18,
-output_error_mismatch 20); the benches at slow_cold whose operating point does not converge
-(stab, psrr, noise) each spend up to their 30-minute limit failing. The whole run's time is
-not yet measured on this commit; it is expected to be longer than the 30 minutes the
-specification aims at.
+chopped microsecond about 30 s; `reg` takes about 2.5 min a corner. A trim command is a
+calibration (shared by the points of one corner and mismatch sample) and two point runs of
+3.5 us chopped each. The CI run of 848be00 took 66 min in all: 32 min for `reg` and the 38 trim
+commands (output_error 18, output_error_mismatch 20) side by side, then 30 min during which
+`stab` at slow_cold, whose operating point fails, ran to its time limit. That limit is now 5
+minutes for `stab`, `psrr` and `noise`. The run is longer than the 30 minutes the
+specification aims at; the trim commands are most of it.

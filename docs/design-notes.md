@@ -53,10 +53,17 @@ blocks existed.
   relative to VIN; guesses only, not forced). The held-high tt case then converged in 1.3 s.
 - Seen again (2026-12-23 01:56): `stab` at tt (VIN 3.3 V, CLK held high) failed its operating
   point after the later level-shifter and VREF-resistor changes, while `psrr` at VIN 1.8 and
-  3.6 V converged. Fix: the decks that start from the operating point at VIN set itl1 = 1000,
-  gminsteps = 100 and srcsteps = 100; with them the direct Newton solve converged in 2 s, and
-  `stab` gave 71.8 deg at tt and 69.9 deg at fast_hot (02:56-03:00 runs). At slow_cold the
-  same `stab` still failed every operating point (02:43-03:12, 29 min).
+  3.6 V converged. Tried: itl1 = 1000, gminsteps = 100 and srcsteps = 100 in the decks that
+  start from the operating point at VIN; with them the direct Newton solve of `stab` converged
+  in 2 s (71.8 deg at tt, 69.9 deg at fast_hot, 02:56-03:00 runs), but in the CI run of
+  848be00 `codes` (tt), `dropout` (slow_cold) and `psrr` (tt, 3.6 V), which had converged
+  without them, then failed their operating points. At slow_cold `stab` failed either way
+  (29 min, then the CI run's 30-minute limit).
+- Fix: the setting stays in `stab` and `noise` only (both ran at tt and fast_hot in that CI
+  run); `codes`, `dropout` and `psrr` are back to the global options, under which they ran
+  again (`codes` tt, `dropout` slow_cold, `psrr` tt and fast_hot, 04:39 runs). `stab`, `psrr`
+  and `noise` have a 5-minute run limit (their runs at tt and fast_hot took under 30 s), so
+  that a failing operating point at slow_cold no longer holds a core for 30 minutes.
 
 ## Whole circuit: simulation time (D9)
 - Seen: `reg` at tt took 6 min 55 s for 6 us of chopped transient (about 70 s per simulated us
