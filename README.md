@@ -44,36 +44,37 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 ## Results
 
 All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
-loads; nothing is extracted yet). "CI 848be00" is the clean-clone `.ci/run` of commit 848be00
-(2026-12-23 03:32-04:38, 66 min): its `signoff run` ended SIGNOFF FAIL, because `codes` (tt),
-`dropout` (slow_cold) and `psrr` (tt, 3.6 V) failed their operating points under a simulator
-setting since taken out of those benches (docs/design-notes.md). Other figures are single
-benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at the time given,
-on the cells and benches of the commit after it; they are not sign-off figures.
-signoff/pending lists every row that is not met.
+loads; nothing is extracted yet). "CI" is the clean-clone `.ci/run` of commit a62c5b3
+(2026-12-23 04:40-05:33, 52 min), whose `signoff run` ended SIGNOFF OPEN: `regulation_tt`
+passed, and everything that failed is on signoff/pending. "CI 848be00" is the run before it
+(03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr` (tt, 3.6 V)
+failed their operating points under a simulator setting since taken out of those benches
+(docs/design-notes.md); its figures equal the later run's where both have one. Other figures
+are single benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at the time
+given; they are not sign-off figures.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2010 V | 1.1993 V | CI 848be00 |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.14-0.61 % | 0.13-0.45 % | 0.14-0.93 % | CI 848be00 |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.06-0.64 % | | | CI 848be00 |
-| untrimmed_error (stretch): the same at code 0 | <= 4 % | | | worst 0.66 % | CI 848be00 |
-| dropout at 10 mA | <= 250 mV | | 112.9 mV | | 04:39 |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.8 deg | no value (operating point) | 69.9 deg | CI 848be00 |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | no value (operating point) | 50.0 / 54.0 dB | 04:39 |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | CI 848be00 |
-| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.5 uVrms | no value (operating point) | 42.1 uVrms | CI 848be00 |
-| iq at no load | <= 150 uA | 120.1 uA | | | CI 848be00 |
-| ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | CI 848be00 |
-| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | CI 848be00 |
-| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI 848be00 |
-| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | 04:39 |
-| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | 04:39 |
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2010 V | 1.1993 V | CI |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.14-0.61 % | 0.13-0.45 % | 0.14-0.93 % | CI |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.06-0.64 % | | | CI |
+| untrimmed_error (stretch): the same at code 0 | <= 4 % | | | worst 0.66 % | CI |
+| dropout at 10 mA | <= 250 mV | | 112.9 mV | | CI |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.8 deg | no value (operating point) | 69.9 deg | CI |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | 53.5 dB / no value (operating point) | 50.0 / 54.0 dB | CI |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | CI |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.5 uVrms | no value (operating point) | 42.1 uVrms | CI |
+| iq at no load | <= 150 uA | 120.1 uA | | | CI |
+| ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | CI |
+| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | CI |
+| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI |
+| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | CI |
+| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | CI |
 | model_psrr, logic_bench, logic_reset, flow_* | | not built | | | |
 
 Also printed (no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the
-LV devices): 2.064 V at tt, 2.324 V at fast_hot (CI 848be00); stab's loop gain at fclk
--21.1 dB (tt), -20.6 dB (fast_hot), gain margin 26.8 / 26.4 dB (CI 848be00); D1 record
+LV devices): 2.064 V at tt, 2.324 V at fast_hot (CI); stab's loop gain at fclk
+-21.1 dB (tt), -20.6 dB (fast_hot), gain margin 26.8 / 26.4 dB (CI); D1 record
 (chopper running minus frozen): +0.025 % at VIN 1.6 V, -0.24 % at 3.6 V (tt, 2026-12-22 23:05).
 
 ## Use
@@ -96,8 +97,9 @@ Measured on this machine (8 cores). Every transient bench starts from VIN = 0 an
 simulator's default cap was the 1 ns print step) the frozen settling costs about 30 s and a
 chopped microsecond about 30 s; `reg` takes about 2.5 min a corner. A trim command is a
 calibration (shared by the points of one corner and mismatch sample) and two point runs of
-3.5 us chopped each. The CI run of 848be00 took 66 min in all: 32 min for `reg` and the 38 trim
-commands (output_error 18, output_error_mismatch 20) side by side, then 30 min during which
-`stab` at slow_cold, whose operating point fails, ran to its time limit. That limit is now 5
-minutes for `stab`, `psrr` and `noise`. The run is longer than the 30 minutes the
-specification aims at; the trim commands are most of it.
+3.5 us chopped each. The CI run of a62c5b3 took 52 min in all: about 40 min for `reg` and the 38 trim commands
+(output_error 18, output_error_mismatch 20) side by side, then the other benches, among them
+`stab`, `psrr` (3.6 V) and `noise` at slow_cold, whose operating points fail, each running to
+its 5-minute limit. (The run of 848be00 took 66 min, 30 of them `stab` at slow_cold reaching
+the default 30-minute limit.) The run is longer than the 30 minutes the specification aims
+at; the trim commands are most of it.
