@@ -44,7 +44,7 @@ check: unit signoff
 clean:
 	rm -rf build
 
-# Records outside CI (results go to docs/review.md with the run that made them)
+# Records outside CI (results go to doc/design_review.rst with the run that made them)
 .PHONY: record-d1 record-trim-vref
 record-d1: netlists logic
 	signoff sim records/records.toml d1 --corner tt --at vdd=1.6

@@ -9,7 +9,13 @@
 *                          each inside a low half-period, so that no period is cut (1, 2: none)
 *   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2
 *   k                      trim code -16..15 (two's complement on TRIM4..TRIM0)
-.param kk = {k < 0 ? k + 32 : k}
+* Left at the defaults below unless a deck sets them after including this file (the last
+* .param of a name wins):
+*   k2, tk1, tk2           code k2 from tk1 to tk2 (1 ns edges), k before and after
+*   tps2, tpe2, tps3, tpe3 two more clock pauses, as tps/tpe
+.param k2={k} tk1=1 tk2=2 tps2=3 tpe2=4 tps3=5 tpe3=6
+* bit n of code c in 5-bit two's complement; a function, so that a k2 set later is seen
+.func tbit(c, n) {floor((c + 32 * (c < 0)) / pow(2, n)) - 2 * floor((c + 32 * (c < 0)) / pow(2, n + 1))}
 VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1}) AC {acvin}
 RVIN vin_s vin 0.2
 VVREF vref_s 0 {vref}
@@ -21,14 +27,16 @@ RVREF vref_s vref 10
 BHI hi 0 V = min({vclk}, v(vout) + 0.2)
 * CLK: 1 ns edges, the first at tck; before it CLK is at cklo (phase 2 when low)
 VCLKN clk_n 0 PULSE({cklo} {ckhi} {tck} 1n 1n {0.5/fclk - 1n} {1/fclk})
-VCKEN cken 0 PWL(0 1 {tps} 1 {tps + 1n} 0 {tpe} 0 {tpe + 1n} 1)
+VCKEN cken 0 PWL(0 1 {tps} 1 {tps + 1n} 0 {tpe} 0 {tpe + 1n} 1
++ {tps2} 1 {tps2 + 1n} 0 {tpe2} 0 {tpe2 + 1n} 1 {tps3} 1 {tps3 + 1n} 0 {tpe3} 0 {tpe3 + 1n} 1)
 BCLK clk_s 0 V = v(clk_n) * v(hi) * v(cken)
 RCLK clk_s clk 1k
-BT4 t4_s 0 V = v(hi) * {floor(kk / 16) - 2 * floor(kk / 32)}
-BT3 t3_s 0 V = v(hi) * {floor(kk / 8) - 2 * floor(kk / 16)}
-BT2 t2_s 0 V = v(hi) * {floor(kk / 4) - 2 * floor(kk / 8)}
-BT1 t1_s 0 V = v(hi) * {floor(kk / 2) - 2 * floor(kk / 4)}
-BT0 t0_s 0 V = v(hi) * {kk - 2 * floor(kk / 2)}
+VKSEL ksel 0 PWL(0 0 {tk1} 0 {tk1 + 1n} 1 {tk2} 1 {tk2 + 1n} 0)
+BT4 t4_s 0 V = v(hi) * ({tbit(k, 4)} * (1 - v(ksel)) + {tbit(k2, 4)} * v(ksel))
+BT3 t3_s 0 V = v(hi) * ({tbit(k, 3)} * (1 - v(ksel)) + {tbit(k2, 3)} * v(ksel))
+BT2 t2_s 0 V = v(hi) * ({tbit(k, 2)} * (1 - v(ksel)) + {tbit(k2, 2)} * v(ksel))
+BT1 t1_s 0 V = v(hi) * ({tbit(k, 1)} * (1 - v(ksel)) + {tbit(k2, 1)} * v(ksel))
+BT0 t0_s 0 V = v(hi) * ({tbit(k, 0)} * (1 - v(ksel)) + {tbit(k2, 0)} * v(ksel))
 RT4 t4_s t4 1k
 RT3 t3_s t3 1k
 RT2 t2_s t2 1k

@@ -1,5 +1,6 @@
 """Short tests of the trim bench's own measurement code (benches/trim_bench.py)."""
 import os
+import re
 import sys
 
 import pytest
@@ -49,32 +50,29 @@ def _env(monkeypatch, tmp_path, header_text):
 HEAD = ".lib m.lib mos_ss\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
-def test_calibration_key_ignores_the_points_temp_and_vdd(monkeypatch, tmp_path):
-    keys = []
-    for temp, vdd in ((-40, 1.6), (125, 3.6)):
-        _env(monkeypatch, tmp_path, HEAD.format(seed=3, temp=temp, vdd=vdd))
-        keys.append(trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n"))
-    assert keys[0] == keys[1]
-
-
-def test_calibration_key_follows_seed_and_netlist(monkeypatch, tmp_path):
-    net = _env(monkeypatch, tmp_path, HEAD.format(seed=3, temp=27, vdd=1.6))
-    k3 = trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n")
-    _env(monkeypatch, tmp_path, HEAD.format(seed=4, temp=27, vdd=1.6))
-    k4 = trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n")
-    assert k3 != k4
-    net.write_text(".subckt x a b\nR1 a b 2k\n.ends\n")
-    assert trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n") != k4
-
-
 def test_header_without_vdd_line_fails(monkeypatch, tmp_path):
     _env(monkeypatch, tmp_path, ".temp 27\n")
     with pytest.raises(RuntimeError):
         trim_bench.header(27, 3.3)
 
 
-def test_calibration_key_ignores_comment_lines(monkeypatch, tmp_path):
-    _env(monkeypatch, tmp_path, "* slow_cold temp=-40 vdd=1.6\n" + HEAD.format(seed=1, temp=-40, vdd=1.6))
-    a = trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n")
-    _env(monkeypatch, tmp_path, "* slow_cold temp=125 vdd=3.6\n" + HEAD.format(seed=1, temp=125, vdd=3.6))
-    assert trim_bench.calibration_key(trim_bench.header(27, 3.3), "body\n") == a
+def test_header_replaces_temp_and_vdd(monkeypatch, tmp_path):
+    _env(monkeypatch, tmp_path, HEAD.format(seed=3, temp=-40, vdd=1.6))
+    text = trim_bench.header(27, 3.3)
+    assert ".temp 27\n" in text and ".param vdd=3.3\n" in text
+    assert "-40" not in text and "1.6" not in text
+
+
+def test_point_readings_cover_whole_periods_after_a_restart():
+    # every reading window is 10 whole 50 ns periods counted from the clock's start at 30 us,
+    # and starts 1 us after the pause before it ends (a swapped window or pause would show)
+    deck = trim_bench.POINT.format(root="/r", code=3)
+    starts = [float(x) for x in re.findall(r"from=([\d.]+)u", deck)]
+    ends = [float(x) for x in re.findall(r"to=([\d.]+)u", deck)]
+    assert starts == [31.0, 35.0, 44.0, 48.0]
+    for a, b in zip(starts, ends):
+        assert round((b - a) / 0.05, 6) == 10
+        assert round((a - 30) / 0.05, 6) == int(round((a - 30) / 0.05))
+    resumes = [float(x) + 0.001 for x in re.findall(r"tpe\d?=([\d.]+)u", deck)]
+    assert [round(a - r, 2) for a, r in zip(starts[1:], resumes)] == [1.01, 1.01, 1.01]
+    assert ".param k2=3 " in deck

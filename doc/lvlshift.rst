@@ -1,18 +1,20 @@
-# clkin and lvlshift: block notes
+clkin and lvlshift: block notes
+===============================
 
-The figures come from `signoff sim records/records.toml blk_lvlshift --corner ...` (ngspice,
+The figures come from ``signoff sim records/records.toml blk_lvlshift --corner ...`` (ngspice,
 schematics with estimated wire loads). The bench was first run through signoff/ldo.toml, with the
 same figures. Nothing here is extracted.
 
-## Cells and pins
+Cells and pins
+--------------
 
-`clkin` (sg13_lv only, supplied from VOUT): `VOUT GND CLK CK CKB`.
+``clkin`` (sg13_lv only, supplied from VOUT): ``VOUT GND CLK CK CKB``.
 CLK -> inverter -> X -> inverter -> Y; CKB = inverter(Y), CK = always-on transmission gate(Y).
 Both outputs are driven from the same node through about the same resistance, so their edges
 line up without a keeper. CK follows CLK, CKB is its complement, 0/VOUT. Minimum length
 throughout; no device sees more than VOUT (1.34 V at most).
 
-`lvlshift` (sg13_hv only, supplied from VIN): `VIN VOUT GND CK CKB P1 P1B P2 P2B`.
+``lvlshift`` (sg13_hv only, supplied from VIN): ``VIN VOUT GND CK CKB P1 P1B P2 P2B``.
 - One cross-coupled shifter with input NMOS on CK (node A) and CKB (node B): A is CKB at 0/VIN,
   B is CK at 0/VIN. The brief asked for two shifters, one from CK and one from CKB. With both clock
   polarities available, one pair already shifts both of them: A falls fast when CLK rises and
@@ -38,31 +40,103 @@ throughout; no device sees more than VOUT (1.34 V at most).
   With VOUT up, DEAD draws about 0.5 uA from VIN.
 - Every HV device uses the rated length (PMOS >= 0.5 um, NMOS >= 0.6 um).
 
-## Figures, bench blk_lvlshift (schematic)
+Figures, bench blk_lvlshift (schematic)
+---------------------------------------
 
 Copy 1 has 40 fF of cap_cmim on each phase, as the brief asks. Copy 5 has 15 fF: the present ea
 cell loads PnB with about 14 fF and Pn with about 10 fF (the full-swing charge of 4 x 2/0.5 um
 PMOS and 4 x 1/0.6 um NMOS switches). With EA-like MOS loads in place of copy 5's capacitors, the
 dead time agreed to within 0.02 ns at tt and fast_hot.
 
-| figure | tt (3.3 V, 27 C) | slow_cold (ss, 1.5 V, -40 C) | fast_hot (ff, 3.6 V, 125 C) | target |
-|---|---|---|---|---|
-| dead_n_rise_ns | 0.806 | 2.683 | 0.804 | 0.5-3 |
-| dead_n_fall_ns | 0.806 | 2.683 | 0.804 | 0.5-3 |
-| dead_p_rise_ns | 0.805 | 2.599 | 0.821 | 0.5-3 |
-| dead_p_fall_ns | 0.805 | 2.599 | 0.821 | 0.5-3 |
-| dead_max_ns | 0.806 | 2.683 | 0.821 | <= 3 |
-| overlap | 0 | 0 | 0 | 0 |
-| dead_min_15ff_ns / overlap_15ff | 0.631 / 0 | 2.016 / 0 | 0.642 / 0 | 0.5-3 / 0 |
-| ivin_ua (20 MHz, 4 x 40 fF) | 29.1 | 11.4 | 32.0 | <= 30 at tt |
-| ivout_ua (clkin + shifter inputs) | 0.82 | 0.74 | 1.14 | <= 5 |
-| ck_skew_ps | 47 | 70 | 36 | < 150 |
-| phase2_on_at_end (VIN ramp 1 us, VOUT following) | 1 | 1 | 1 | 1 |
-| both_on_during_ramp | 0 | 0 | 0 | 0 |
-| phase2_from_vin_v | 0.74 | 0.85 | 0.57 | |
-| vout_ramp_phase2_on_at_end / _both_on / _phase2_throughout | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 |
-| seq_phase2_on_at_end / seq_both_on (VIN ramp with VOUT at 0, then VOUT ramp) | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| seq_phase2_from_vin_v | 0.74 | 0.85 | 0.57 | |
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt (3.3 V, 27 C)
+     - slow_cold (ss, 1.5 V, -40 C)
+     - fast_hot (ff, 3.6 V, 125 C)
+     - target
+   * - dead_n_rise_ns
+     - 0.806
+     - 2.683
+     - 0.804
+     - 0.5-3
+   * - dead_n_fall_ns
+     - 0.806
+     - 2.683
+     - 0.804
+     - 0.5-3
+   * - dead_p_rise_ns
+     - 0.805
+     - 2.599
+     - 0.821
+     - 0.5-3
+   * - dead_p_fall_ns
+     - 0.805
+     - 2.599
+     - 0.821
+     - 0.5-3
+   * - dead_max_ns
+     - 0.806
+     - 2.683
+     - 0.821
+     - <= 3
+   * - overlap
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dead_min_15ff_ns / overlap_15ff
+     - 0.631 / 0
+     - 2.016 / 0
+     - 0.642 / 0
+     - 0.5-3 / 0
+   * - ivin_ua (20 MHz, 4 x 40 fF)
+     - 29.1
+     - 11.4
+     - 32.0
+     - <= 30 at tt
+   * - ivout_ua (clkin + shifter inputs)
+     - 0.82
+     - 0.74
+     - 1.14
+     - <= 5
+   * - ck_skew_ps
+     - 47
+     - 70
+     - 36
+     - < 150
+   * - phase2_on_at_end (VIN ramp 1 us, VOUT following)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - both_on_during_ramp
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phase2_from_vin_v
+     - 0.74
+     - 0.85
+     - 0.57
+     - 
+   * - vout_ramp_phase2_on_at_end / _both_on / _phase2_throughout
+     - 1 / 0 / 1
+     - 1 / 0 / 1
+     - 1 / 0 / 1
+     - 1 / 0 / 1
+   * - seq_phase2_on_at_end / seq_both_on (VIN ramp with VOUT at 0, then VOUT ramp)
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+   * - seq_phase2_from_vin_v
+     - 0.74
+     - 0.85
+     - 0.57
+     - 
+
 
 Of the 29.1 uA at tt, 10.6 uA charges the four 40 fF loads (4 x 40 fF x 3.3 V x 20 MHz), and
 about 0.5 uA is the DEAD detector. With the ea cell's own switch loads (15 fF copy) the VIN current
@@ -72,19 +146,54 @@ Runs outside the bench, once, with the same netlists:
 - 100 us ramps (the bench's start-up part with 100 us in place of 1 us): all of phase2_on_at_end,
   vout_ramp_phase2_throughout and seq_phase2_on_at_end are 1 and all both_on are 0, at tt,
   slow_cold and fast_hot. Phase 2 is defined from VIN = 0.52 / 0.68 / 0.26 V.
-- Mismatch, 4 samples each (`--samples 4`) at tt, slow_cold and fast_hot: dead time spread
+- Mismatch, 4 samples each (``--samples 4``) at tt, slow_cold and fast_hot: dead time spread
   below 0.03 ns, ck_skew_ps up to 84 (slow_cold), every start-up figure unchanged.
-- Crossings (`--at`), 40 fF / 15 fF loads:
+- Crossings (``--at``), 40 fF / 15 fF loads:
 
-| case | dead time 40 fF, min..max (ns) | dead_min_15ff_ns | ivin_ua | start-up |
-|---|---|---|---|---|
-| ss, -40 C, VIN 3.6 V, vclk 1.08 | 0.751..0.762 | 0.581 | 38.0 | all pass |
-| ss, -40 C, VIN 1.44 V, vclk 1.08 | 2.89..2.99 | 2.244 | 10.8 | all pass |
-| ss, 125 C, VIN 1.44 V, vclk 1.08 | 3.88..3.91 | 2.933 | 11.2 | all pass |
-| ff, 125 C, VIN 1.44 V, vclk 1.32 | 2.62..2.65 | 2.066 | 10.6 | all pass |
-| ff, -40 C, VIN 3.6 V, vclk 1.32 | 0.537..0.541 | 0.430 | 31.6 | all pass |
-| tt, 27 C, VIN 1.5 V | 2.47..2.50 | 1.933 | 11.1 | all pass |
-| tt, 27 C, VIN 3.6 V | 0.746..0.748 | 0.584 | 33.0 | all pass |
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - dead time 40 fF, min..max (ns)
+     - dead_min_15ff_ns
+     - ivin_ua
+     - start-up
+   * - ss, -40 C, VIN 3.6 V, vclk 1.08
+     - 0.751..0.762
+     - 0.581
+     - 38.0
+     - all pass
+   * - ss, -40 C, VIN 1.44 V, vclk 1.08
+     - 2.89..2.99
+     - 2.244
+     - 10.8
+     - all pass
+   * - ss, 125 C, VIN 1.44 V, vclk 1.08
+     - 3.88..3.91
+     - 2.933
+     - 11.2
+     - all pass
+   * - ff, 125 C, VIN 1.44 V, vclk 1.32
+     - 2.62..2.65
+     - 2.066
+     - 10.6
+     - all pass
+   * - ff, -40 C, VIN 3.6 V, vclk 1.32
+     - 0.537..0.541
+     - 0.430
+     - 31.6
+     - all pass
+   * - tt, 27 C, VIN 1.5 V
+     - 2.47..2.50
+     - 1.933
+     - 11.1
+     - all pass
+   * - tt, 27 C, VIN 3.6 V
+     - 0.746..0.748
+     - 0.584
+     - 33.0
+     - all pass
+
 
   At two crossings the dead time leaves the 0.5-3 ns window. At ss, 125 C, 1.44 V with 40 fF it
   is 3.9 ns, and at ff, -40 C, 3.6 V with 15 fF it is 0.43 ns. Neither is a sign-off corner, and
@@ -103,7 +212,8 @@ Runs outside the bench, once, with the same netlists:
   MP1A/MP2A then see 3.885 V drain-source. These are 3% (fast_hot) and 8% (crossing) above the
   3.6 V that the D8 record allows.
 
-## Design failures met (cause and fix)
+Design failures met (cause and fix)
+-----------------------------------
 
 1. **Both phases on while VIN ramps with VOUT still at 0.** This is the regulator's own order,
    with the output off until the bias is up. At tt, P1 and P2 both reached 0.8 V at VIN = 0.8 V.
@@ -131,28 +241,29 @@ Runs outside the bench, once, with the same netlists:
    4.5/1.8 um so that slow_cold with 40 fF stays under 3 ns, and the NOR pull-ups went to 3/0.5 um.
    Dead time is now 0.63-0.82 ns at tt and fast_hot with either load, and 2.0-2.7 ns at
    slow_cold. VIN current went from 24.9 to 29.1 uA at tt with 40 fF (about 23 uA with the real
-   load). The bench now keeps a 15 fF copy (`dead_min_15ff_ns`).
+   load). The bench now keeps a 15 fF copy (``dead_min_15ff_ns``).
 4. **Operating point failed in the bench.** The failures were at tt with mismatch, and at
    ff/-40 C. Gmin and source stepping failed on five copies of the circuit. In copy 3, VIN is up
    and VOUT at 0, so clkin has no supply and its nodes float; there the fallback transient
    operating point also failed, with NaN on those nodes. Removing two diode-connected reference
-   devices, which printed the HV thresholds, was not enough. Fix: `.nodeset` on the cells' pins
+   devices, which printed the HV thresholds, was not enough. Fix: ``.nodeset`` on the cells' pins
    only (phase 2 levels on P1..P2B, CK = 0, CKB = vclk). Each of those states is the only DC
    solution for its inputs. No more stepping failures at any corner, crossing or mismatch sample.
 5. **The literal ramp check fails for any circuit.** "P1B and P2B never both below VIN/2" holds
    at no VIN below the HV thresholds, because every gate starts at 0 together with VIN. A
    threshold-based check was tried: a switch counts as on when its gate drive exceeds Vt at
    100 nA x W/L. It gave 0 or 1 on 10-50 mV of margin, which depends on how fast the 40 fF loads
-   follow VIN just above Vt. Fix (in the bench): `both_on_during_ramp` counts overlaps with VIN >=
+   follow VIN just above Vt. Fix (in the bench): ``both_on_during_ramp`` counts overlaps with VIN >=
    1.0 V, above the HV thresholds at every corner (0.45-0.77 V) and below where the rest of the
-   regulator is biased. `phase2_from_vin_v` reports the VIN from which the state is phase 2 for
+   regulator is biased. ``phase2_from_vin_v`` reports the VIN from which the state is phase 2 for
    good. All of them are 0.85 V or lower, so the state is defined before the check starts.
 
 Tried and not kept: a NAND latch fed directly by A and B, one stage shorter than the NOR latch.
 Its slow/fast dead-time ratio was 3.9, against 3.6 for the NOR latch, so it gave no gain over
 the NOR latch that the architecture names.
 
-## Open
+Open
+----
 
 - Dead time at two crossings (3.9 ns at ss/125 C/1.44 V with 40 fF; 0.43 ns at ff/-40 C/3.6 V
   with 15 fF).

@@ -1,22 +1,42 @@
-# bias: block notes
+bias: block notes
+=================
 
-Cell `bias` (cells/bias.sch, HV devices on VIN), bench `blk_bias` (benches/blk_bias.sp).
+Cell ``bias`` (cells/bias.sch, HV devices on VIN), bench ``blk_bias`` (benches/blk_bias.sp).
 
-## Pins
+Pins
+----
 
-| Pin | Dir | Meaning |
-|---|---|---|
-| VIN | supply | input rail, 1.5-3.6 V |
-| GND | supply | ground, substrate |
-| VOUT | in/out | regulator output; the bleed sinks ~40 uA (tt) from it to GND |
-| IEA1 | out | PMOS mirror output from VIN, 2.9 uA at tt, into the EA's NMOS diode (0.5-1.3 V) |
-| IEA2 | out | same as IEA1 |
-| BOK | out | VIN-level logic: 0 while the reference is off or starting, VIN once it runs |
+.. list-table::
+   :header-rows: 1
 
-Inner net `NRS`: top of the beta multiplier's resistor (one rppd unit 0.5u/160u, other end at GND).
+   * - Pin
+     - Dir
+     - Meaning
+   * - VIN
+     - supply
+     - input rail, 1.5-3.6 V
+   * - GND
+     - supply
+     - ground, substrate
+   * - VOUT
+     - in/out
+     - regulator output; the bleed sinks ~40 uA (tt) from it to GND
+   * - IEA1
+     - out
+     - PMOS mirror output from VIN, 2.9 uA at tt, into the EA's NMOS diode (0.5-1.3 V)
+   * - IEA2
+     - out
+     - same as IEA1
+   * - BOK
+     - out
+     - VIN-level logic: 0 while the reference is off or starting, VIN once it runs
+
+
+Inner net ``NRS``: top of the beta multiplier's resistor (one rppd unit 0.5u/160u, other end at GND).
 The reference current is V(xdut.NRS)/R, with R taken from a replica unit driven with 1 V.
 
-## Circuit
+Circuit
+-------
 
 - Core: 1:1 PMOS mirror MP1/MP2 (2 fingers 12.5u/2u each), NMOS pair M1 (2 x 6u/4u) and
   M2 (16 x 6u/4u, K = 8), R = one rppd unit at the M2 source. I0 = VR/R, VR = VGS(M1) -
@@ -33,33 +53,88 @@ The reference current is V(xdut.NRS)/R, with R taken from a replica unit driven 
   (BOK to GND) set the nodes while VIN is below the threshold voltages.
 - Start-up: MS (1u/10u) pulls PG down while YB is high. When the comparator trips, YB falls to
   0 and MS turns off: no standing current (MS carries 2.5 fA at tt, 4 pA at fast_hot, from a
-  device probe in an operating point; the bench prints its gate voltage, `startup_gate_v`).
+  device probe in an operating point; the bench prints its gate voltage, ``startup_gate_v``).
 - Wire loads: CW1-CW8, 6 fF cap_cmim on PG, NG, VB, NBD, PD, Y, YB, BOK.
 - Rated lengths: every PMOS has L >= 0.5u, every NMOS whose VGS or VDS can exceed 1.65 V
   has L >= 0.6u (the shortest are MNI2 0.6u, MC2 1u).
 
-## Figures (blk_bias, schematic netlist)
+Figures (blk_bias, schematic netlist)
+-------------------------------------
 
 100 us ramp, read at 120 us. The 1 us ramp gives the same settled values (read at 21 us).
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| ibias_ua (V(NRS)/R) | 0.950 | 0.693 | 1.371 |
-| iea1_ua = iea2_ua | 2.878 | 2.079 | 4.167 |
-| IEA vs 3 uA | -4.1 % | -30.7 % | +38.9 % |
-| ibleed_ua (VOUT 1.2 V) | 40.1 | 28.9 | 57.9 |
-| ivin_own_ua | 3.67 | 2.63 | 5.31 |
-| bok_v | 3.3 | 1.5 | 3.6 |
-| t_bok_us (100 us ramp) | 26.5 | 60.9 | 19.5 |
-| vin_at_bok_v (100 us ramp) | 0.87 | 0.91 | 0.70 |
-| t_bok_fast_us (1 us ramp) | 0.67 | 1.35 | 0.62 |
-| bok_glitch (1 us) / bok_glitch_slow | 0 / 0 | 0 / 0 | 0 / 0 |
-| bok_before_30pct_fast_v | 0.041 | 0.043 | 0.034 |
-| ibias_peak_fast_ua | 2.99 | 1.68 | 3.41 |
-| ivin_own_peak_fast_ua (1 us ramp) | 90 | 33 | 79 |
-| iea_span_pct (node 0.5-1.3 V x VIN 1.5-3.6 V) | 3.1 | 3.4 | 3.0 |
-| ibleed_span_pct (drain 0.3-1.65 V) | 6.2 | 7.6 | 5.0 |
-| r_kohm (replica unit) | 81.4 | 88.7 | 74.8 |
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ibias_ua (V(NRS)/R)
+     - 0.950
+     - 0.693
+     - 1.371
+   * - iea1_ua = iea2_ua
+     - 2.878
+     - 2.079
+     - 4.167
+   * - IEA vs 3 uA
+     - -4.1 %
+     - -30.7 %
+     - +38.9 %
+   * - ibleed_ua (VOUT 1.2 V)
+     - 40.1
+     - 28.9
+     - 57.9
+   * - ivin_own_ua
+     - 3.67
+     - 2.63
+     - 5.31
+   * - bok_v
+     - 3.3
+     - 1.5
+     - 3.6
+   * - t_bok_us (100 us ramp)
+     - 26.5
+     - 60.9
+     - 19.5
+   * - vin_at_bok_v (100 us ramp)
+     - 0.87
+     - 0.91
+     - 0.70
+   * - t_bok_fast_us (1 us ramp)
+     - 0.67
+     - 1.35
+     - 0.62
+   * - bok_glitch (1 us) / bok_glitch_slow
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - bok_before_30pct_fast_v
+     - 0.041
+     - 0.043
+     - 0.034
+   * - ibias_peak_fast_ua
+     - 2.99
+     - 1.68
+     - 3.41
+   * - ivin_own_peak_fast_ua (1 us ramp)
+     - 90
+     - 33
+     - 79
+   * - iea_span_pct (node 0.5-1.3 V x VIN 1.5-3.6 V)
+     - 3.1
+     - 3.4
+     - 3.0
+   * - ibleed_span_pct (drain 0.3-1.65 V)
+     - 6.2
+     - 7.6
+     - 5.0
+   * - r_kohm (replica unit)
+     - 81.4
+     - 88.7
+     - 74.8
+
 
 Spread of the reference current: -27 % (slow_cold) to +44 % (fast_hot) about tt.
 On the 100 us ramp, BOK rises when the reference is already at 96-114 % of its final value.
@@ -74,7 +149,8 @@ start-up and BOK clean in every sample. With the start-up transistor disabled th
 at pA at tt on both ramps; at fast_hot it starts from leakage on the 100 us ramp but stays at
 34 nA on the 1 us ramp: the degenerate state exists and MS is needed.
 
-## Design failures met (cause, fix)
+Design failures met (cause, fix)
+--------------------------------
 
 1. IEA could not sit at 3.0 uA at tt and inside +-40 % at all three corners. Cause: the
    beta multiplier gives Ut ln K / R, PTAT over rppd: fast_hot/tt = 1.44, slow_cold/tt = 0.72,
@@ -105,7 +181,8 @@ at pA at tt on both ramps; at fast_hot it starts from leakage on the 100 us ramp
 8. Bench: figures from the dc sweeps vanished after the transient. Cause: ngspice vectors live
    in the plot that made them. Fix: the dc figures are printed right after their sweep.
 
-## Open or unverified
+Open or unverified
+------------------
 
 - fast_hot IEA is +38.9 % nominal; with mismatch (sigma 2.5 %) a part can exceed +40 %.
 - IEA at tt is 2.88 uA, not 3.0 uA (failure 1).

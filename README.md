@@ -49,7 +49,7 @@ loads; nothing is extracted yet). "CI" is the clean-clone `.ci/run` of commit a6
 passed, and everything that failed is on signoff/pending. "CI 848be00" is the run before it
 (03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr` (tt, 3.6 V)
 failed their operating points under a simulator setting since taken out of those benches
-(docs/design-notes.md); its figures equal the later run's where both have one. Other figures
+(doc/design_notes.rst); its figures equal the later run's where both have one. Other figures
 are single benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at the time
 given; they are not sign-off figures.
 
