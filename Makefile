@@ -45,10 +45,13 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-trim-vref
+.PHONY: record-d1 record-trim-vref record-stress
 record-d1: netlists logic
 	signoff sim records/records.toml d1 --corner tt --at vdd=1.6
 	signoff sim records/records.toml d1 --corner tt --at vdd=3.6
 
 record-trim-vref: netlists logic
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03
+
+record-stress: netlists logic
+	for c in tt slow_cold fast_hot; do signoff sim records/records.toml stress --corner $$c || exit 1; done
