@@ -51,7 +51,7 @@ record-d1: netlists logic
 	signoff sim records/records.toml d1 --corner tt --at vdd=3.6
 
 record-trim-vref: netlists logic
-	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03
+	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27
 
 record-stress: netlists logic
 	for c in tt slow_cold fast_hot; do signoff sim records/records.toml stress --corner $$c || exit 1; done
