@@ -39,7 +39,7 @@ blk_lvlshift: chopper clock path (clkin + lvlshift), dead time, overlap, supply 
 .subckt clkpath vin vout clksrc p1 p1b p2 p2b wl=5.13u
 Rclk clksrc clk 1k
 xck vout 0 clk ck ckb clkin
-xls vin vout 0 ck ckb p1 p1b p2 p2b lvlshift
+xls vin vout 0 ck ckb p1 p1b p2 p2b p1n p2n lvlshift
 * wl = 5.13 um: 40 fF of cap_cmim (area and fringe) at typical; wl = 3.1 um: 15 fF
 XCL1 p1 0 cap_cmim w={wl} l={wl} m=1
 XCL2 p1b 0 cap_cmim w={wl} l={wl} m=1

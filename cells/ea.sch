@@ -27,6 +27,8 @@ C {ipin.sym} -1100 -460 0 0 {name=p9 lab=P1}
 C {ipin.sym} -1100 -430 0 0 {name=p10 lab=P1B}
 C {ipin.sym} -1100 -400 0 0 {name=p11 lab=P2}
 C {ipin.sym} -1100 -370 0 0 {name=p12 lab=P2B}
+C {ipin.sym} -1100 -340 0 0 {name=p13 lab=P1N}
+C {ipin.sym} -1100 -310 0 0 {name=p14 lab=P2N}
 
 T {D5: series rppd on VREF equal to VFB's source resistance
 (tap Thevenin of fbdiv + switch Ron, 12.0 k at tt by blk_fbdiv):
@@ -248,25 +250,26 @@ C {lab_pin.sym} 800 430 0 0 {name=l136 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CW8 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 0 {name=l137 lab=SNB}
 C {lab_pin.sym} 900 430 0 0 {name=l138 lab=GND}
-T {NMOS halves of the input chopper: W 1 / L 0.6 (rated L), gate P1/P2. They conduct where the
-PMOS cannot (VFB below ~0.7 V while VOUT rises or in a deep undershoot) so the loop never opens.} -600 -760 0 0 0.2 0.2 {}
+T {NMOS halves of the input chopper: W 1 / L 0.6 (rated L), gates P1N/P2N, which swing only to a
+clamped rail (about 1.7 V) so that their channel charge does not follow VIN. They conduct where
+the PMOS cannot (VFB below ~0.7 V while VOUT rises or in a deep undershoot) so the loop never opens.} -600 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -650 0 0 {name=N1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -680 0 0 {name=l139 lab=INA}
-C {lab_pin.sym} -620 -650 0 0 {name=l140 lab=P1}
+C {lab_pin.sym} -620 -650 0 0 {name=l140 lab=P1N}
 C {lab_pin.sym} -580 -620 0 0 {name=l141 lab=VFB}
 C {lab_pin.sym} -580 -650 0 0 {name=l142 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} -450 -650 0 0 {name=N2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -430 -680 0 0 {name=l143 lab=INB}
-C {lab_pin.sym} -470 -650 0 0 {name=l144 lab=P1}
+C {lab_pin.sym} -470 -650 0 0 {name=l144 lab=P1N}
 C {lab_pin.sym} -430 -620 0 0 {name=l145 lab=VREFR}
 C {lab_pin.sym} -430 -650 0 0 {name=l146 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -650 0 0 {name=N3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -680 0 0 {name=l147 lab=INA}
-C {lab_pin.sym} -320 -650 0 0 {name=l148 lab=P2}
+C {lab_pin.sym} -320 -650 0 0 {name=l148 lab=P2N}
 C {lab_pin.sym} -280 -620 0 0 {name=l149 lab=VREFR}
 C {lab_pin.sym} -280 -650 0 0 {name=l150 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -650 0 0 {name=N4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 -680 0 0 {name=l151 lab=INB}
-C {lab_pin.sym} -170 -650 0 0 {name=l152 lab=P2}
+C {lab_pin.sym} -170 -650 0 0 {name=l152 lab=P2N}
 C {lab_pin.sym} -130 -620 0 0 {name=l153 lab=VFB}
 C {lab_pin.sym} -130 -650 0 0 {name=l154 lab=GND}

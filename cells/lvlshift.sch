@@ -34,6 +34,8 @@ C {opin.sym} -600 -150 0 0 {name=p6 lab=P1}
 C {opin.sym} -600 -120 0 0 {name=p7 lab=P1B}
 C {opin.sym} -600 -90 0 0 {name=p8 lab=P2}
 C {opin.sym} -600 -60 0 0 {name=p9 lab=P2B}
+C {opin.sym} -600 -30 0 0 {name=p10 lab=P1N}
+C {opin.sym} -600 0 0 0 {name=p11 lab=P2N}
 T {shifter pull-up, weak: 0.5/1 um so that
 MNA at VGS = VOUT wins at VIN 3.6 V} 100 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPA l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -321,3 +323,52 @@ C {lab_pin.sym} 2500 1630 0 0 {name=l180 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 2750 1600 0 0 {name=CWE2D model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2750 1570 0 0 {name=l181 lab=E2D}
 C {lab_pin.sym} 2750 1630 0 0 {name=l182 lab=GND}
+T {Clamped rail VCL for the input chopper's NMOS halves: about 1.7 V once VIN exceeds it,
+VIN below. A P1/P2 swing of VIN gave the halves a channel charge that grew with VIN and moved
+the chopped offset by -0.24 % of VOUT at 3.6 V (D1 record); 0..VCL keeps it flat.} 3300 -120 0 0 0.2 0.2 {}
+T {VCL source: long PMOS, gate at GND,
+0.7-3.5 uA over VIN 1.9-3.6 V} 3400 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=MPCL l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 0 {name=l300 lab=VIN}
+C {lab_pin.sym} 3280 0 0 0 {name=l301 lab=GND}
+C {lab_pin.sym} 3320 30 0 0 {name=l302 lab=VCL}
+C {lab_pin.sym} 3320 0 0 0 {name=l303 lab=VIN}
+T {clamp: two NMOS diodes in series,
+0.5/2 um, ~0.85 V each at 1-3 uA} 3400 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 200 0 0 {name=MCL1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 170 0 0 {name=l304 lab=VCL}
+C {lab_pin.sym} 3280 200 0 0 {name=l305 lab=VCL}
+C {lab_pin.sym} 3320 230 0 0 {name=l306 lab=CL1}
+C {lab_pin.sym} 3320 200 0 0 {name=l307 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 400 0 0 {name=MCL2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 370 0 0 {name=l308 lab=CL1}
+C {lab_pin.sym} 3280 400 0 0 {name=l309 lab=CL1}
+C {lab_pin.sym} 3320 430 0 0 {name=l310 lab=GND}
+C {lab_pin.sym} 3320 400 0 0 {name=l311 lab=GND}
+T {reservoir: supplies the drivers' edges
+(about 30 fC a period), 0.3 pF} 3400 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 600 0 0 {name=CCL model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 570 0 0 {name=l312 lab=VCL}
+C {lab_pin.sym} 3300 630 0 0 {name=l313 lab=GND}
+T {P1N = not P1B on VCL: the PMOS is off
+while P1B sits at VIN above VCL} 3700 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MPQ1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 0 {name=l314 lab=VCL}
+C {lab_pin.sym} 3580 0 0 0 {name=l315 lab=P1B}
+C {lab_pin.sym} 3620 30 0 0 {name=l316 lab=P1N}
+C {lab_pin.sym} 3620 0 0 0 {name=l317 lab=VCL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 200 0 0 {name=MNQ1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 0 {name=l318 lab=P1N}
+C {lab_pin.sym} 3580 200 0 0 {name=l319 lab=P1B}
+C {lab_pin.sym} 3620 230 0 0 {name=l320 lab=GND}
+C {lab_pin.sym} 3620 200 0 0 {name=l321 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 0 0 0 {name=MPQ2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -30 0 0 {name=l322 lab=VCL}
+C {lab_pin.sym} 3880 0 0 0 {name=l323 lab=P2B}
+C {lab_pin.sym} 3920 30 0 0 {name=l324 lab=P2N}
+C {lab_pin.sym} 3920 0 0 0 {name=l325 lab=VCL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 200 0 0 {name=MNQ2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 170 0 0 {name=l326 lab=P2N}
+C {lab_pin.sym} 3880 200 0 0 {name=l327 lab=P2B}
+C {lab_pin.sym} 3920 230 0 0 {name=l328 lab=GND}
+C {lab_pin.sym} 3920 200 0 0 {name=l329 lab=GND}
