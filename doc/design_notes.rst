@@ -302,3 +302,41 @@ trim bench: a second code that never reached the pins
 - Fix: the TRIM sources take their bits from a ``.func`` (``tbit``), which is expanded on the
   instance lines after every ``.param`` is read. The nominal run of 09:41-09:49 then read
   1.2015 V at code 0 and 1.2046 V at code 1 (0 mA), one step of 0.26 % apart.
+
+ea: a chopped offset that followed VIN (E1)
+-------------------------------------------
+
+- Seen: D1 record at tt (2026-12-22 23:05): VOUT with the chopper running minus frozen was
+  +0.025 % at VIN 1.6 V and -0.24 % at 3.6 V, so a trim at 27 C and 3.3 V left about 0.2 %
+  at 1.6 V.
+- Taken apart with diagnostic runs of the D1 record at tt, VIN 3.6 V, each with one change
+  made by hand in the netlist (the ideal sources in them are diagnostics, never part of the
+  design):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - change (09:55-10:23 runs)
+       - chopped minus frozen
+     * - none (record of 2026-12-22 23:05)
+       - -0.24 %
+     * - demodulator gates swung VIN - 1.8 V .. VIN (ideal drive)
+       - -0.243 %
+     * - input chopper's NMOS halves W 1 -> 0.3 um
+       - -0.263 %
+     * - NMOS halves' gates at GND (halves off)
+       - -0.0096 %
+     * - NMOS halves' gates swung 0 .. min(VIN, 1.8 V) (ideal drive)
+       - -0.014 %
+
+- Cause: the NMOS halves of the input chopper, whose gates swung 0 .. VIN, so that their
+  overdrive (VIN - 1.0 V - Vt) and with it their share of the input sampling grew with VIN.
+  Their width hardly mattered, so it is not their channel charge alone. The demodulator and
+  the NMOS mirror's switches, also driven with VIN swings, did not move the figure.
+- The halves are still needed while VFB is below the PMOS threshold (start-up, deep
+  undershoot). `start` at slow_cold with them switched off still started (1.2005 V), but a
+  loop that opens below VFB 0.7 V was seen before (the stuck step above).
+- Fix: lvlshift makes a clamped rail VCL (a long PMOS from VIN into two NMOS diodes, about
+  1.7 V, VIN below that) with a 0.3 pF reservoir, and two inverters on it drive the halves
+  with P1N = not P1B and P2N = not P2B. D1 record at tt (10:20-10:23 runs): -0.034 % at VIN
+  3.6 V, +0.019 % at 1.6 V.
