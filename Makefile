@@ -47,8 +47,8 @@ clean:
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
 .PHONY: record-d1 record-trim-vref record-stress
 record-d1: netlists logic
-	signoff sim records/records.toml d1 --corner tt --at vdd=1.6
-	signoff sim records/records.toml d1 --corner tt --at vdd=3.6
+	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
+	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
 
 record-trim-vref: netlists logic
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27
