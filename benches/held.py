@@ -17,6 +17,7 @@ $SIGNOFF_NETLIST, $SIGNOFF_DIR). Any failed simulation or missing figure exits n
 import os
 import re
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -117,7 +118,9 @@ def settle(bench, loads, head):
                                load0=f"{load0:.6g}", edge=f"{T_EDGE:.6g}",
                                load1=f"{load1:.6g}", start=held,
                                tend=f"{length:.6g}", nodes=nodes)
+        begin = time.time()
         spice_run.run(f"{bench}_settle_{name}", body, head=head)
+        print(f"# {bench}_settle_{name}: {length * 1e6:g} us in {time.time() - begin:.1f} s")
         path = os.path.join(work, nodes)
         if not os.path.exists(path):
             raise RuntimeError(f"the settle run {name} wrote no {nodes}")
@@ -142,6 +145,10 @@ CASE = """\
 .include {root}/cells/ldo.spice
 .include {fixture}
 {nodesets}
+* Newton stops within reltol of the solution, and GATE (near VIN) is the loop's high-impedance
+* node: at reltol 1e-3 two converged operating points at tt, 0 mA differed by 1.7 mV on GATE and
+* gave PM 71.84 and 71.09 deg; at 1e-6 both gave 71.09 deg.
+.option reltol=1e-6 vntol=1e-9
 .control
 set num_threads=1
 {before}
@@ -160,7 +167,9 @@ def held_case(bench, phase, load, volts, head, ac, before, analysis, names):
                        nodesets=spice_run.node_lines(volts), before=before,
                        analysis=analysis)
     name = f"{bench}_p{phase}_{load * 1e3:g}ma".replace(".", "p")
+    begin = time.time()
     found = spice_run.figures(spice_run.run(name, body, head=head))
+    print(f"# {name}: {time.time() - begin:.1f} s")
     (vout,) = spice_run.need(found, ["vout_op_v"], name)
     if "vout" not in volts:
         raise RuntimeError(f"{name}: the settled nodes hold no vout")
