@@ -322,7 +322,84 @@ def noise():
     print(f"vn_uvrms = {worst(cases, 'vn', max):.4f}")
 
 
-BENCHES = {"stab": stab, "psrr": psrr, "noise": noise}
+# ------------------------------------------------------------------------------------------------
+# ea (D2 record): Ron x C of the chopper switches at VIN 1.44 V, 1 mA
+# ------------------------------------------------------------------------------------------------
+# For each node that a switch swaps, the switches on it that are on in the phase (parallel, so
+# Ron = 1 / sum gds) and the capacitance they charge: the pair's gate (cgg), the copy's and the
+# NMOS mirror's drain (cdd), each plus 5 fF of wire. Devices are found by their nets, as in noise.
+EA_VIN = 1.44
+WIRE_F = 5e-15
+SWITCHED = {"ina": ("INA", "g"), "inb": ("INB", "g"), "dc": ("DC", "d"), "dd": ("DD", "d"),
+            "dma": ("DMA", "d"), "dmb": ("DMB", "d")}
+ON_GATE = {1: {"nmos": "P1", "pmos": "P1B"}, 2: {"nmos": "P2", "pmos": "P2B"}}
+CLOCKS = ("P1", "P1B", "P2", "P2B")
+
+
+def switch_taus(text, phase, top="ldo", path="xdut"):
+    """{node: (switch devices on, [(device, capacitance name)])} in one phase."""
+    devices = spice_run.mos_devices(text, top, path)
+    pairs = [m for m in devices if spice_run.net_is(m["g"], ("INA", "INB"))
+             and m["model"].endswith("nmos")]
+    parents = {m["parent"] for m in pairs}
+    if not parents:
+        raise RuntimeError("no input pair found by its nets")
+    devices = [m for m in devices if m["parent"] in parents]
+    out = {}
+    for node, (net, role) in SWITCHED.items():
+        on = [m["device"] for m in devices
+              if (spice_run.net_is(m["d"], (net,)) or spice_run.net_is(m["s"], (net,)))
+              and spice_run.net_is(m["g"], (ON_GATE[phase][m["model"][-4:]],))]
+        loads = []
+        for m in devices:
+            if spice_run.net_is(m["g"], CLOCKS):
+                continue
+            if role == "g" and spice_run.net_is(m["g"], (net,)):
+                loads.append((m["device"], "cgg"))
+            elif role == "d" and spice_run.net_is(m["d"], (net,)):
+                loads.append((m["device"], "cdd"))
+            elif role == "d" and spice_run.net_is(m["s"], (net,)):
+                loads.append((m["device"], "css"))
+        if not on or not loads:
+            raise RuntimeError(f"phase {phase}: no switch or no load found on {net}")
+        out[node] = (on, loads)
+    return out
+
+
+def ea_analysis(taus, phase):
+    lines = []
+    for node, (on, loads) in taus.items():
+        c = " + ".join(f"{d}[{q}]" for d, q in loads)
+        g = " + ".join(f"{d}[gds]" for d in on)
+        lines.append(f"let t = abs(({c} + {WIRE_F!r}) / ({g})) * 1e9")
+        lines.append(f'echo "tau_p{phase}_{node} = $&t"')
+    return "\n".join(lines) + "\n"
+
+
+def ea():
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+    text = netlist + "\n" + open(os.path.join(ROOT, "cells", "ldo.spice")).read()
+    head = spice_run.header(vdd=EA_VIN)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "fixture.inc"), "w") as f:
+        f.write(fixture_without_guesses())
+    states = settle("ea", [1e-3], head)
+    worst_tau = []
+    for phase in PHASES:
+        taus = switch_taus(text, phase)
+        for node, (on, loads) in taus.items():
+            print(f"# phase {phase} {node}: on {' '.join(on)}; "
+                  f"load {' '.join(d + '[' + q + ']' for d, q in loads)}")
+        names = [f"tau_p{phase}_{node}" for node in taus]
+        found = held_case("ea", phase, 1e-3, states[(phase, 1e-3)], head, (0, 0), "",
+                          ea_analysis(taus, phase), names)
+        print(f"phase{phase}_vout_v = {found['vout_op_v']:.6f}")
+        for n in names:
+            print(f"{n}_ns = {found[n]:.4f}")
+            worst_tau.append(found[n])
+    print(f"tau_max_ns = {max(worst_tau):.4f}")
+
+
+BENCHES = {"stab": stab, "psrr": psrr, "noise": noise, "ea": ea}
 
 if __name__ == "__main__":
     try:
