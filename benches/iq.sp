@@ -6,13 +6,19 @@
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-save v(vout) i(VVIN)
+save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids] i(VVIN)
 * VIN from 0 (ramp 0.1-2.1 us), CLK held low until 30 us (as reg); 40 whole periods from 32 us
 tran 1n 34u 0 5n
 meas tran ivin avg i(VVIN) from=32u to=34u
 meas tran vout_iq avg v(vout) from=32u to=34u
+meas tran iclamp avg @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] from=32u to=34u
+meas tran isink avg @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids] from=32u to=34u
 let iq = -ivin * 1e6
+let clamp_ua = iclamp * 1e6
+let sink_ua = isink * 1e6
 echo "iq_ua = $&iq"
 echo "vout_noload_v = $&vout_iq"
+echo "clamp_ua = $&clamp_ua"
+echo "sink_ua = $&sink_ua"
 .endc
 .end

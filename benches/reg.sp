@@ -7,14 +7,20 @@
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-save v(vout)
+save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]
 tran 1n 34u 0 5n
 * frozen VOUT just before the clock starts, then 40 whole periods from 32 us
 meas tran vout_frozen_v avg v(vout) from=28u to=30u
 meas tran vout_v avg v(vout) from=32u to=34u
 meas tran vout_pp pp v(vout) from=32u to=34u
+meas tran iclamp avg @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] from=32u to=34u
+meas tran isink avg @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids] from=32u to=34u
 let ripple_mvpp = vout_pp * 1000
+let clamp_ua = iclamp * 1e6
+let sink_ua = isink * 1e6
 echo "vout_v = $&vout_v"
 echo "vout_ripple_mvpp = $&ripple_mvpp"
+echo "clamp_ua = $&clamp_ua"
+echo "sink_ua = $&sink_ua"
 .endc
 .end

@@ -1,14 +1,15 @@
 * step: load 0.1 -> 10 -> 0.1 mA with 1 us edges, chopper running through both edges.
 * Undershoot and overshoot against the VOUT averaged over whole periods before the step up (the
 * level the release returns to); chopping ripple (peak to peak) over whole periods at
-* 10 mA once the loop has settled.
+* 10 mA once the loop has settled. Also VOUT's least value after the release and the peak currents
+* of the GATE clamp and the GATE sink (device currents of MCLAMP and MSINK in gatectl).
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0
 .param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=43u k=0 tps=35.03u tpe=40.99u
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-save v(vout)
+save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]
 * VIN from 0 (ramp 0.1-2.1 us), CLK held low until 30 us (as reg); step up at 32-33 us. The
 * clock pauses (CLK low, chopper frozen) from 35.03 to 40.99 us while the loop settles at 10 mA
 * (at slow_cold it was still 35 mV low 1-2 us after the edge), restarts at 41 us; ripple and
@@ -19,13 +20,21 @@ meas tran vmin min v(vout) from=32u to=35u
 meas tran v10 avg v(vout) from=42u to=43u
 meas tran vmax max v(vout) from=43u to=46u
 meas tran rip pp v(vout) from=42u to=43u
+meas tran vrel min v(vout) from=43u to=46u
+meas tran iclamp max @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] from=43u to=46u
+meas tran isink max @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids] from=32u to=35u
 let undershoot = (v0 - vmin) * 1000
 let overshoot = (vmax - v0) * 1000
 let ripple = rip * 1000
 let loadreg = (v0 - v10) * 1000
+let clamp_peak = iclamp * 1e6
+let sink_peak = isink * 1e6
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "ripple_mvpp = $&ripple"
 echo "load_step_dc_mv = $&loadreg"
+echo "vout_min_release_v = $&vrel"
+echo "clamp_peak_ua = $&clamp_peak"
+echo "sink_peak_ua = $&sink_peak"
 .endc
 .end

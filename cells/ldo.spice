@@ -13,6 +13,8 @@ xea VIN GND VREF VFB GATE IEA1 IEA2 BOK P1 P1B P2 P2B ea
 xcc GATE VOUT GND ccomp
 * PMOS pass device
 xpass VIN GATE VOUT pass
+* fast GATE sink below 1.125 V (armed once VOUT has reached it) and GATE clamp above 1.5 V
+xgatectl VIN GND VOUT VREF IEA1 BOK GATE gatectl
 * clock input stage on VOUT (LV), then level shifters and non-overlap on VIN (HV)
 xclk VOUT GND CLK CK CKB clkin
 xlvl VIN VOUT GND CK CKB P1 P1B P2 P2B lvlshift
