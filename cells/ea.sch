@@ -222,32 +222,6 @@ C {lab_pin.sym} 580 -100 0 0 {name=l120 lab=BOK}
 C {lab_pin.sym} 620 -70 0 0 {name=l121 lab=GATE}
 C {lab_pin.sym} 620 -100 0 0 {name=l122 lab=VIN}
 
-T {Estimated wire loads (schematic only; dropped once the core is drawn):
-GATE 20 fF (runs to the pass array), N1 8 fF, INA/INB 5 fF, SPA/SPB/SNA/SNB 5 fF.} 600 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CW1 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l123 lab=GATE}
-C {lab_pin.sym} 600 230 0 0 {name=l124 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CW2 model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=l125 lab=N1}
-C {lab_pin.sym} 700 230 0 0 {name=l126 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CW3 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l127 lab=INA}
-C {lab_pin.sym} 800 230 0 0 {name=l128 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CW4 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l129 lab=INB}
-C {lab_pin.sym} 900 230 0 0 {name=l130 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CW5 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l131 lab=SPA}
-C {lab_pin.sym} 600 430 0 0 {name=l132 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=CW6 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 370 0 0 {name=l133 lab=SPB}
-C {lab_pin.sym} 700 430 0 0 {name=l134 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CW7 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l135 lab=SNA}
-C {lab_pin.sym} 800 430 0 0 {name=l136 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CW8 model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 370 0 0 {name=l137 lab=SNB}
-C {lab_pin.sym} 900 430 0 0 {name=l138 lab=GND}
 T {NMOS halves of the input chopper: W 1 / L 0.6 (rated L), gate P1/P2. They conduct where the
 PMOS cannot (VFB below ~0.7 V while VOUT rises or in a deep undershoot) so the loop never opens.} -600 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 -650 0 0 {name=N1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
