@@ -17,7 +17,7 @@ set pitch_track   0.70   ;# metal3 track pitch in a channel
 set width_track   0.30
 set width_stub    0.20   ;# metal2 stub from a terminal to its track
 set width_spine   0.40   ;# metal4 net spine left of the groups
-set pitch_spine   0.90
+set pitch_spine   0.70
 set gap_unit      1.00   ;# diffusion to diffusion between units of a row
 set gap_row       0.80   ;# row metal to the nearest track
 set ring_margin   1.20   ;# ring contact centre to the nearest track or device
@@ -88,23 +88,25 @@ set groups {
     {ncascode GND psub {
         {M9 M7A M7B M7B M7A}}}
     {nbias GND psub {
-        {XN8 M10 M5 M11 M5 M5 M11 M5 M10 XN8}}}
+        {XN8 M5 M11 M5 M10 XN8}
+        {XN8 M10 M5 M11 M5 XN8}}}
     {pair GND psub {
         {N1 N4 N3 N2}
         {XN25 M1A M1B M1B M1A XN25}
         {XN25 M1B M1A M1A M1B XN25}}}
+    {chopref VREFR nwell {
+        {S3 S2}}}
+    {chopfb VFB nwell {
+        {S1 S4}}}
+    {vref GND psub {
+        {RV}}}
     {pmirror VIN nwell {
         {SC1 SC2 SD2 SD1}
         {XP4 M2C M2D M2A M2D M2C XP4}
         {XP4 M2D M2C M2B M2C M2D XP4}}}
     {pcascode VIN nwell {
-        {MSS XP8 M6A M6B M6B M6A M6A M6B M6B M6A XP8 M8}}}
-    {chopfb VFB nwell {
-        {S1 S4}}}
-    {chopref VREFR nwell {
-        {S3 S2}}}
-    {vref GND psub {
-        {RV}}}
+        {XP8 M6A M6B M6B M6A XP8 MSS}
+        {XP8 M6B M6A M6A M6B XP8 M8}}}
 }
 
 set ports {VIN GND VREF VFB GATE IEA1 IEA2 BOK P1 P1B P2 P2B}
@@ -187,24 +189,19 @@ proc uniq {items} {
 # Rows: units, their channels and stubs
 # -----------------------------------------------------------------------------
 
-# row widths, to centre every row on one axis
-set widest 0
-foreach group $groups {
-    foreach row [lindex $group 3] {
-        set width 0
-        foreach name $row {
-            lassign $unit($name) kind w l
-            set width [expr {$width + [unitwidth $kind $w $l] + $gap_unit}]
-        }
-        set widest [expr {max($widest, $width)}]
+proc rowwidth {row} {
+    global unit gap_unit
+    set width 0
+    foreach name $row {
+        lassign $unit($name) kind w l
+        set width [expr {$width + [unitwidth $kind $w $l] + $gap_unit}]
     }
+    return $width
 }
 
-# nets with a spine: ports, ring nets and every net seen in two channels
-set spinenets $ports
+# spines: nets seen in two channels nearest the rings, then the ports
+set spinenets {}
 set ring_left 0.0
-set axis [expr {$ring_left + $ring_margin + $widest / 2.0}]
-set ring_right [expr {2.0 * $axis - $ring_left}]
 
 set y 0.0
 set tracks {}       ;# {net y xmin xmax}
@@ -214,6 +211,10 @@ set vias {}         ;# {x y} of every stub to track via2
 foreach group $groups {
     lassign $group gname ringnet well rows
     set ring_bottom $y
+    set widest 0
+    foreach row $rows {set widest [expr {max($widest, [rowwidth $row])}]}
+    set axis [expr {$ring_left + $ring_margin + $widest / 2.0}]
+    set ring_right [expr {2.0 * $axis - $ring_left}]
     set y [expr {$y + $ring_margin}]
     set nrow [llength $rows]
     for {set r 0} {$r < $nrow} {incr r} {
@@ -234,12 +235,7 @@ foreach group $groups {
         set y [expr {$y - $pitch_track + $gap_row + 0.3}]
 
         # units
-        set width 0
-        foreach name $row {
-            lassign $unit($name) kind w l
-            set width [expr {$width + [unitwidth $kind $w $l] + $gap_unit}]
-        }
-        set x [expr {$axis - $width / 2.0}]
+        set x [expr {$axis - [rowwidth $row] / 2.0}]
         set top $y
         set terminals {}
         set count 0
@@ -329,10 +325,11 @@ foreach t $tracks {
     lappend channels([lindex $t 0]) [lindex $t 1]
 }
 foreach net [lsort [array names channels]] {
-    if {[llength $channels($net)] > 1 && $net ni $spinenets} {
+    if {[llength $channels($net)] > 1 && $net ni $ports} {
         lappend spinenets $net
     }
 }
+lappend spinenets {*}$ports
 set x [expr {$ring_left - 1.5}]
 foreach net $spinenets {
     set spinex($net) $x

@@ -14,3 +14,10 @@ build/layout/ea_magic.gds: layout/ea.tcl $(MAGICRC)
 
 build/layout/ea.gds: build/layout/ea_magic.gds layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py $< $@
+
+# The layout plot in doc/ (committed; made from the GDS by layout/plot.py)
+.PHONY: layout-plot
+layout-plot: doc/ea_layout.png
+
+doc/ea_layout.png: build/layout/ea.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@

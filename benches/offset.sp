@@ -1,0 +1,66 @@
+* offset: residual chopped offset of the drawn ea in the regulator loop, 1 mA, code 0
+* -----------------------------------------------------------------------------
+* offset.sp   ea offset in the loop, averaged over whole periods
+* -----------------------------------------------------------------------------
+* VFB comes from fbdiv itself at code 0 (SEL_N16 low), so that the input
+* chopper's charge sees the divider's own tap resistance (E10).
+
+.include $ROOT/build/cells/bias.spice
+.include $ROOT/build/cells/ccomp.spice
+.include $ROOT/build/cells/pass.spice
+.include $ROOT/build/cells/clkin.spice
+.include $ROOT/build/cells/lvlshift.spice
+.include $ROOT/build/cells/fbdiv.spice
+
+* ---- sources --------------------------------------------------------------
+VVIN   vin_s  0  PWL(0 0 0.1u 0 2.1u {vdd})
+RVIN   vin_s  vin   0.2
+VVREF  vref_s 0  {vref}
+RVREF  vref_s vref  10
+
+* The CLK driver's high level cannot rise far above the LV domain (VOUT)
+* while VOUT is still low, so it is limited to VOUT + 0.2 V.
+BHI    hi     0  V = min({vclk}, v(vout) + 0.2)
+VCLKN  clk_n  0  PULSE(0 1 30u 1n 1n {0.5/fclk - 1n} {1/fclk})
+BCLK   clk_s  0  V = v(clk_n) * v(hi)
+RCLK   clk_s  clk   1k
+
+* ---- the loop ---------------------------------------------------------------
+xbias  vin 0 vout iea1 iea2 bok                         bias
+xea    vin 0 vref vfb gate iea1 iea2 bok p1 p1b p2 p2b  ea
+xcc    gate vout 0                                      ccomp
+xpass  vin gate vout                                    pass
+xclk   vout 0 clk ck ckb                                clkin
+xlvl   vin vout 0 ck ckb p1 p1b p2 p2b                  lvlshift
+xfb    vout 0 vout vfb 0 0 0 0 0
++      vout vout vout vout vout vout vout vout vout vout vout vout vout vout vout
++      0
++      vout vout vout vout vout vout vout vout vout vout vout vout vout vout vout vout
++      fbdiv
+
+* ---- load -------------------------------------------------------------------
+XCL    vout 0  cap_cmim w=258.2e-6 l=258.2e-6 m=1
+IL     vout 0  1m
+
+* ---- run --------------------------------------------------------------------
+* VIN ramps from 0 with CLK low (phase 2), the loop settles, the clock starts
+* at 30 us, and the averages take 40 whole periods from 33 us.
+
+.control
+set num_threads=1
+save v(vout) v(vfb) v(vref)
+tran 1n 35u 0 5n
+
+* frozen (phase 2) just before the clock starts, then chopped
+meas tran vfb_frozen  avg v(vfb)  from=28u to=30u
+meas tran vref_frozen avg v(vref) from=28u to=30u
+meas tran vfb_avg     avg v(vfb)  from=33u to=35u
+meas tran vref_avg    avg v(vref) from=33u to=35u
+meas tran vout_avg    avg v(vout) from=33u to=35u
+let offset = (vfb_avg - vref_avg) * 1000
+let offset_frozen = (vfb_frozen - vref_frozen) * 1000
+echo "offset_mv = $&offset"
+echo "offset_frozen_mv = $&offset_frozen"
+echo "vout_v = $&vout_avg"
+.endc
+.end
