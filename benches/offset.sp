@@ -3,7 +3,7 @@
 * offset.sp   ea offset in the loop, averaged over whole periods
 * -----------------------------------------------------------------------------
 * VFB comes from fbdiv itself at code 0 (SEL_N16 low), so that the input
-* chopper's charge sees the divider's own tap resistance (E10).
+* chopper's charge sees the divider's own tap resistance.
 
 .include $ROOT/build/cells/bias.spice
 .include $ROOT/build/cells/ccomp.spice

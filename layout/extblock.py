@@ -16,7 +16,7 @@ EXTBLOCK = (111, 0)
 def main(source, target):
     layout = db.Layout()
     layout.read(source)
-    psd = layout.find_layer(*PSD)
+    psd = layout.layer(*PSD)
     extblock = layout.layer(*EXTBLOCK)
     count = 0
     for cell in layout.each_cell():
