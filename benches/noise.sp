@@ -7,7 +7,7 @@
 .param cklo=1 ckhi=1 tck=10n il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 * The operating point at VIN with the clock held is the one that stab needs more Newton
 * iterations (itl1) and finer gmin and source steps for at VIN 3.3 V; set as in stab
-* (docs/design-notes.md)
+* (doc/design_notes.rst)
 .option itl1=1000 gminsteps=100 srcsteps=100
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
