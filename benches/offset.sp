@@ -11,6 +11,7 @@
 .include $ROOT/build/cells/clkin.spice
 .include $ROOT/build/cells/lvlshift.spice
 .include $ROOT/build/cells/fbdiv.spice
+.include $ROOT/build/cells/gatectl.spice
 
 * ---- sources --------------------------------------------------------------
 VVIN   vin_s  0  PWL(0 0 0.1u 0 2.1u {vdd})
@@ -27,11 +28,12 @@ RCLK   clk_s  clk   1k
 
 * ---- the loop ---------------------------------------------------------------
 xbias  vin 0 vout iea1 iea2 bok                         bias
-xea    vin 0 vref vfb gate iea1 iea2 bok p1 p1b p2 p2b  ea
+xea    vin 0 vref vfb gate iea1 iea2 bok p1 p1b p2 p2b p1n p2n  ea
 xcc    gate vout 0                                      ccomp
 xpass  vin gate vout                                    pass
 xclk   vout 0 clk ck ckb                                clkin
-xlvl   vin vout 0 ck ckb p1 p1b p2 p2b                  lvlshift
+xlvl   vin vout 0 ck ckb p1 p1b p2 p2b p1n p2n          lvlshift
+xgc    vin 0 vout vref iea1 bok gate                    gatectl
 xfb    vout 0 vout vfb 0 0 0 0 0
 +      vout vout vout vout vout vout vout vout vout vout vout vout vout vout vout
 +      0

@@ -35,10 +35,10 @@ array set unit {
     M1A   {n 2.5 1.0 DA    INA   TAIL}
     M1B   {n 2.5 1.0 DB    INB   TAIL}
     XN25  {n 2.5 1.0 GND   GND   GND}
-    N1    {n 1.0 0.6 INA   P1    VFB}
-    N2    {n 1.0 0.6 INB   P1    VREFR}
-    N3    {n 1.0 0.6 INA   P2    VREFR}
-    N4    {n 1.0 0.6 INB   P2    VFB}
+    N1    {n 1.0 0.6 INA   P1N   VFB}
+    N2    {n 1.0 0.6 INB   P1N   VREFR}
+    N3    {n 1.0 0.6 INA   P2N   VREFR}
+    N4    {n 1.0 0.6 INB   P2N   VFB}
     M5    {n 8.0 2.0 TAIL  IEA1  GND}
     M10   {n 8.0 2.0 IEA1  IEA1  GND}
     M11   {n 8.0 2.0 VCP   IEA1  GND}
@@ -109,7 +109,7 @@ set groups {
         {XP8 M6B M6A M6A M6B XP8 M8}}}
 }
 
-set ports {VIN GND VREF VFB GATE IEA1 IEA2 BOK P1 P1B P2 P2B}
+set ports {VIN GND VREF VFB GATE IEA1 IEA2 BOK P1 P1B P2 P2B P1N P2N}
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
