@@ -146,7 +146,8 @@ C {lab_pin.sym} 470 -370 0 0 {name=l69 lab=SPA}
 C {lab_pin.sym} 470 -400 0 0 {name=l70 lab=VIN}
 
 T {PMOS cascodes W 32 / L 0.5 (rated L: GATE swings to 0.35 V), 12 uA.
-M8 (W 2 / L 3) at 3 uA sets VCP so the copies keep Vsd ~ 0.35-0.45 V (low-voltage cascode).} 0 -260 0 0 0.2 0.2 {}
+M8 (W 2 / L 2) at 3 uA sets VCP: copies Vsd 0.14 V at slow_cold, 0.36 V at fast_hot. With L 3 the
+copies took 0.44 V at fast_hot, and at 1 mA (VIN - GATE 0.52 V) the GATE-side cascode fell into triode.} 0 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M6A l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l71 lab=SPA}
 C {lab_pin.sym} -20 -100 0 0 {name=l72 lab=VCP}
@@ -157,7 +158,7 @@ C {lab_pin.sym} 170 -130 0 0 {name=l75 lab=SPB}
 C {lab_pin.sym} 130 -100 0 0 {name=l76 lab=VCP}
 C {lab_pin.sym} 170 -70 0 0 {name=l77 lab=N1}
 C {lab_pin.sym} 170 -100 0 0 {name=l78 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M8 l=3u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l79 lab=VIN}
 C {lab_pin.sym} 280 -100 0 0 {name=l80 lab=VCP}
 C {lab_pin.sym} 320 -70 0 0 {name=l81 lab=VCP}

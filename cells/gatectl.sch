@@ -314,3 +314,31 @@ C {lab_pin.sym} 15380 -100 0 1 {name=l190 lab=N2}
 C {lab_pin.sym} 15420 -70 0 0 {name=l191 lab=GND}
 C {lab_pin.sym} 15420 -100 0 0 {name=l192 lab=GND}
 T {x30 of MN2: 120 x excess out of VOUT, against the clamp through Cc} 15470 -145 0 0 0.2 0.2 {}
+T {leakage bleeds} 16100 -520 0 0 0.4 0.4 {}
+T {At 125 C the off mirrors pass their leakage on, multiplied: sink 0.31 uA and clamp 0.16 uA
+on GATE at fast_hot. Each bleed takes ~45 nA (tt) off a mirror input, far below the excess
+at which the mirror acts (tail 5.8 uA), so the outputs stay off in regulation.} 16100 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 16100 -400 0 0 {name=MBLD l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 16120 -430 0 0 {name=l193 lab=D}
+C {lab_pin.sym} 16080 -400 0 1 {name=l194 lab=IEA1}
+C {lab_pin.sym} 16120 -370 0 0 {name=l195 lab=GND}
+C {lab_pin.sym} 16120 -400 0 0 {name=l196 lab=GND}
+T {D bleed, 1/32 of MNB} 16170 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 16100 -100 0 0 {name=MBLN2 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 16120 -130 0 0 {name=l197 lab=N2}
+C {lab_pin.sym} 16080 -100 0 1 {name=l198 lab=IEA1}
+C {lab_pin.sym} 16120 -70 0 0 {name=l199 lab=GND}
+C {lab_pin.sym} 16120 -100 0 0 {name=l200 lab=GND}
+T {N2 bleed} 16170 -145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 16100 200 0 0 {name=MBLP4 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 16120 170 0 0 {name=l201 lab=VIN}
+C {lab_pin.sym} 16080 200 0 1 {name=l202 lab=PB}
+C {lab_pin.sym} 16120 230 0 0 {name=l203 lab=P4}
+C {lab_pin.sym} 16120 200 0 0 {name=l204 lab=VIN}
+T {P4 bleed, 1/32 of MPB} 16170 155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 16100 500 0 0 {name=MBLPB l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 16120 470 0 0 {name=l205 lab=VIN}
+C {lab_pin.sym} 16080 500 0 1 {name=l206 lab=PB}
+C {lab_pin.sym} 16120 530 0 0 {name=l207 lab=PBST}
+C {lab_pin.sym} 16120 500 0 0 {name=l208 lab=VIN}
+T {PBST bleed} 16170 455 0 0 0.2 0.2 {}

@@ -340,3 +340,46 @@ ea: a chopped offset that followed VIN (E1)
   1.7 V, VIN below that) with a 0.3 pF reservoir, and two inverters on it drive the halves
   with P1N = not P1B and P2N = not P2B. D1 record at tt (10:20-10:23 runs): -0.034 % at VIN
   3.6 V, +0.019 % at 1.6 V.
+
+ea: offset at fast_hot from the GATE-side cascode and the GATE controls' leakage
+--------------------------------------------------------------------------------
+
+- Seen: ``offset`` of the extracted amplifier at fast_hot (2026-12-23 12:10 run, commit
+  636a14a) gave +3.13 to +4.65 mV over the 5 samples against the +-2 mV of ``ea_offset``; tt
+  gave +0.03 to +0.29 mV and slow_cold +0.04 to +0.51 mV. The offset was the same in sign and
+  size in every sample, so it was not mismatch.
+- Taken apart with ``offset`` on the schematic at fast_hot (12:17-12:55 runs, diagnostic
+  configurations outside the repository):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - case
+       - offset_mv, 5 samples
+     * - schematic, gatectl in
+       - +2.26 to +2.75
+     * - schematic, gatectl left out
+       - +1.31 to +1.61
+     * - the same at 27 C
+       - +0.09 to +0.21
+     * - the same at 8 mA (GATE 2.81 V instead of 3.08 V)
+       - +0.35 to +0.44
+     * - the same with M8 at L 2 um (VCP 0.16 V higher)
+       - +0.80 to +0.96
+
+- Cause: at fast_hot and 1 mA, VIN - GATE is only 0.52 V. The copies took 0.44 V of it, and
+  the GATE-side PMOS cascode M6A was left with 52 mV (SPA 3.131 V, GATE 3.079 V), in triode,
+  while the N1-side cascode kept 2.4 V. The copy that feeds SPA then sees another drain
+  voltage from the one that feeds SPB, and that difference is not chopped. Currents into GATE
+  from the pass device, Cc and the soft-start switch were measured at under 0.2 nA, so GATE
+  leakage was not the cause. gatectl added about +1 mV on top: at 125 C its off mirrors
+  passed their leakage on, multiplied (blk_gatectl at fast_hot: sink 0.31 uA, clamp 0.16 uA
+  on GATE in regulation).
+- Fix: M8 from L 3 to L 2 um, so the copies keep about 0.36 V at fast_hot and the cascode
+  gets the rest (slow_cold copies still 0.11 V or more at L 1.5 um, 12:52 run); and four
+  leakage bleeds in gatectl (about 45 nA at tt) on the sink, boost, clamp and shunt mirror
+  inputs. blk_gatectl at fast_hot afterwards (12:58 run): sink 1.5 nA and clamp 2.4 nA in
+  regulation; the sink now starts at 1.119 V (was 1.146 V) and the clamp at 1.473 V (was
+  1.426 V), with 145 uA at 1.55 V (was 151 uA).
+- Result, extracted ``offset`` after the fix: fast_hot +0.77 to +1.07 mV (13:00-13:06 run),
+  slow_cold -0.14 to +0.46 mV (13:06-13:09 run).

@@ -64,7 +64,7 @@ array set unit {
     M6A   {p 8.0 0.5 GATE  VCP   SPA}
     M6B   {p 8.0 0.5 N1    VCP   SPB}
     XP8   {p 8.0 0.5 VIN   VIN   VIN}
-    M8    {p 2.0 3.0 VCP   VCP   VIN}
+    M8    {p 2.0 2.0 VCP   VCP   VIN}
     MSS   {p 2.0 0.5 GATE  BOK   VIN}
     S1    {p 2.0 0.5 INA   P1B   VFB}
     S2    {p 2.0 0.5 INB   P1B   VREFR}
