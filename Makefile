@@ -1,6 +1,7 @@
 # ldo: capless 1.2 V, 10 mA chopper-stabilised LDO, IHP SG13G2.
 # make netlists  xschem leaf schematics -> build/cells/*.spice
 # make logic     trim decoder RTL -> Yosys -> build/logic/trimdec.spice
+# make layout    ea drawn by layout/ea.tcl -> build/layout/ea.gds
 # make sim       the whole regulator at tt, printing VOUT
 # make check     unit tests, then signoff run on each configuration
 SHELL := /bin/bash
@@ -14,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 
 .DELETE_ON_ERROR:
 .PHONY: all netlists logic sim check unit signoff clean
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -35,7 +36,7 @@ sim: netlists logic
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists logic
+signoff: netlists logic layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
