@@ -1,8 +1,6 @@
-# ldo: capless 1.2 V, 10 mA chopper-stabilised LDO, IHP SG13G2.
-# make netlists  xschem leaf schematics -> build/cells/*.spice
-# make logic     trim decoder RTL -> Yosys -> build/logic/trimdec.spice
-# make sim       the whole regulator at tt, printing VOUT
-# make check     unit tests, then signoff run on each configuration
+# ----------------------------------------------------------------------------------------------
+# Makefile              netlists, logic, layout, checks and records
+# ----------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -45,13 +43,28 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-trim-vref record-stress
+.PHONY: record-d1 record-trim-vref record-stress record-crossings
 record-d1: netlists logic
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
 
 record-trim-vref: netlists logic
-	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27
+	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 -j 1
+
+# One folder a corner, so that two corners can run side by side (STRESS_CORNERS=fast_hot)
+STRESS_CORNERS ?= tt slow_cold fast_hot
 
 record-stress: netlists logic
-	for c in tt slow_cold fast_hot; do signoff sim records/records.toml stress --corner $$c || exit 1; done
+	for c in $(STRESS_CORNERS); do signoff sim records/records.toml stress --corner $$c \
+	  --out build/signoff/records.stress.$$c || exit 1; done
+
+# Every block bench at the four crossings, one run at a time; each bench keeps its own folder
+# (spec/values.csv), and a failed bench does not stop the others.
+CROSSINGS := slow_cold_3v6,fast_hot_1v5,slow_cold_rc_bcs,fast_hot_rc_wcs
+BLOCK_BENCHES := blk_bias blk_lvlshift blk_fbdiv blk_gatectl
+
+record-crossings: netlists logic
+	status=0; for b in $(BLOCK_BENCHES); do \
+	  signoff sim records/records.toml $$b --corner $(CROSSINGS) -j 1 \
+	    --out build/signoff/records.crossings.$$b || { echo "FAILED: $$b"; status=1; }; \
+	done; exit $$status

@@ -3,7 +3,8 @@
 # stress.py             largest device voltages over transient benches
 # ----------------------------------------------------------------------------------------------
 """Runs the named transient benches (benches/NAME.sp) with every node saved, then prints, for the
-HV and the LV MOS devices apart, the largest |VGS| and |VDS| seen and the device that saw it.
+HV and the LV MOS devices apart, the largest |VGS|, |VGD| and |VDS| seen and the device that
+saw it, and every device over its rating.
 
     python3 benches/stress.py step start vin_step
 
@@ -23,6 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MOS = {"sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv", "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv"}
 RATING_V = {"hv": 3.6, "lv": 1.65}
 GROUNDS = {"0", "gnd!"}
+LABELS = ("vgs", "vgd", "vds")
 
 
 # --- netlist -----------------------------------------------------------------------------------
@@ -128,8 +130,9 @@ def read_raw(path):
     return out
 
 
-def worst(devices, wave):
-    """{kind: {"vgs": (volts, device), "vds": (volts, device)}} over one run's waveforms."""
+def device_peaks(devices, wave):
+    """{device: (kind, |VGS|, |VGD|, |VDS|)}, each the largest over one run's waveforms. VGD is
+    kept because a switch's source and drain change places with the signal."""
     zero = np.zeros(len(wave["time"]))
 
     def node(path, n):
@@ -139,24 +142,58 @@ def worst(devices, wave):
             raise KeyError(f"{path}: node {n} is not in the saved waveforms")
         return wave[n]
 
-    result = {}
+    peaks = {}
     for path, kind, d, g, s, b in devices:
-        vs = node(path, s)
-        for label, other in (("vgs", g), ("vds", d)):
-            top = float(np.max(np.abs(node(path, other) - vs)))
+        vd, vg, vs = node(path, d), node(path, g), node(path, s)
+        peaks[path] = (kind, float(np.max(np.abs(vg - vs))), float(np.max(np.abs(vg - vd))),
+                       float(np.max(np.abs(vd - vs))))
+    return peaks
+
+
+def worst(devices, wave):
+    """{kind: {"vgs": (volts, device), "vgd": ..., "vds": ...}} over one run's waveforms."""
+    result = {}
+    for path, (kind, *volts) in device_peaks(devices, wave).items():
+        for label, top in zip(LABELS, volts):
             best = result.setdefault(kind, {}).get(label)
-            if best is None or top > best[0]:
+            if best is None or top > best[0] or (top == best[0] and path < best[1]):
                 result[kind][label] = (top, path)
     return result
+
+
+def merge(peaks, run, tag):
+    """Folds one run's device_peaks into peaks, {device: (kind, (volts, tag) x 3)}, keeping the
+    larger reading of each and the bench that gave it."""
+    for path, (kind, *volts) in run.items():
+        old = peaks.get(path, (kind, (-1.0, ""), (-1.0, ""), (-1.0, "")))
+        peaks[path] = (kind, *[new if new[0] > was[0] else was
+                               for was, new in zip(old[1:], ((v, tag) for v in volts))])
+    return peaks
+
+
+def over_rating(peaks):
+    """[(device, kind, label, volts)] for every device whose |VGS|, |VGD| or |VDS| exceeds its
+    rating, worst first."""
+    out = []
+    for path, (kind, *volts) in peaks.items():
+        for label, top in zip(LABELS, volts):
+            if top > RATING_V[kind]:
+                out.append((path, kind, label, top))
+    return sorted(out, key=lambda row: (-row[3], row[0], row[2]))
 
 
 # --- runs --------------------------------------------------------------------------------------
 
 def stress_deck(bench_text, work, tag):
-    """The bench deck with every node saved and each transient written to its own raw file."""
-    out, count = [], 0
+    """The bench deck with every node (and its own device quantities) saved and each transient
+    written to its own raw file."""
+    out, count, kept = [], 0, set()
     for line in bench_text.replace("$ROOT", ROOT).splitlines():
         if re.match(r"(?i)^\s*save\s", line):
+            # device quantities (@...) are not in "all" and the bench's measures read them
+            extra = [w for w in line.split()[1:] if w.startswith("@") and w not in kept]
+            kept.update(extra)
+            out.append(" ".join(["save", "all", *extra]))
             continue
         out.append(line)
         if re.match(r"(?i)^\s*tran\s", line):
@@ -195,25 +232,29 @@ def main(benches):
     devices = flatten(subckts, top)
     if not any(kind == "hv" for _, kind, *_ in devices):
         raise RuntimeError("no HV device found in the netlist")
-    result = {}
+
+    # largest reading of every device over every run, with the bench that gave it
+    peaks = {}
     for tag in benches:
         raws, _ = run_bench(tag)
         for raw in raws:
-            part = worst(devices, read_raw(raw))
-            for kind, labels in part.items():
-                for label, (volts, path) in labels.items():
-                    best = result.setdefault(kind, {}).get(label)
-                    if best is None or volts > best[0]:
-                        result[kind][label] = (volts, f"{path} ({tag})")
+            merge(peaks, device_peaks(devices, read_raw(raw)), tag)
             os.remove(raw)
-    for kind in ("hv", "lv"):
-        for label in ("vgs", "vds"):
-            if label not in result.get(kind, {}):
-                raise RuntimeError(f"no {kind} {label} reading")
-            volts, where = result[kind][label]
-            print(f"{kind}_{label}_max_v = {volts:.4f}")
-            print(f"# {kind} {label}: {where}, rating {RATING_V[kind]} V")
 
+    for kind in ("hv", "lv"):
+        mine = {p: v for p, v in peaks.items() if v[0] == kind}
+        if not mine:
+            raise RuntimeError(f"no {kind} device reading")
+        for i, label in enumerate(LABELS, start=1):
+            path = max(sorted(mine), key=lambda p: mine[p][i][0])
+            volts, tag = mine[path][i]
+            print(f"{kind}_{label}_max_v = {volts:.4f}")
+            print(f"# {kind} {label}: {path} ({tag}), rating {RATING_V[kind]} V")
+        over = over_rating({p: (v[0], *[x[0] for x in v[1:]]) for p, v in mine.items()})
+        print(f"{kind}_over_rating = {len({row[0] for row in over})}")
+        for path, _, label, volts in over:
+            tag = mine[path][1 + LABELS.index(label)][1]
+            print(f"# {kind} over {RATING_V[kind]} V: {path} {label} {volts:.4f} V ({tag})")
 
 if __name__ == "__main__":
     try:

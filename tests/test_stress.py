@@ -58,6 +58,30 @@ def test_worst_takes_the_larger_in_both_orders(tmp_path):
     assert stress.worst(both, wave)["hv"]["vds"][1] == "xdut.xl1.xm1"
 
 
+def test_peaks_gate_drain_and_over_rating(tmp_path):
+    raw = tmp_path / "a.raw"
+    names = ["time", "v(vin)", "v(out)", "v(xdut.inner)"]
+    write_raw(raw, names, [[0, 0.0, 0.0, 0.0], [1e-6, 3.7, 1.2, 0.2], [2e-6, 1.5, 1.7, 0.1]])
+    peaks = stress.device_peaks(devices(), stress.read_raw(str(raw)))
+    # xm1 (d vin, g out, s 0); xm2 (d out, g vin, s inner); xm3 lv (d inner, g out, s 0)
+    expect = {"xdut.xl1.xm1": ("hv", (1.7, 2.5, 3.7)), "xdut.xm2": ("hv", (3.5, 2.5, 1.6)),
+              "xdut.xm3": ("lv", (1.7, 1.6, 0.2))}
+    for path, (kind, volts) in expect.items():
+        assert peaks[path][0] == kind and peaks[path][1:] == pytest.approx(volts)
+    over = stress.over_rating(peaks)
+    assert [row[:3] for row in over] == [("xdut.xl1.xm1", "hv", "vds"), ("xdut.xm3", "lv", "vgs")]
+    assert stress.over_rating(dict(reversed(list(peaks.items())))) == over
+    assert stress.worst(devices(), stress.read_raw(str(raw)))["hv"]["vgd"][0] == pytest.approx(2.5)
+
+
+def test_merge_keeps_the_larger_in_both_orders():
+    low = {"m1": ("hv", 1.0, 2.0, 3.0)}
+    high = {"m1": ("hv", 2.0, 1.0, 3.5)}
+    one = stress.merge(stress.merge({}, low, "reg"), high, "step")
+    two = stress.merge(stress.merge({}, high, "step"), low, "reg")
+    assert one == two == {"m1": ("hv", (2.0, "step"), (2.0, "reg"), (3.5, "step"))}
+
+
 def test_missing_node_fails(tmp_path):
     raw = tmp_path / "a.raw"
     write_raw(raw, ["time", "v(vin)", "v(out)"], [[0, 2.0, 1.0]])
@@ -87,6 +111,15 @@ def test_deck_saves_all_and_writes_each_transient(tmp_path):
     assert deck.count("write ") == 2 and "b_1.raw" in deck
     with pytest.raises(ValueError):
         stress.stress_deck("op\n", str(tmp_path), "b")
+
+
+def test_deck_keeps_device_quantities(tmp_path):
+    text = ("save v(vout) @n.xm1.n1[ids]\ntran 1n 2u\n"
+            "save v(vout) @n.xm1.n1[ids] @n.xm2.n2[ids]\ntran 1n 3u\n")
+    deck, _ = stress.stress_deck(text, str(tmp_path), "b")
+    lines = deck.splitlines()
+    assert lines[0] == "save all @n.xm1.n1[ids]"
+    assert lines[3] == "save all @n.xm2.n2[ids]"
 
 
 def test_bad_instance_fails():
