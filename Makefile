@@ -51,20 +51,23 @@ record-d1: netlists logic
 record-trim-vref: netlists logic
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 -j 1
 
-# One folder a corner, so that two corners can run side by side (STRESS_CORNERS=fast_hot)
+# One folder a corner, so that two corners can run side by side (STRESS_CORNERS=fast_hot).
+# STRESS_AT=vdd=3.6 moves VIN: at tt the ramp to 3.3 V stops with the ea schematic
+# (doc/design_notes.rst).
 STRESS_CORNERS ?= tt slow_cold fast_hot
+STRESS_AT ?=
 
 record-stress: netlists logic
 	for c in $(STRESS_CORNERS); do signoff sim records/records.toml stress --corner $$c \
-	  --out build/signoff/records.stress.$$c || exit 1; done
+	  $(if $(STRESS_AT),--at $(STRESS_AT)) --out build/signoff/records.stress.$$c || exit 1; done
 
-# Every block bench at the four crossings, one run at a time; each bench keeps its own folder
-# (spec/values.csv), and a failed bench does not stop the others.
-CROSSINGS := slow_cold_3v6,fast_hot_1v5,slow_cold_rc_bcs,fast_hot_rc_wcs
+# Every block bench at the four crossings, one run at a time and one corner a run: signoff
+# refuses blk_fbdiv (which never uses {vdd}) on several corners of different VIN in one run.
+CROSSINGS := slow_cold_3v6 fast_hot_1v5 slow_cold_rc_bcs fast_hot_rc_wcs
 BLOCK_BENCHES := blk_bias blk_lvlshift blk_fbdiv blk_gatectl
 
 record-crossings: netlists logic
-	status=0; for b in $(BLOCK_BENCHES); do \
-	  signoff sim records/records.toml $$b --corner $(CROSSINGS) -j 1 \
-	    --out build/signoff/records.crossings.$$b || { echo "FAILED: $$b"; status=1; }; \
-	done; exit $$status
+	status=0; for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \
+	  signoff sim records/records.toml $$b --corner $$c -j 1 \
+	    --out build/signoff/records.crossings.$$b.$$c || { echo "FAILED: $$b $$c"; status=1; }; \
+	done; done; exit $$status

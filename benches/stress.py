@@ -217,9 +217,11 @@ def run_bench(tag):
         rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=f,
                             stderr=subprocess.STDOUT).returncode
     logtext = open(log).read()
+    failed = None
     if rc != 0 or re.search(r"(?mi)^error|simulation interrupted|timestep too small", logtext):
-        raise RuntimeError(f"ngspice failed on {deck} (see {log})")
-    return [os.path.join(work, f"{tag}_{i}.raw") for i in range(count)], text
+        failed = f"ngspice failed on {deck} (see {log})"
+    raws = [os.path.join(work, f"{tag}_{i}.raw") for i in range(count)]
+    return [raw for raw in raws if os.path.exists(raw)], failed
 
 
 def main(benches):
@@ -233,10 +235,13 @@ def main(benches):
     if not any(kind == "hv" for _, kind, *_ in devices):
         raise RuntimeError("no HV device found in the netlist")
 
-    # largest reading of every device over every run, with the bench that gave it
-    peaks = {}
+    # largest reading of every device over every run, with the bench that gave it. A failed
+    # run still gives the part it simulated, so it is printed, and the command then fails.
+    peaks, failures = {}, []
     for tag in benches:
-        raws, _ = run_bench(tag)
+        raws, failed = run_bench(tag)
+        if failed:
+            failures.append(failed)
         for raw in raws:
             merge(peaks, device_peaks(devices, read_raw(raw)), tag)
             os.remove(raw)
@@ -255,6 +260,9 @@ def main(benches):
         for path, _, label, volts in over:
             tag = mine[path][1 + LABELS.index(label)][1]
             print(f"# {kind} over {RATING_V[kind]} V: {path} {label} {volts:.4f} V ({tag})")
+    if failures:
+        raise RuntimeError("; ".join(failures))
+
 
 if __name__ == "__main__":
     try:

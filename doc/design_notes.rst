@@ -340,3 +340,31 @@ ea: a chopped offset that followed VIN (E1)
   1.7 V, VIN below that) with a 0.3 pF reservoir, and two inverters on it drive the halves
   with P1N = not P1B and P2N = not P2B. D1 record at tt (10:20-10:23 runs): -0.034 % at VIN
   3.6 V, +0.019 % at 1.6 V.
+
+Records: time step too small in the VIN ramp (ea schematic)
+-----------------------------------------------------------
+
+- Seen: in records/records.toml, whose amplifier is the schematic ``ea.sch``, ``d1`` at tt with
+  its own VIN of 3.3 V (12:27 run, 9610db8) and the ``reg`` deck inside the stress record at
+  tt (12:25 run) stopped at 1.037 us, in the VIN ramp (VIN about 1.55 V), with "time step too
+  small, trouble with node vin". ``d1`` at tt with VIN 1.6 and 3.6 V ran (11:54-12:00). At
+  slow_cold the stress record's ``vin_step`` deck stopped the same way in two of its eight
+  transients: the edges into 120 ohm at 1.989 us (VIN ramping to 1.5 V in 2 us) and the 3 us
+  start ramp with no load at 2.746 us (12:49 run).
+- Cause: not found in the time available. Every case stops while VIN passes 1.3-1.55 V on its
+  first ramp, where VOUT first reaches regulation and the GATE controller's arming latch
+  flips, but no run has shown which node jumps.
+- Seen too: the trim record's calibration (tt, VIN 3.3 V) in mismatch sample 1 stopped at
+  1.034 us (13:21 run), and in the stress record the TRIM pull-downs' middle node in ``fbdiv``
+  rose to 4.34 V at 1.199 us of the ``reg`` ramp (tt, VIN 3.6 V), which no real state allows.
+- Fix so far: the stress record at tt runs at VIN 3.6 V (``--at vdd=3.6``), which is also the
+  higher stress. The failing transients and the pull-down node are open.
+
+Records: the stress record lost every reading when one run stopped
+------------------------------------------------------------------
+
+- Seen: the stress record at slow_cold (12:25-12:49 run) ran ``reg``, ``step`` and ``start``
+  and then failed on ``vin_step``; the readings of the three good benches were dropped with it.
+- Fix: benches/stress.py keeps the waveforms that each run wrote, a stopped transient up to
+  where it stopped, prints the readings and then fails the command, naming the run that
+  stopped.
