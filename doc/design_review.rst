@@ -189,9 +189,9 @@ its own. Its share of the quiescent current is judged by ``iq`` at tt.
 never uses ``{vdd}`` (the divider and decoder sit on VOUT), so the target runs one corner a
 run. At slow_cold_rc_bcs / fast_hot_rc_wcs it gave a worst tap error of 0.086 / 0.088 %, steps
 of 0.251-0.271 %, one-hot selection, code 0 with open TRIM pins, settling in 50 / 55 ns and a
-VFB source resistance of 11.5 / 12.5 kohm. The VIN crossings are the same as slow_cold and
-fast_hot for this block; their runs were started at 14:01 and their figures are not in this
-record.
+VFB source resistance of 11.5 / 12.5 kohm. At the VIN crossings (14:01-14:04 runs), where VIN does not
+reach this block, slow_cold_3v6 / fast_hot_1v5 gave 0.086 / 0.088 %, the same steps, one-hot
+selection and code 0 with open pins.
 
 2.2 D1: chopped against frozen
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
