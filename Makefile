@@ -45,7 +45,7 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-trim-vref record-stress
+.PHONY: record-d1 record-trim-vref record-stress record-e7
 record-d1: netlists logic
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
@@ -55,3 +55,6 @@ record-trim-vref: netlists logic
 
 record-stress: netlists logic
 	for c in tt slow_cold fast_hot; do signoff sim records/records.toml stress --corner $$c || exit 1; done
+
+record-e7: netlists logic layout
+	for c in tt slow_cold fast_hot; do signoff sim records/records.toml e7 --corner $$c || exit 1; done
