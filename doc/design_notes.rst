@@ -340,3 +340,34 @@ ea: a chopped offset that followed VIN (E1)
   1.7 V, VIN below that) with a 0.3 pF reservoir, and two inverters on it drive the halves
   with P1N = not P1B and P2N = not P2B. D1 record at tt (10:20-10:23 runs): -0.034 % at VIN
   3.6 V, +0.019 % at 1.6 V.
+
+Undershoot at slow_cold (E2)
+----------------------------
+
+- Seen: CI run of a62c5b3, ``step`` at slow_cold (ss, -40 C, VIN 1.5 V): 224.9 mV for the
+  0.1 to 10 mA step against 200 mV, with 150.6 mV at tt.
+- Cause: the amplifier slews GATE at B x It / Cc, and It follows the bias (PTAT over rppd), which
+  is 31 % low at slow_cold. GATE could not move the 0.4 V that 10 mA needs within the 1 us edge.
+- Fix: the GATE sink of gatectl, which pulls GATE down in proportion to the error once VOUT is
+  below 1.130 V, with the VOUT boost beside it. It is idle in regulation and armed only after
+  start-up. ``step`` on the extracted ea (tree of 636a14a, 2026-12-23):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner (run)
+       - undershoot
+       - sink peak
+       - ripple at 10 mA
+     * - tt (11:53-12:00)
+       - 121.6 mV
+       - 122 uA
+       - 0.40 mVpp
+     * - slow_cold (12:16-12:22)
+       - 117.8 mV
+       - 97 uA
+       - 0.96 mVpp
+     * - fast_hot (12:24-12:32)
+       - 122.6 mV
+       - 106 uA
+       - 0.75 mVpp
