@@ -13,10 +13,11 @@
 * .param of a name wins):
 *   k2, tk1, tk2           code k2 from tk1 to tk2 (1 ns edges), k before and after
 *   tps2, tpe2, tps3, tpe3 two more clock pauses, as tps/tpe
-.param k2={k} tk1=1 tk2=2 tps2=3 tpe2=4 tps3=5 tpe3=6
+*   tv2, tv3, vin2         VIN from vin1 at tv2 to vin2 at tv3 (after tv1)
+.param k2={k} tk1=1 tk2=2 tps2=3 tpe2=4 tps3=5 tpe3=6 tv2=10 tv3=11 vin2={vin1}
 * bit n of code c in 5-bit two's complement; a function, so that a k2 set later is seen
 .func tbit(c, n) {floor((c + 32 * (c < 0)) / pow(2, n)) - 2 * floor((c + 32 * (c < 0)) / pow(2, n + 1))}
-VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1}) AC {acvin}
+VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1} {tv2} {vin1} {tv3} {vin2}) AC {acvin}
 RVIN vin_s vin 0.2
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10

@@ -371,3 +371,18 @@ Undershoot at slow_cold (E2)
        - 122.6 mV
        - 106 uA
        - 0.75 mVpp
+
+dropout: the DC sweep lost its operating point at slow_cold
+-----------------------------------------------------------
+
+- Seen: ``dropout`` at slow_cold on the extracted ea (2026-12-23 12:56-12:58): the DC operating
+  point at VIN 1.8 V and 10 mA failed (gmin and source stepping, then the transient operating
+  point with time step too small), so the row had no value. The same sweep gave 112.9 mV in the
+  CI run of a62c5b3, before gatectl and the drawn ea.
+- Cause: not taken apart. The bench was the last whole-circuit DC analysis that started from an
+  operating point at VIN above 0.
+- Fix: the bench is a transient from VIN = 0, as the others are. VIN ramps to 1.8 V, the load
+  steps from 0.1 to 10 mA at 8 us, and from 20 us VIN falls to 1.1 V at 5 mV/us (the fixture
+  has a second VIN segment for it, vin2 from tv2 to tv3). The dropout is read where VOUT has
+  fallen 1 % below its level over 16-20 us. Run at slow_cold 13:01-13:10: 117.9 mV (VOUT
+  1.2005 V at 1.8 V, 1 % point at VIN 1.306 V).
