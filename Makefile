@@ -43,12 +43,12 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-trim-vref record-stress record-crossings
-record-d1: netlists logic
+.PHONY: record-d1 record-trim-vref record-stress record-crossings record-e7
+record-d1: netlists logic layout
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
 
-record-trim-vref: netlists logic
+record-trim-vref: netlists logic layout
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 -j 1
 
 # One folder a corner, so that two corners can run side by side (STRESS_CORNERS=fast_hot).
@@ -57,7 +57,7 @@ record-trim-vref: netlists logic
 STRESS_CORNERS ?= tt slow_cold fast_hot
 STRESS_AT ?=
 
-record-stress: netlists logic
+record-stress: netlists logic layout
 	for c in $(STRESS_CORNERS); do signoff sim records/records.toml stress --corner $$c \
 	  $(if $(STRESS_AT),--at $(STRESS_AT)) --out build/signoff/records.stress.$$c || exit 1; done
 
@@ -66,8 +66,11 @@ record-stress: netlists logic
 CROSSINGS := slow_cold_3v6 fast_hot_1v5 slow_cold_rc_bcs fast_hot_rc_wcs
 BLOCK_BENCHES := blk_bias blk_lvlshift blk_fbdiv blk_gatectl
 
-record-crossings: netlists logic
+record-crossings: netlists logic layout
 	status=0; for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \
 	  signoff sim records/records.toml $$b --corner $$c -j 1 \
 	    --out build/signoff/records.crossings.$$b.$$c || { echo "FAILED: $$b $$c"; status=1; }; \
 	done; done; exit $$status
+
+record-e7: netlists logic layout
+	for c in tt slow_cold fast_hot; do signoff sim records/records.toml e7 --corner $$c || exit 1; done

@@ -351,6 +351,17 @@ ea: offset at fast_hot from the GATE-side cascode and the GATE controls' leakage
 - Taken apart with ``offset`` on the schematic at fast_hot (12:17-12:55 runs, diagnostic
   configurations outside the repository):
 
+Undershoot at slow_cold (E2)
+----------------------------
+
+- Seen: CI run of a62c5b3, ``step`` at slow_cold (ss, -40 C, VIN 1.5 V): 224.9 mV for the
+  0.1 to 10 mA step against 200 mV, with 150.6 mV at tt.
+- Cause: the amplifier slews GATE at B x It / Cc, and It follows the bias (PTAT over rppd), which
+  is 31 % low at slow_cold. GATE could not move the 0.4 V that 10 mA needs within the 1 us edge.
+- Fix: the GATE sink of gatectl, which pulls GATE down in proportion to the error once VOUT is
+  below 1.130 V, with the VOUT boost beside it. It is idle in regulation and armed only after
+  start-up. ``step`` on the extracted ea (tree of 636a14a, 2026-12-23):
+
   .. list-table::
      :header-rows: 1
 
@@ -411,3 +422,35 @@ Records: the stress record lost every reading when one run stopped
 - Fix: benches/stress.py keeps the waveforms that each run wrote, a stopped transient up to
   where it stopped, prints the readings and then fails the command, naming the run that
   stopped.
+
+     * - corner (run)
+       - undershoot
+       - sink peak
+       - ripple at 10 mA
+     * - tt (11:53-12:00)
+       - 121.6 mV
+       - 122 uA
+       - 0.40 mVpp
+     * - slow_cold (12:16-12:22)
+       - 117.8 mV
+       - 97 uA
+       - 0.96 mVpp
+     * - fast_hot (12:24-12:32)
+       - 122.6 mV
+       - 106 uA
+       - 0.75 mVpp
+
+dropout: the DC sweep lost its operating point at slow_cold
+-----------------------------------------------------------
+
+- Seen: ``dropout`` at slow_cold on the extracted ea (2026-12-23 12:56-12:58): the DC operating
+  point at VIN 1.8 V and 10 mA failed (gmin and source stepping, then the transient operating
+  point with time step too small), so the row had no value. The same sweep gave 112.9 mV in the
+  CI run of a62c5b3, before gatectl and the drawn ea.
+- Cause: not taken apart. The bench was the last whole-circuit DC analysis that started from an
+  operating point at VIN above 0.
+- Fix: the bench is a transient from VIN = 0, as the others are. VIN ramps to 1.8 V, the load
+  steps from 0.1 to 10 mA at 8 us, and from 20 us VIN falls to 1.1 V at 5 mV/us (the fixture
+  has a second VIN segment for it, vin2 from tv2 to tv3). The dropout is read where VOUT has
+  fallen 1 % below its level over 16-20 us. Run at slow_cold 13:01-13:10: 117.9 mV (VOUT
+  1.2005 V at 1.8 V, 1 % point at VIN 1.306 V).
