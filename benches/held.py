@@ -147,8 +147,10 @@ CASE = """\
 {nodesets}
 * Newton stops within reltol of the solution, and GATE (near VIN) is the loop's high-impedance
 * node: at reltol 1e-3 two converged operating points at tt, 0 mA differed by 1.7 mV on GATE and
-* gave PM 71.84 and 71.09 deg; at 1e-6 both gave 71.09 deg.
-.option reltol=1e-6 vntol=1e-9
+* gave PM 71.84 and 71.09 deg. Tighter is not always better: with the extracted ea at slow_cold
+* (phase 1, 0 mA) reltol 1e-6 with vntol 1e-9 never converged, while 1e-5 with 1e-8 converged
+* in 5 s to the PM of 1e-3 and 1e-4 (74.11 deg).
+.option reltol=1e-5 vntol=1e-8
 .control
 set num_threads=1
 {before}
@@ -249,7 +251,15 @@ def stab():
 # ------------------------------------------------------------------------------------------------
 # psrr: AC on VIN at 1 kHz, -20 log|vout/vin|
 # ------------------------------------------------------------------------------------------------
-PSRR = """\
+# The GATE clamp and sink of gatectl must be idle at the operating point, or they would set
+# the PSRR instead of the amplifier: their currents are read before the .ac.
+CLAMP = "@n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids]"
+SINK = "@n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]"
+PSRR = f"""\
+let clamp = abs({CLAMP}) * 1e6
+let sink = abs({SINK}) * 1e6
+echo "clamp = $&clamp"
+echo "sink = $&sink"
 ac lin 1 1e3 1e3
 let ps = -db(v(vout) / v(vin))
 echo "psrr_1k = $&ps"
@@ -257,11 +267,13 @@ echo "psrr_1k = $&ps"
 
 
 def psrr():
-    names = ["psrr_1k"]
+    names = ["psrr_1k", "clamp", "sink"]
     cases = run_cases("psrr", [0.0, 1e-2], (1, 0), "", PSRR, names)
     for c in cases:
         print(case_line(c, names))
     print(f"psrr_db = {worst(cases, 'psrr_1k', min):.4f}")
+    print(f"clamp_ua = {worst(cases, 'clamp', max):.6g}")
+    print(f"sink_ua = {worst(cases, 'sink', max):.6g}")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -332,8 +344,10 @@ EA_VIN = 1.44
 WIRE_F = 5e-15
 SWITCHED = {"ina": ("INA", "g"), "inb": ("INB", "g"), "dc": ("DC", "d"), "dd": ("DD", "d"),
             "dma": ("DMA", "d"), "dmb": ("DMB", "d")}
-ON_GATE = {1: {"nmos": "P1", "pmos": "P1B"}, 2: {"nmos": "P2", "pmos": "P2B"}}
-CLOCKS = ("P1", "P1B", "P2", "P2B")
+# The input chopper's NMOS halves are driven by P1N/P2N (on VCL), the other NMOS switches by P1/P2
+ON_GATE = {1: {"nmos": ("P1", "P1N"), "pmos": ("P1B",)},
+           2: {"nmos": ("P2", "P2N"), "pmos": ("P2B",)}}
+CLOCKS = ("P1", "P1B", "P2", "P2B", "P1N", "P2N")
 
 
 def switch_taus(text, phase, top="ldo", path="xdut"):
@@ -349,7 +363,7 @@ def switch_taus(text, phase, top="ldo", path="xdut"):
     for node, (net, role) in SWITCHED.items():
         on = [m["device"] for m in devices
               if (spice_run.net_is(m["d"], (net,)) or spice_run.net_is(m["s"], (net,)))
-              and spice_run.net_is(m["g"], (ON_GATE[phase][m["model"][-4:]],))]
+              and spice_run.net_is(m["g"], ON_GATE[phase][m["model"][-4:]])]
         loads = []
         for m in devices:
             if spice_run.net_is(m["g"], CLOCKS):

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# test_spice_run.py: tests of spice_run.py and held.py
+# ----------------------------------------------------------------------------------------------
 """Short tests of benches/spice_run.py and of held.py's own pieces."""
 import os
 import sys
@@ -182,3 +185,49 @@ def test_fixture_guesses_are_dropped():
     text = held.fixture_without_guesses()
     assert not [line for line in text.splitlines() if line.lower().startswith(".nodeset")]
     assert "xdut vin 0 vout" in text
+
+
+# D2 record: chopper switches and their loads by their nets
+
+def switch_names(taus):
+    return {node: (sorted(d.split(".")[3] for d in on), sorted(d.split(".")[3] + q for d, q in loads))
+            for node, (on, loads) in taus.items()}
+
+
+def test_switch_taus_in_an_extracted_netlist():
+    one = switch_names(held.switch_taus(case("held_switches.spice"), 1))
+    assert one["ina"] == (["x8", "x9"], ["x1cgg", "x2cgg"])
+    assert one["inb"] == (["x12", "x13"], ["x3cgg"])
+    assert one["dc"] == (["x16"], ["x6css"])
+    assert one["dd"] == (["x17"], ["x7cdd"])
+    assert one["dma"] == (["x26"], ["x24css"])
+    assert one["dmb"] == (["x27"], ["x25cdd"])
+    two = switch_names(held.switch_taus(case("held_switches.spice"), 2))
+    assert two["ina"][0] == ["x10", "x11"] and two["inb"][0] == ["x14", "x15"]
+    assert two["dc"][0] == ["x18"] and two["dd"][0] == ["x19"]
+    assert two["dma"][0] == ["x28"] and two["dmb"][0] == ["x29"]
+
+
+def test_switch_taus_without_a_switch_fails():
+    text = "\n".join(line for line in case("held_switches.spice").splitlines()
+                     if not line.startswith("X19 "))
+    assert held.switch_taus(text, 1)["dd"][0]
+    with pytest.raises(RuntimeError, match="DD"):
+        held.switch_taus(text, 2)
+
+
+def test_chopped_devices_beside_every_switch():
+    groups = held.chopped_devices(case("held_switches.spice"))
+    names = {g: [d.split(".")[3] for d in ds] for g, ds in groups.items()}
+    assert names == {"pair": ["x1", "x2", "x3"], "pmos_mirror": ["x4", "x5", "x6", "x7"],
+                     "nmos_mirror": ["x24", "x25"]}
+
+
+@pytest.mark.parametrize("group, lines", [("pair", ("X1 ", "X2 ", "X3 ")),
+                                          ("pmos_mirror", ("X4 ", "X5 ", "X6 ", "X7 ")),
+                                          ("nmos_mirror", ("X24 ", "X25 "))])
+def test_each_group_with_no_device_fails(group, lines):
+    text = "\n".join(line for line in case("held_switches.spice").splitlines()
+                     if not line.startswith(lines))
+    with pytest.raises(RuntimeError, match=group):
+        held.chopped_devices(text)
