@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# Makefile: netlists, logic, layout, checks and records
+# ----------------------------------------------------------------------------------------------
 # ldo: capless 1.2 V, 10 mA chopper-stabilised LDO, IHP SG13G2.
 # make netlists  xschem leaf schematics -> build/cells/*.spice
 # make logic     trim decoder RTL -> Yosys -> build/logic/trimdec.spice
@@ -45,13 +48,20 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-trim-vref record-stress
-record-d1: netlists logic
+.PHONY: record-d1 record-d2 record-d10 record-trim-vref record-stress
+record-d1: netlists logic layout
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
+
+record-d2: netlists logic layout
+	for c in slow_cold tt; do signoff sim records/records.toml ea --corner $$c || exit 1; done
+
+record-d10: netlists logic layout
+	for c in tt slow_cold fast_hot; do for v in 3.6 1.8; do \
+	  signoff sim records/records.toml d10 --corner $$c --at vdd=$$v || exit 1; done; done
 
 record-trim-vref: netlists logic
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27
 
-record-stress: netlists logic
+record-stress: netlists logic layout
 	for c in tt slow_cold fast_hot; do signoff sim records/records.toml stress --corner $$c || exit 1; done

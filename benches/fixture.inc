@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------------------------
+* fixture.inc: sources, load and pin drive of the regulator
+* ----------------------------------------------------------------------------------------------
 * Bench fixture shared by the whole-circuit decks: the ldo from cells/ldo.spice, its pins fed
 * through source impedances with real edges, a 100 pF cap_cmim load and a load current.
 * The deck sets these .params before including this file:
@@ -13,10 +16,11 @@
 * .param of a name wins):
 *   k2, tk1, tk2           code k2 from tk1 to tk2 (1 ns edges), k before and after
 *   tps2, tpe2, tps3, tpe3 two more clock pauses, as tps/tpe
-.param k2={k} tk1=1 tk2=2 tps2=3 tpe2=4 tps3=5 tpe3=6
+*   tls, dls, tle          VIN steps by dls at tls with an edge of tle, after the ramp
+.param k2={k} tk1=1 tk2=2 tps2=3 tpe2=4 tps3=5 tpe3=6 tls=3 dls=0 tle=100n
 * bit n of code c in 5-bit two's complement; a function, so that a k2 set later is seen
 .func tbit(c, n) {floor((c + 32 * (c < 0)) / pow(2, n)) - 2 * floor((c + 32 * (c < 0)) / pow(2, n + 1))}
-VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1}) AC {acvin}
+VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1} {tls} {vin1} {tls + tle} {vin1 + dls}) AC {acvin}
 RVIN vin_s vin 0.2
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10

@@ -145,12 +145,7 @@ CASE = """\
 .include {root}/cells/ldo.spice
 .include {fixture}
 {nodesets}
-* Newton stops within reltol of the solution, and GATE (near VIN) is the loop's high-impedance
-* node: at reltol 1e-3 two converged operating points at tt, 0 mA differed by 1.7 mV on GATE and
-* gave PM 71.84 and 71.09 deg. Tighter is not always better: with the extracted ea at slow_cold
-* (phase 1, 0 mA) reltol 1e-6 with vntol 1e-9 never converged, while 1e-5 with 1e-8 converged
-* in 5 s to the PM of 1e-3 and 1e-4 (74.11 deg).
-.option reltol=1e-5 vntol=1e-8
+{tolerance}
 .control
 set num_threads=1
 {before}
@@ -162,16 +157,39 @@ echo "vout_op_v = $&v(vout)"
 """
 
 
+# ------------------------------------------------------------------------------------------------
+# held operating point
+# ------------------------------------------------------------------------------------------------
+# Tolerances tried in turn when an operating point fails. With the extracted ea at slow_cold no
+# single one served every case from the settled nodes: at VIN 1.5 V reltol 1e-6 failed in phase
+# 1 at 0 mA; at 1.8 V 1e-3 failed in phase 1 and 1e-5 and 1e-4 in phase 2 (both at 0 mA), and
+# each of those converged at another. The settled nodes farthest from a converged operating
+# point are charge-held ones (the idle sink diode in gatectl, 0.39 V against 0 V, and a stacked
+# node of lvlshift). A case that converged gave the same PM at 1e-3, 1e-4 and 1e-5 (74.11 deg).
+TOLERANCES = ("", ".option reltol=1e-5 vntol=1e-8")
+
+
 def held_case(bench, phase, load, volts, head, ac, before, analysis, names):
     """The operating point from the settled nodes, then the analysis; its figures."""
-    body = CASE.format(root=ROOT, fixture=os.path.join(os.environ["SIGNOFF_DIR"], "fixture.inc"),
-                       acvin=ac[0], acinj=ac[1], clk=1 if phase == 1 else 0, load=load,
-                       nodesets=spice_run.node_lines(volts), before=before,
-                       analysis=analysis)
     name = f"{bench}_p{phase}_{load * 1e3:g}ma".replace(".", "p")
-    begin = time.time()
-    found = spice_run.figures(spice_run.run(name, body, head=head))
-    print(f"# {name}: {time.time() - begin:.1f} s")
+    for attempt, tolerance in enumerate(TOLERANCES):
+        body = CASE.format(root=ROOT,
+                           fixture=os.path.join(os.environ["SIGNOFF_DIR"], "fixture.inc"),
+                           acvin=ac[0], acinj=ac[1], clk=1 if phase == 1 else 0, load=load,
+                           nodesets=spice_run.node_lines(volts), tolerance=tolerance,
+                           before=before, analysis=analysis)
+        deck = name if attempt == 0 else f"{name}_try{attempt + 1}"
+        begin = time.time()
+        try:
+            log = spice_run.run(deck, body, head=head)
+        except RuntimeError as exc:
+            print(f"# {deck}: failed in {time.time() - begin:.1f} s ({tolerance or 'header'})")
+            if attempt == len(TOLERANCES) - 1:
+                raise exc
+            continue
+        print(f"# {deck}: {time.time() - begin:.1f} s ({tolerance or 'header'})")
+        break
+    found = spice_run.figures(log)
     (vout,) = spice_run.need(found, ["vout_op_v"], name)
     if "vout" not in volts:
         raise RuntimeError(f"{name}: the settled nodes hold no vout")

@@ -340,3 +340,23 @@ ea: a chopped offset that followed VIN (E1)
   1.7 V, VIN below that) with a 0.3 pF reservoir, and two inverters on it drive the halves
   with P1N = not P1B and P2N = not P2B. D1 record at tt (10:20-10:23 runs): -0.034 % at VIN
   3.6 V, +0.019 % at 1.6 V.
+
+Held benches: no operating point at slow_cold on the extracted ea
+-----------------------------------------------------------------
+
+- Seen: ``stab`` at slow_cold on the extracted ea (2026-12-23 12:02-12:08): the case of phase 1
+  at 0 mA failed its operating point (gmin and source stepping, then the transient operating
+  point) although it started from the settled nodes, and the run took 5 min 56 s to fail.
+  ``psrr`` at slow_cold, VIN 1.8 V failed the same way in phase 2 at 0 mA (12:30-12:35).
+- Cause: the tolerance of the held decks (reltol 1e-6, vntol 1e-9, set so that two operating
+  points at tt agreed on GATE), together with nodes that the settled transient holds by their
+  charge. From the same settled nodes the stab case converged at reltol 1e-3, 1e-4 and 1e-5
+  with the same PM (74.11 deg), but at VIN 1.8 V no single tolerance served both phases:
+  1e-3 failed in phase 1 and converged in phase 2, 1e-5 the other way round, 1e-4 failed in
+  phase 2. In a converged operating point the nodes farthest from the settled values were the
+  idle sink diode of gatectl (0.39 V settled, 0 V at DC), the clamp diodes and a stacked node of
+  the lvlshift NOR.
+- Tried: rshunt 1e9 in the held deck converged, but with VOUT 6 mV off the settled value, so it
+  is not used; no nodesets on the gatectl, lvlshift, clkin and trimdec nodes converged after gmin
+  stepping in 44 s (PSRR 54.13 dB, phase 1, 0 mA).
+- Fix: each case runs at the header's reltol (1e-3) and, only if that fails, again at 1e-5.
