@@ -360,3 +360,52 @@ Held benches: no operating point at slow_cold on the extracted ea
   is not used; no nodesets on the gatectl, lvlshift, clkin and trimdec nodes converged after gmin
   stepping in 44 s (PSRR 54.13 dB, phase 1, 0 mA).
 - Fix: each case runs at the header's reltol (1e-3) and, only if that fails, again at 1e-5.
+
+D10: the chopped line transfer is about 5 dB worse than the held .ac
+--------------------------------------------------------------------
+
+- Seen: ``d10`` record (records/records.toml, no load, VIN 3.55 to 3.6 V over 2 us). Below
+  the loop's UGF the line transfer is a + s tau, taken from the settled shift (a) and the area
+  of VOUT (tau), so the same figure comes out with the chopper running and with CLK held low:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner, VIN 3.6 V
+       - tau chopped / held
+       - 1 kHz chopped / held
+       - ``psrr`` .ac, phase 2, 0 mA
+     * - tt (2026-12-23 12:35-12:46)
+       - 430.8 / 237.8 ns
+       - 48.45 / 53.19 dB
+       - 54.85 dB
+     * - slow_cold (12:48-13:00)
+       - 553.6 / 286.0 ns
+       - 47.82 / 53.03 dB
+       - 54.23 dB
+
+  The held step lands 1.2-1.7 dB below the .ac, because its a is read 5 us after the edge.
+  The chopped step is 4.7 dB (tt) and 5.2 dB (slow_cold) below the held step by the same
+  method. The D10 test, chopped within 3 dB of ``psrr``, fails. The row itself (45 dB) still
+  holds by the chopped figure.
+- Cause: not found. tau = Cc / (beta Gm), so the chopped amplifier delivers about 0.55 of the
+  held-phase Gm at tt and 0.52 at slow_cold. A 100 ns edge gave the same tau as the 2 us edge
+  (431.1 against 430.6 ns at tt), so the amplifier is not slewing. The loss grows toward the
+  slow corner, as switch drive delays do. The timing of P1N/P2N (made on VCL) against P1B/P2B
+  is not measured yet.
+- Fix: none yet. The chopped loop gain crosses 0 dB near half the held UGF, so the held-phase
+  phase margin does not describe the running loop either.
+
+Fast_hot: the idle GATE sink and clamp take 37 dB of low-frequency loop gain
+----------------------------------------------------------------------------
+
+- Seen: ``stab`` at fast_hot (13:01-13:03): loop gain at 10 Hz 29.9 dB at 0 mA (30.7 dB at
+  10 mA), against 92.6 dB at tt and 85.4 dB at slow_cold; VOUT 1.2055 V at 0 mA and 1.2020 V at
+  10 mA. ``psrr`` at fast_hot reads the sink at 0.34 uA and the clamp at 0.13 uA, inside their
+  1 uA budget.
+- Cause: diagnostic copies of the fast_hot case (phase 2, 0 mA) with gates tied off by hand
+  gave 51.5 dB with MSINK off, 30.7 dB with MCLAMP off and 67.3 dB with both off. The two paths
+  are idle by their current but not by their small-signal effect at 125 C. Which of their
+  devices sets it is not taken apart yet.
+- Fix: none yet. PSRR at 1 kHz (set by Cc) and the phase margin hardly move (68.39 against
+  68.91 deg with both off), but the load regulation at fast_hot (3.5 mV) does.
