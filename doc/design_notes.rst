@@ -383,18 +383,23 @@ D10: the chopped line transfer is about 5 dB worse than the held .ac
        - 553.6 / 286.0 ns
        - 47.82 / 53.03 dB
        - 54.23 dB
+     * - fast_hot (13:08-13:17)
+       - 344.7 / 204.1 ns
+       - 47.78 / 52.99 dB
+       - 53.06 dB
 
-  The held step lands 1.2-1.7 dB below the .ac, because its a is read 5 us after the edge.
-  The chopped step is 4.7 dB (tt) and 5.2 dB (slow_cold) below the held step by the same
-  method. The D10 test, chopped within 3 dB of ``psrr``, fails. The row itself (45 dB) still
+  The held step lands 0.1-1.7 dB below the .ac, because its a is read 5 us after the edge.
+  The chopped step is 4.7 dB (tt) and 5.2 dB (slow_cold, fast_hot) below the held step by the
+  same method. The D10 test, chopped within 3 dB of ``psrr``, fails. The row itself (45 dB) still
   holds by the chopped figure.
 - Cause: not found. tau = Cc / (beta Gm), so the chopped amplifier delivers about 0.55 of the
-  held-phase Gm at tt and 0.52 at slow_cold. A 100 ns edge gave the same tau as the 2 us edge
-  (431.1 against 430.6 ns at tt), so the amplifier is not slewing. The loss grows toward the
-  slow corner, as switch drive delays do. The timing of P1N/P2N (made on VCL) against P1B/P2B
-  is not measured yet.
-- Fix: none yet. The chopped loop gain crosses 0 dB near half the held UGF, so the held-phase
-  phase margin does not describe the running loop either.
+  held-phase Gm at tt, 0.52 at slow_cold and 0.59 at fast_hot. A 100 ns edge gave the same tau
+  as the 2 us edge (431.1 against 430.6 ns at tt), so the amplifier is not slewing. The timing
+  of P1N/P2N (made on VCL) against P1B/P2B is not measured yet.
+- Fix: none yet. If the loss is one of Gm, the running loop's UGF is near half the held one,
+  and the held-phase margin does not describe the running loop either.
+- Also seen: at fast_hot the chopped VOUT before the step was 1.2104 V against 1.2054 V held
+  (+0.41 %), close to the regulation row's 1.212 V.
 
 Fast_hot: the idle GATE sink and clamp take 37 dB of low-frequency loop gain
 ----------------------------------------------------------------------------

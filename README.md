@@ -43,11 +43,12 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 ## Results
 
-All figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
-loads; nothing is extracted yet). "CI" is the clean-clone `.ci/run` of commit a62c5b3
-(2026-12-23 04:40-05:33, 52 min), whose `signoff run` ended SIGNOFF OPEN: `regulation_tt`
-passed, and everything that failed is on signoff/pending. "CI 848be00" is the run before it
-(03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr` (tt, 3.6 V)
+Figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
+loads), except those marked "extracted ea", which simulate the error amplifier as extracted
+from its layout (wiring capacitance) and the other blocks as schematics. "CI" is the
+clean-clone `.ci/run` of commit a62c5b3 (2026-12-23 04:40-05:33, 52 min), whose `signoff run`
+ended SIGNOFF OPEN: `regulation_tt` passed, and everything that failed is on
+signoff/pending. "CI 848be00" is the run before it (03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr` (tt, 3.6 V)
 failed their operating points under a simulator setting since taken out of those benches
 (doc/design_notes.rst); its figures equal the later run's where both have one. Other figures
 are single benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at the time
@@ -60,10 +61,10 @@ given; they are not sign-off figures.
 | output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.06-0.64 % | | | CI |
 | untrimmed_error (stretch): the same at code 0 | <= 4 % | | | worst 0.66 % | CI |
 | dropout at 10 mA | <= 250 mV | | 112.9 mV | | CI |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 71.8 deg | no value (operating point) | 69.9 deg | CI |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.2 / 54.5 dB | 53.5 dB / no value (operating point) | 50.0 / 54.0 dB | CI |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.23 deg | 73.98 deg | 68.39 deg | single benches, extracted ea, 13:00-13:11 |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.53 / 54.85 dB | 53.97 / 54.23 dB | 50.12 / 53.06 dB | single benches, extracted ea, 12:53-13:15 |
 | undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | CI |
-| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 32.5 uVrms | no value (operating point) | 42.1 uVrms | CI |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.87 uVrms | 27.41 uVrms | 41.42 uVrms | single benches, extracted ea, 13:00-13:06 |
 | iq at no load | <= 150 uA | 120.1 uA | | | CI |
 | ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | CI |
 | startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | CI |
@@ -89,6 +90,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
   what CI (`.ci/run`) runs.
 - `make record-d1`: the D1/D5 record (chopper running against frozen), outside CI.
 - `make record-trim-vref`: the one-point trim with VREF 3 % high and low, outside CI.
+- `make record-d2`: the D2 record (Ron x C of the chopper switches at VIN 1.44 V), slow_cold and tt.
+- `make record-d10`: the D10 record (a 50 mV VIN step with the chopper running and held), every
+  corner at VIN 3.6 and 1.8 V.
 
 ## CI time (D9)
 
