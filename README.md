@@ -43,16 +43,16 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 ## Results
 
-Figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire
-loads), except those marked "extracted ea", which simulate the error amplifier as extracted
-from its layout (wiring capacitance) and the other blocks as schematics. "CI" is the
-clean-clone `.ci/run` of commit a62c5b3 (2026-12-23 04:40-05:33, 52 min), whose `signoff run`
-ended SIGNOFF OPEN: `regulation_tt` passed, and everything that failed is on
-signoff/pending. "CI 848be00" is the run before it (03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr` (tt, 3.6 V)
-failed their operating points under a simulator setting since taken out of those benches
-(doc/design_notes.rst); its figures equal the later run's where both have one. Other figures
-are single benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at the time
-given; they are not sign-off figures.
+Figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire loads),
+except those marked "extracted ea", which simulate the error amplifier as extracted from its
+layout (wiring capacitance) and the other blocks as schematics. "CI" is the clean-clone
+`.ci/run` of commit a62c5b3 (2026-12-23 04:40-05:33, 52 min), whose `signoff run` ended SIGNOFF
+OPEN: `regulation_tt` passed, and everything that failed is on signoff/pending. "CI 848be00" is
+the run before it (03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr`
+(tt, 3.6 V) failed their operating points under a simulator setting since taken out of those
+benches (doc/design_notes.rst); its figures equal the later run's where both have one. Other
+figures are single benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at
+the time given; they are not sign-off figures.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
