@@ -394,8 +394,14 @@ D10: the chopped line transfer is about 5 dB worse than the held .ac
   holds by the chopped figure.
 - Cause: not found. tau = Cc / (beta Gm), so the chopped amplifier delivers about 0.55 of the
   held-phase Gm at tt, 0.52 at slow_cold and 0.59 at fast_hot. A 100 ns edge gave the same tau
-  as the 2 us edge (431.1 against 430.6 ns at tt), so the amplifier is not slewing. The timing
-  of P1N/P2N (made on VCL) against P1B/P2B is not measured yet.
+  as the 2 us edge (431.1 against 430.6 ns at tt), so the amplifier is not slewing. A
+  diagnostic copy of the tt deck saving the inner nodes (13:17-13:23) read, during the edge,
+  8.2 mV more on VFB - VREFR, 7.3 mV more on the pair's demodulated input INA - INB, and 0.98 uA
+  in Cc (GATE - VOUT rising 24.5 mV/us): 134 uS from the pair's input, against 202 uS held
+  (Cc / (beta tau)). The phases P1B/P2B, P1N/P2N and P1/P2 never overlapped, each pair being
+  off together for 2-4 % of the time. About a tenth of the Gm is thus lost at the input
+  chopper and a third between the pair and GATE (mirrors and demodulator), not yet taken
+  apart.
 - Fix: none yet. If the loss is one of Gm, the running loop's UGF is near half the held one,
   and the held-phase margin does not describe the running loop either.
 - Also seen: at fast_hot the chopped VOUT before the step was 1.2104 V against 1.2054 V held
