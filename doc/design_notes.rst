@@ -364,22 +364,22 @@ Held benches: no operating point at slow_cold on the extracted ea
 D10: the chopped line transfer is about 5 dB worse than the held .ac
 --------------------------------------------------------------------
 
-- Seen: ``d10`` record (records/records.toml, no load, VIN 3.55 to 3.6 V over 2 us). Below
+- Seen: ``d10`` record (records/records.toml, no load, VIN up 50 mV to vdd over 2 us). Below
   the loop's UGF the line transfer is a + s tau, taken from the settled shift (a) and the area
   of VOUT (tau), so the same figure comes out with the chopper running and with CLK held low:
 
   .. list-table::
      :header-rows: 1
 
-     * - corner, VIN 3.6 V
+     * - corner, VIN
        - tau chopped / held
        - 1 kHz chopped / held
        - ``psrr`` .ac, phase 2, 0 mA
-     * - tt (2026-12-23 12:35-12:46)
+     * - tt, 3.6 V (2026-12-23 12:35-12:46)
        - 430.8 / 237.8 ns
        - 48.45 / 53.19 dB
        - 54.85 dB
-     * - slow_cold (12:48-13:00)
+     * - slow_cold, 3.6 V (12:48-13:00)
        - 553.6 / 286.0 ns
        - 47.82 / 53.03 dB
        - 54.23 dB
@@ -387,13 +387,17 @@ D10: the chopped line transfer is about 5 dB worse than the held .ac
        - 344.7 / 204.1 ns
        - 47.78 / 52.99 dB
        - 53.06 dB
+     * - tt, 1.8 V (13:18-13:26)
+       - 507.4 / 258.0 ns
+       - 49.85 / 55.77 dB
+       - 55.76 dB
 
-  The held step lands 0.1-1.7 dB below the .ac, because its a is read 5 us after the edge.
-  The chopped step is 4.7 dB (tt) and 5.2 dB (slow_cold, fast_hot) below the held step by the
-  same method. The D10 test, chopped within 3 dB of ``psrr``, fails. The row itself (45 dB) still
-  holds by the chopped figure.
+  The held step lands 0-1.7 dB below the .ac, because its a is read 5 us after the edge.
+  The chopped step is 4.7-5.9 dB below the held step by the same method. The D10 test
+  (chopped within 3 dB of ``psrr``) fails. The row itself (45 dB) still holds by the chopped
+  figure.
 - Cause: not found. tau = Cc / (beta Gm), so the chopped amplifier delivers about 0.55 of the
-  held-phase Gm at tt, 0.52 at slow_cold and 0.59 at fast_hot. A 100 ns edge gave the same tau
+  held-phase Gm at tt (0.51 at 1.8 V), 0.52 at slow_cold and 0.59 at fast_hot. A 100 ns edge gave the same tau
   as the 2 us edge (431.1 against 430.6 ns at tt), so the amplifier is not slewing. A
   diagnostic copy of the tt deck saving the inner nodes (13:17-13:23) read, during the edge,
   8.2 mV more on VFB - VREFR, 7.3 mV more on the pair's demodulated input INA - INB, and 0.98 uA
