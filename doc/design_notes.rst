@@ -395,15 +395,19 @@ D10: the chopped line transfer is about 5 dB worse than the held .ac
        - 686.2 / 310.8 ns
        - 46.32 / 54.12 dB
        - 54.13 dB
+     * - fast_hot, 1.8 V (13:28-13:36)
+       - 421.3 / 230.1 ns
+       - 44.37 / 49.89 dB
+       - 50.12 dB
 
   The held step lands 0-1.7 dB below the .ac, because its a is read 5 us after the edge.
   The chopped step is 4.7-7.8 dB below the held step by the same method. The D10 test
-  (chopped within 3 dB of ``psrr``) fails. The row itself (45 dB) still holds by the chopped
-  figure, by 1.3 dB at slow_cold and 1.8 V (where VOUT was still moving 46 uV in the last
-  microsecond).
+  (chopped within 3 dB of ``psrr``) fails. By the chopped figure the row itself (45 dB) is
+  missed at fast_hot and 1.8 V (44.37 dB) and held by 1.3 dB at slow_cold and 1.8 V (where VOUT
+  was still moving 46 uV in the last microsecond).
 - Cause: not found. tau = Cc / (beta Gm), so the chopped amplifier delivers about 0.55 of the
   held-phase Gm at tt (0.51 at 1.8 V), 0.52 at slow_cold (0.45 at 1.8 V) and 0.59 at
-  fast_hot. A 100 ns edge gave the same tau
+  fast_hot (0.55 at 1.8 V). A 100 ns edge gave the same tau
   as the 2 us edge (431.1 against 430.6 ns at tt), so the amplifier is not slewing. A
   diagnostic copy of the tt deck saving the inner nodes (13:17-13:23) read, during the edge,
   8.2 mV more on VFB - VREFR, 7.3 mV more on the pair's demodulated input INA - INB, and 0.98 uA
