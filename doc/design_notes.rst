@@ -395,7 +395,7 @@ D10: the chopped line transfer is about 5 dB worse than the held .ac
        - 686.2 / 310.8 ns
        - 46.32 / 54.12 dB
        - 54.13 dB
-     * - fast_hot, 1.8 V (13:28-13:36)
+     * - fast_hot, 1.8 V (13:36-13:44)
        - 421.3 / 230.1 ns
        - 44.37 / 49.89 dB
        - 50.12 dB
