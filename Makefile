@@ -43,10 +43,17 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-trim-vref record-stress record-crossings record-e7
+.PHONY: record-d1 record-d2 record-d10 record-trim-vref record-stress record-crossings record-e7
 record-d1: netlists logic layout
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
+
+record-d2: netlists logic layout
+	for c in slow_cold tt; do signoff sim records/records.toml ea --corner $$c || exit 1; done
+
+record-d10: netlists logic layout
+	for c in tt slow_cold fast_hot; do for v in 3.6 1.8; do \
+	  signoff sim records/records.toml d10 --corner $$c --at vdd=$$v || exit 1; done; done
 
 record-trim-vref: netlists logic layout
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 -j 1

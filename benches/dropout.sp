@@ -9,7 +9,7 @@
 .param cklo=0 ckhi=0 tck=10n il0=0.1m il1=10m tl1=8u tl2=1 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
-.param tv2=20u tv3=160u vin2=1.1
+.param tls=5u tv2=20u tv3=160u vin2=1.1
 
 .control
 set num_threads=1

@@ -145,10 +145,7 @@ CASE = """\
 .include {root}/cells/ldo.spice
 .include {fixture}
 {nodesets}
-* Newton stops within reltol of the solution, and GATE (near VIN) is the loop's high-impedance
-* node: at reltol 1e-3 two converged operating points at tt, 0 mA differed by 1.7 mV on GATE and
-* gave PM 71.84 and 71.09 deg; at 1e-6 both gave 71.09 deg.
-.option reltol=1e-6 vntol=1e-9
+{tolerance}
 .control
 set num_threads=1
 {before}
@@ -160,16 +157,39 @@ echo "vout_op_v = $&v(vout)"
 """
 
 
+# ------------------------------------------------------------------------------------------------
+# held operating point
+# ------------------------------------------------------------------------------------------------
+# Tolerances tried in turn when an operating point fails. With the extracted ea at slow_cold no
+# single one served every case from the settled nodes: at VIN 1.5 V reltol 1e-6 failed in phase
+# 1 at 0 mA; at 1.8 V 1e-3 failed in phase 1 and 1e-5 and 1e-4 in phase 2 (both at 0 mA), and
+# each of those converged at another. The settled nodes farthest from a converged operating
+# point are charge-held ones (the idle sink diode in gatectl, 0.39 V against 0 V, and a stacked
+# node of lvlshift). A case that converged gave the same PM at 1e-3, 1e-4 and 1e-5 (74.11 deg).
+TOLERANCES = ("", ".option reltol=1e-5 vntol=1e-8")
+
+
 def held_case(bench, phase, load, volts, head, ac, before, analysis, names):
     """The operating point from the settled nodes, then the analysis; its figures."""
-    body = CASE.format(root=ROOT, fixture=os.path.join(os.environ["SIGNOFF_DIR"], "fixture.inc"),
-                       acvin=ac[0], acinj=ac[1], clk=1 if phase == 1 else 0, load=load,
-                       nodesets=spice_run.node_lines(volts), before=before,
-                       analysis=analysis)
     name = f"{bench}_p{phase}_{load * 1e3:g}ma".replace(".", "p")
-    begin = time.time()
-    found = spice_run.figures(spice_run.run(name, body, head=head))
-    print(f"# {name}: {time.time() - begin:.1f} s")
+    for attempt, tolerance in enumerate(TOLERANCES):
+        body = CASE.format(root=ROOT,
+                           fixture=os.path.join(os.environ["SIGNOFF_DIR"], "fixture.inc"),
+                           acvin=ac[0], acinj=ac[1], clk=1 if phase == 1 else 0, load=load,
+                           nodesets=spice_run.node_lines(volts), tolerance=tolerance,
+                           before=before, analysis=analysis)
+        deck = name if attempt == 0 else f"{name}_try{attempt + 1}"
+        begin = time.time()
+        try:
+            log = spice_run.run(deck, body, head=head)
+        except RuntimeError as exc:
+            print(f"# {deck}: failed in {time.time() - begin:.1f} s ({tolerance or 'header'})")
+            if attempt == len(TOLERANCES) - 1:
+                raise exc
+            continue
+        print(f"# {deck}: {time.time() - begin:.1f} s ({tolerance or 'header'})")
+        break
+    found = spice_run.figures(log)
     (vout,) = spice_run.need(found, ["vout_op_v"], name)
     if "vout" not in volts:
         raise RuntimeError(f"{name}: the settled nodes hold no vout")
@@ -249,7 +269,15 @@ def stab():
 # ------------------------------------------------------------------------------------------------
 # psrr: AC on VIN at 1 kHz, -20 log|vout/vin|
 # ------------------------------------------------------------------------------------------------
-PSRR = """\
+# The GATE clamp and sink of gatectl must be idle at the operating point, or they would set
+# the PSRR instead of the amplifier: their currents are read before the .ac.
+CLAMP = "@n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids]"
+SINK = "@n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]"
+PSRR = f"""\
+let clamp = abs({CLAMP}) * 1e6
+let sink = abs({SINK}) * 1e6
+echo "clamp = $&clamp"
+echo "sink = $&sink"
 ac lin 1 1e3 1e3
 let ps = -db(v(vout) / v(vin))
 echo "psrr_1k = $&ps"
@@ -257,11 +285,13 @@ echo "psrr_1k = $&ps"
 
 
 def psrr():
-    names = ["psrr_1k"]
+    names = ["psrr_1k", "clamp", "sink"]
     cases = run_cases("psrr", [0.0, 1e-2], (1, 0), "", PSRR, names)
     for c in cases:
         print(case_line(c, names))
     print(f"psrr_db = {worst(cases, 'psrr_1k', min):.4f}")
+    print(f"clamp_ua = {worst(cases, 'clamp', max):.6g}")
+    print(f"sink_ua = {worst(cases, 'sink', max):.6g}")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -332,8 +362,10 @@ EA_VIN = 1.44
 WIRE_F = 5e-15
 SWITCHED = {"ina": ("INA", "g"), "inb": ("INB", "g"), "dc": ("DC", "d"), "dd": ("DD", "d"),
             "dma": ("DMA", "d"), "dmb": ("DMB", "d")}
-ON_GATE = {1: {"nmos": "P1", "pmos": "P1B"}, 2: {"nmos": "P2", "pmos": "P2B"}}
-CLOCKS = ("P1", "P1B", "P2", "P2B")
+# The input chopper's NMOS halves are driven by P1N/P2N (on VCL), the other NMOS switches by P1/P2
+ON_GATE = {1: {"nmos": ("P1", "P1N"), "pmos": ("P1B",)},
+           2: {"nmos": ("P2", "P2N"), "pmos": ("P2B",)}}
+CLOCKS = ("P1", "P1B", "P2", "P2B", "P1N", "P2N")
 
 
 def switch_taus(text, phase, top="ldo", path="xdut"):
@@ -349,7 +381,7 @@ def switch_taus(text, phase, top="ldo", path="xdut"):
     for node, (net, role) in SWITCHED.items():
         on = [m["device"] for m in devices
               if (spice_run.net_is(m["d"], (net,)) or spice_run.net_is(m["s"], (net,)))
-              and spice_run.net_is(m["g"], (ON_GATE[phase][m["model"][-4:]],))]
+              and spice_run.net_is(m["g"], ON_GATE[phase][m["model"][-4:]])]
         loads = []
         for m in devices:
             if spice_run.net_is(m["g"], CLOCKS):

@@ -362,6 +362,33 @@ Undershoot at slow_cold (E2)
   below 1.130 V, with the VOUT boost beside it. It is idle in regulation and armed only after
   start-up. ``step`` on the extracted ea (tree of 636a14a, 2026-12-23):
 
+Held benches: no operating point at slow_cold on the extracted ea
+-----------------------------------------------------------------
+
+- Seen: ``stab`` at slow_cold on the extracted ea (2026-12-23 12:02-12:08): the case of phase 1
+  at 0 mA failed its operating point (gmin and source stepping, then the transient operating
+  point) although it started from the settled nodes, and the run took 5 min 56 s to fail.
+  ``psrr`` at slow_cold, VIN 1.8 V failed the same way in phase 2 at 0 mA (12:30-12:35).
+- Cause: the tolerance of the held decks (reltol 1e-6, vntol 1e-9, set so that two operating
+  points at tt agreed on GATE), together with nodes that the settled transient holds by their
+  charge. From the same settled nodes the stab case converged at reltol 1e-3, 1e-4 and 1e-5
+  with the same PM (74.11 deg), but at VIN 1.8 V no single tolerance served both phases:
+  1e-3 failed in phase 1 and converged in phase 2, 1e-5 the other way round, 1e-4 failed in
+  phase 2. In a converged operating point the nodes farthest from the settled values were the
+  idle sink diode of gatectl (0.39 V settled, 0 V at DC), the clamp diodes and a stacked node of
+  the lvlshift NOR.
+- Tried: rshunt 1e9 in the held deck converged, but with VOUT 6 mV off the settled value, so it
+  is not used; no nodesets on the gatectl, lvlshift, clkin and trimdec nodes converged after gmin
+  stepping in 44 s (PSRR 54.13 dB, phase 1, 0 mA).
+- Fix: each case runs at the header's reltol (1e-3) and, only if that fails, again at 1e-5.
+
+D10: the chopped line transfer is about 5 dB worse than the held .ac
+--------------------------------------------------------------------
+
+- Seen: ``d10`` record (records/records.toml, no load, VIN up 50 mV to vdd over 2 us). Below
+  the loop's UGF the line transfer is a + s tau, taken from the settled shift (a) and the area
+  of VOUT (tau), so the same figure comes out with the chopper running and with CLK held low:
+
   .. list-table::
      :header-rows: 1
 
@@ -454,3 +481,67 @@ dropout: the DC sweep lost its operating point at slow_cold
   has a second VIN segment for it, vin2 from tv2 to tv3). The dropout is read where VOUT has
   fallen 1 % below its level over 16-20 us. Run at slow_cold 13:01-13:10: 117.9 mV (VOUT
   1.2005 V at 1.8 V, 1 % point at VIN 1.306 V).
+
+     * - corner, VIN
+       - tau chopped / held
+       - 1 kHz chopped / held
+       - ``psrr`` .ac, phase 2, 0 mA
+     * - tt, 3.6 V (2026-12-23 12:35-12:46)
+       - 430.8 / 237.8 ns
+       - 48.45 / 53.19 dB
+       - 54.85 dB
+     * - slow_cold, 3.6 V (12:48-13:00)
+       - 553.6 / 286.0 ns
+       - 47.82 / 53.03 dB
+       - 54.23 dB
+     * - fast_hot (13:08-13:17)
+       - 344.7 / 204.1 ns
+       - 47.78 / 52.99 dB
+       - 53.06 dB
+     * - tt, 1.8 V (13:18-13:26)
+       - 507.4 / 258.0 ns
+       - 49.85 / 55.77 dB
+       - 55.76 dB
+     * - slow_cold, 1.8 V (13:28-13:36)
+       - 686.2 / 310.8 ns
+       - 46.32 / 54.12 dB
+       - 54.13 dB
+     * - fast_hot, 1.8 V (13:36-13:44)
+       - 421.3 / 230.1 ns
+       - 44.37 / 49.89 dB
+       - 50.12 dB
+
+  The held step lands 0-1.7 dB below the .ac, because its a is read 5 us after the edge.
+  The chopped step is 4.7-7.8 dB below the held step by the same method. The D10 test
+  (chopped within 3 dB of ``psrr``) fails. By the chopped figure the row itself (45 dB) is
+  missed at fast_hot and 1.8 V (44.37 dB) and held by 1.3 dB at slow_cold and 1.8 V (where VOUT
+  was still moving 46 uV in the last microsecond).
+- Cause: not found. tau = Cc / (beta Gm), so the chopped amplifier delivers about 0.55 of the
+  held-phase Gm at tt (0.51 at 1.8 V), 0.52 at slow_cold (0.45 at 1.8 V) and 0.59 at
+  fast_hot (0.55 at 1.8 V). A 100 ns edge gave the same tau
+  as the 2 us edge (431.1 against 430.6 ns at tt), so the amplifier is not slewing. A
+  diagnostic copy of the tt deck saving the inner nodes (13:17-13:23) read, during the edge,
+  8.2 mV more on VFB - VREFR, 7.3 mV more on the pair's demodulated input INA - INB, and 0.98 uA
+  in Cc (GATE - VOUT rising 24.5 mV/us): 134 uS from the pair's input, against 202 uS held
+  (Cc / (beta tau)). The phases P1B/P2B, P1N/P2N and P1/P2 never overlapped, each pair being
+  off together for 2-4 % of the time. About a tenth of the Gm is thus lost at the input
+  chopper and a third between the pair and GATE (mirrors and demodulator), not yet taken
+  apart.
+- Fix: none yet. If the loss is one of Gm, the running loop's UGF is near half the held one,
+  and the held-phase margin does not describe the running loop either.
+- Also seen: at fast_hot the chopped VOUT before the step was 1.2104 V against 1.2054 V held
+  (+0.41 %), close to the regulation row's 1.212 V.
+
+Fast_hot: the idle GATE sink and clamp take 37 dB of low-frequency loop gain
+----------------------------------------------------------------------------
+
+- Seen: ``stab`` at fast_hot (13:01-13:03): loop gain at 10 Hz 29.9 dB at 0 mA (30.7 dB at
+  10 mA), against 92.6 dB at tt and 85.4 dB at slow_cold; VOUT 1.2055 V at 0 mA and 1.2020 V at
+  10 mA. ``psrr`` at fast_hot reads the sink at 0.34 uA and the clamp at 0.13 uA, inside their
+  1 uA budget.
+- Cause: diagnostic copies of the fast_hot case (phase 2, 0 mA) with gates tied off by hand
+  gave 51.5 dB with MSINK off, 30.7 dB with MCLAMP off and 67.3 dB with both off. The two paths
+  are idle by their current but not by their small-signal effect at 125 C. Which of their
+  devices sets it is not taken apart yet.
+- Fix: none yet. PSRR at 1 kHz (set by Cc) and the phase margin hardly move (68.39 against
+  68.91 deg with both off), but the load regulation at fast_hot (3.5 mV) does.
