@@ -30,7 +30,7 @@ include $(wildcard mk/*.mk)
 sim: netlists logic
 	signoff sim signoff/ldo.toml reg --corner tt
 
-unit:
+unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists logic layout

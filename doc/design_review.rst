@@ -16,8 +16,11 @@ was eased.
 The table gives for each finding the case that fails, its severity, the fix (or the reason for
 none), the test or run that covers it, and its result with the run that made it. "CI" is the
 clean-clone run named in the README; a single bench at one corner is named by its bench, corner
-and time of day (2026-12-23 unless stated). Figures are from the schematic unless they say
-"extracted".
+and time of day (2026-12-23, UTC). Each result says whether ``ea`` was simulated as drawn in
+``ea.sch`` (schematic ea) or as extracted from its layout (extracted ea); the other blocks are
+schematics throughout. Runs on commits 636a14a to c307092 predate the shorter M8 and the
+leakage bleeds in gatectl (commit 4fee7ac, doc/design_notes.rst); the CI run named in the
+README repeats every row after them.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,150 @@ and time of day (2026-12-23 unless stated). Figures are from the schematic unles
      - Fix
      - Test or run
      - Result
-@ROWS@
+   * - D1
+     - tt, VIN 3.3 V, 1 mA: the demodulator moved the mirror drains' charge between GATE and N1 at each edge, +2.4 % at VOUT
+     - high
+     - low-voltage cascodes on both output mirrors; choppers at the cascode sources
+     - ``make record-d1``: VOUT chopper running minus frozen, VIN 1.6 and 3.6 V, every corner, limit 0.1 %
+     - met at every corner: tt +0.025 / -0.040 %, slow_cold +0.054 / -0.077 %, fast_hot +0.030 / +0.060 % (VIN 1.6 / 3.6 V; ``make record-d1`` on 636a14a, 11:54-12:10, schematic ea; 2.2)
+   * - D2
+     - ss, -40 C, VIN 1.5 V: transmission-gate dead band at N1, GATE and the inputs opened the loop
+     - high
+     - single-type switches at the cascode sources; input chopper PMOS with its wells on the signal side, NMOS halves kept for VFB below 0.7 V (doc/design_notes.rst)
+     - ``make record-d2`` (``held.py ea``): Ron x C of every switch that is on, from a settled held phase, VIN 1.44 V, limit 2 ns; ``regulation`` at slow_cold
+     - met: largest Ron x C 0.42 ns at slow_cold, 0.48 ns at tt (``make record-d2`` on c307092, 13:06-13:17, extracted ea; 2.5); ``regulation`` at slow_cold 1.2007 V (``reg``, 12:41-12:44, extracted ea)
+   * - D3
+     - PSRR, line and load error set by the EA's output conductance, 35-44 dB uncascoded
+     - high
+     - cascoded output mirrors (D1); the model takes g to GND and to VIN from block runs
+     - ``psrr``, ``output_error``; ``model_psrr``
+     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea); ``output_error`` from the CI run named in the README; ``model_psrr`` not built (signoff/pending)
+   * - D4
+     - weak-inversion pair with Cc 10-20 pF: PM 20-45 deg, loop gain near 0 dB up to fclk
+     - high
+     - Cc 40 pF, Rz nulling the RHP zero only, bleed from the same bias, UGF 0.3-0.6 MHz
+     - ``stab`` (worst PM over 0-10 mA, both phases, loop gain at fclk); ``ripple``
+     - PM 70.2 deg (tt), 74.0 deg (slow_cold), 68.4 deg (fast_hot), worst over 0-10 mA and both phases (``stab``, 13:00-13:11, extracted ea); ripple 0.40 / 0.96 / 0.75 mVpp (``step``, 11:53-12:32)
+   * - D5
+     - VIN 3.3 V: the input chopper's charge on VFB's 33 kohm against VREF's few ohms, 0.8 % at VOUT
+     - medium
+     - PMOS input switches of minimum size; a series rppd in VREF's path equal to VFB's tap resistance
+     - the D1 record; ``offset`` with VFB from the divider itself (E10)
+     - VREF's series rppd against VFB's tap resistance; the D1 record met; ``offset`` met (E10)
+   * - D6
+     - TRIM = 0 at an end tap: start at 1.152 or 1.248 V; no centre tap; undriven pins
+     - high
+     - two's-complement code, 00000 = nominal, taps at 1.2 V x (1 + 0.0026 (k + 0.5)); weak pull-downs on TRIM
+     - ``startup`` and ``regulation`` at code 0; ``codes`` over all 32 codes; ``blk_fbdiv`` with open pins
+     - ``startup`` 1.2010 / 1.2005 / 1.2055 V (tt / slow_cold / fast_hot, ``start``, 12:44-13:34, extracted ea); open TRIM pins select code 0 at every crossing (``blk_fbdiv``, 2.1)
+   * - D7
+     - a 1-5 us VIN ramp before the bias is up: VOUT ~2.6 V, over the LV rating of 1.65 V
+     - high
+     - BOK from bias holds GATE at VIN until the bias is up (soft start); GATE clamp in gatectl (E3)
+     - ``start`` prints ``vout_max_v`` after a 1 us ramp; ``vin_step`` rows (1, 3, 10 us ramps)
+     - ``start`` after the 1 us ramp: VOUT at most 1.5552 V (tt), 1.2005 V (slow_cold), 1.5238 V (fast_hot), under 1.65 V (12:44-13:34, extracted ea); ``vin_step`` under E3
+   * - D8
+     - VIN 3.6 V: HV VGS rated 3.3 V; pass L 0.45 um below its rated length
+     - medium
+     - rated lengths wherever VGS or VDS can exceed 1.65 V (pass L 0.5 um); the datasheet states the 9 % over 3.3 V
+     - ``make record-stress``: largest abs(VGS), abs(VDS) per device over the transient benches, each corner
+     - open: lvlshift's switching devices reach 3.71 V against the HV 3.6 V at tt and fast_hot; fbdiv's TRIM pull-downs read 4.3-4.5 V, not explained (``make record-stress`` on 9610db8, 12:27-13:41, schematic ea; 2.3; signoff/pending)
+   * - D9
+     - ~550 PSP devices chopped at 20 MHz: 240-440 CPU-min of trim runs
+     - medium
+     - short chopped transients from a frozen start, time step capped at 5 ns, reltol 1e-3, no caching
+     - CI's time (README)
+     - see E6
+   * - D10
+     - with the chopper running, switched paths add ~1.9 uS at GATE and a line path: PSRR ~34 dB while .ac prints 44-48 dB
+     - medium
+     - D1 and D5 remove the paths; the .ac row stands as specified
+     - ``make record-d10``: a VIN step with the chopper running, VOUT averaged over whole periods, against ``psrr`` (within 3 dB)
+     - missed: the chopped line rejection at 1 kHz is 4.7-7.8 dB below the held step and the .ac, down to 44.37 dB at fast_hot, 1.8 V (``make record-d10`` on c307092, 12:34-13:44, extracted ea; 2.6; signoff/pending)
+   * - E1
+     - tt, 1 mA: chopped minus frozen +0.025 % at 1.6 V, -0.24 % at 3.6 V
+     - high
+     - the input chopper's NMOS halves driven from a clamped rail (VCL, about 1.7 V) by P1N/P2N from lvlshift
+     - ``ea_offset`` of the drawn block at every corner with 5 samples; the D1 record at every corner
+     - ``ea_offset`` met: tt +0.13 to +0.42 mV, slow_cold -0.14 to +0.46 mV, fast_hot +0.77 to +1.07 mV, 5 samples each (``offset``, 13:00-13:15, extracted, commit 4fee7ac; 2.8); the D1 record met at every corner (D1)
+   * - E2
+     - ss, -40 C, VIN 1.5 V, 0.1 to 10 mA in 1 us: undershoot 224.9 mV
+     - high
+     - fast GATE sink in gatectl below 1.130 V, in proportion to the error, armed only after start-up
+     - ``undershoot`` at every corner; ``iq``
+     - met: undershoot 121.6 / 117.8 / 122.6 mV (tt / slow_cold / fast_hot, ``step`` on 636a14a, 11:53-12:32, extracted ea); ``iq`` 139.2 uA (tt, 12:58-13:01)
+   * - E3
+     - 1 us start ramp: VOUT 2.064 V (tt), 2.324 V (fast_hot); 1.8 to 3.6 V in 1 us while regulating: 2.363 V
+     - high
+     - GATE clamp in gatectl above about 1.45 V, in proportion to the excess, with a VOUT shunt
+     - the project's rows ``vin_step_max`` and ``vin_step_min`` at every corner; the D8 record
+     - met: ``vin_step_max`` 1.5557 / 1.5841 / 1.5240 V (tt / slow_cold / fast_hot, ``vin_step`` on 636a14a, 11:53-12:41, extracted ea); the clock-running run at tt agreed within 15 mV (12:41-13:11)
+   * - E4
+     - slow_cold: the held-phase operating points of ``stab``, ``psrr`` (3.6 V) and ``noise`` failed; each run waited 5 minutes
+     - high
+     - each held phase starts from a settled transient (wrnodev read back as .nodeset), two ngspice runs in one command bench
+     - ``phase_margin``, ``psrr``, ``noise`` at slow_cold; the D2 record
+     - met: every figure printed at slow_cold: PM 74.0 deg, PSRR 53.97 / 54.23 dB (1.8 / 3.6 V), noise 27.4 uVrms (estimate) (12:53-13:15, extracted ea)
+   * - E5
+     - trim runs shared one calibration file between commands
+     - medium
+     - each trim command runs its own calibration
+     - ``benches/trim_bench.py`` and its unit tests; CI's time table
+     - each trim command calibrates itself (benches/trim_bench.py, tests/test_trim_bench.py); trim rows from the CI run named in the README
+   * - E6
+     - 52 min of CI before extraction, the analog configuration and the faults
+     - medium
+     - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches
+     - the README's CI time table, at most 60 min
+     - the README's CI time table, from the CI run named there
+   * - E7
+     - how long the running chopper takes to recover from a load step was never measured
+     - medium
+     - a record of the load step with the clock running throughout, at each corner
+     - ``make record-e7``: settling time to 1 mV
+     - settling to 1 mV after 0.1 to 10 mA: 2.75 / 4.55 / 2.20 us, after the release 3.65 / 5.90 / 2.65 us (tt / slow_cold / fast_hot); settled levels within 0.05 % of ``step``'s paused-clock levels, so ``step`` keeps its pause (``make record-e7`` on cfdf0f4, 12:17-13:56, extracted ea; 2.7)
+   * - E8
+     - a clamp at 1.32 V would fire on the ordinary load release (1.41 V) and pull VOUT down
+     - high
+     - clamp acts above the highest ordinary peak and below 1.65 V, in proportion to the excess
+     - ``step`` prints VOUT's least value after the release and the clamp's peak current; ``reg``, ``iq``, ``psrr`` print the clamp and sink currents
+     - met: the release peak with the clamp: clamp peak 0.01 uA (tt), 27 uA (slow_cold), 0.44 uA (fast_hot) (``step``, 11:53-12:32); clamp and sink in regulation at most 0.34 uA (``psrr`` fast_hot on c307092, before the leakage bleeds) and 2.4 nA in ``blk_gatectl`` at fast_hot after them (12:58)
+   * - E9
+     - tt, 10 mA, VIN 3.6 to 1.5 V in 1 us: VOUT fell to -0.53 V
+     - high
+     - the GATE sink of E2 with a VOUT boost, acting below about 94 % of VOUT
+     - ``vin_step_min`` (VOUT >= 1.0 V) at every corner
+     - met: ``vin_step_min`` 1.0526 / 1.0332 / 1.0716 V (tt / slow_cold / fast_hot, 11:53-12:41, extracted ea)
+   * - E10
+     - VFB tied to VOUT while VREF keeps 11.9 kohm: up to 3 mV of differential offset
+     - high
+     - ``offset`` takes VFB from the divider itself at code 0, the LV domain on the 1.2 V VOUT, offset = <V(VFB)> - <V(VREF)>
+     - ``offset`` at every corner, 5 samples
+     - met: see E1
+   * - E11
+     - once ``ea`` is extracted, ``noise`` named schematic instances that no longer exist
+     - high
+     - chopped devices selected in the simulated netlist by their nets, with a unit test that fails on an empty group
+     - ``noise`` on the extracted ``ea``; tests/test_spice_run.py
+     - met: ``noise`` on the extracted ea finds 8 pair fingers, 10 PMOS mirror and 4 NMOS mirror devices; 31.9 / 27.4 / 41.4 uVrms (13:00-13:06); tests/test_spice_run.py fails on an empty group
+   * - E12
+     - at 1 kHz the model's agreement cannot see g_gnd; a lost cascode may escape
+     - medium
+     - the model bench also compares at 10 Hz; circuit fault 2 aimed at the model's 10 Hz PSRR
+     - ``model`` at every corner; fault 2
+     - not yet run: the model is not built (signoff/pending)
+   * - Case 1
+     - a fast VIN rise while regulating overdrives VOUT (72 uA needed into GATE against 24 uA of slew)
+     - high
+     - the GATE clamp of E3
+     - ``vin_step`` rows at every corner
+     - met: see E3 and E9
+   * - Case 2
+     - a decoder and divider numbered in opposite directions pass ``regulation`` and trim the wrong way
+     - high
+     - the rule SEL_N[k+16] selects the tap of trim k, stated in the decoder and the divider; rows ``trim_codes`` and ``trim_steps_min``; the trim with VREF 3 % high and low
+     - ``codes`` at tt; ``make record-trim-vref``
+     - ``codes`` at tt (all 32 codes in order, CI run named in the README); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); its mismatch samples not run (signoff/pending)
 
 2. Records outside CI
 ---------------------
@@ -37,8 +183,9 @@ and time of day (2026-12-23 unless stated). Figures are from the schematic unles
 Records are runs too long for CI, made by a make target and kept here with the run that made
 them, failures too.
 
-Every record below simulates the schematic netlists of records/records.toml (the error
-amplifier as drawn in ``ea.sch``, not extracted), with one ngspice run at a time. Each run is
+The records of 2.1 to 2.4 simulate the schematic netlists (the error amplifier as drawn in
+``ea.sch``, not extracted); those of 2.5 to 2.8 simulate the extracted amplifier, as
+records/records.toml now does for every record. Each ran with one ngspice run at a time. Each run is
 named by its make target or command, its corner, its ``--at`` values, the commit and the time
 (UTC, 2026-12-23).
 
@@ -310,3 +457,131 @@ The target goes on to the row's mismatch samples (five a case, twenty commands o
 minutes each). They were stopped at 13:32: sample 2 at VREF 0.97 V and VIN 1.6 V gave code +12
 and 0.214 % (untrimmed 2.951 %), and sample 1 failed its calibration at 1.034 us in the VIN
 ramp (time step too small, as in the design notes). The other samples were not run.
+
+2.5 D2: switch time constants at VIN 1.44 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-d2`` (``held.py ea``) settles the whole regulator at VIN 1.44 V and 1 mA, holds
+each phase, and prints Ron x C for every node that a switch swaps, the switches and loads found
+by their nets in the extracted netlist. The limit is 2 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau_max_ns
+     - Run (c307092)
+   * - slow_cold
+     - 0.4235
+     - 13:16-13:17
+   * - tt
+     - 0.481
+     - 13:06-13:07
+
+2.6 D10: line step with the chopper running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-d10`` steps VIN by 50 mV to its corner value over 2 us at no load, with the
+chopper running and then with CLK held low, and turns the settled VOUT shift and the area
+under its deviation into a line transfer at 1 kHz. The held step agrees with ``psrr``'s .ac
+within 0-1.7 dB, and a 100 ns edge gave the same result, so the chopped figure is taken as
+the running amplifier's. The record misses its 3 dB test at every point, and at fast_hot,
+1.8 V the running loop gives less than the 45 dB of the ``psrr`` row. The cause is not found
+(doc/design_notes.rst); the finding stays open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Chopped / held (dB)
+     - ``psrr`` .ac (dB)
+     - Run (c307092)
+   * - tt, 3.6 V
+     - 48.45 / 53.19
+     - 54.85
+     - ends 12:45
+   * - slow_cold, 3.6 V
+     - 47.82 / 53.03
+     - 54.23
+     - ends 12:58
+   * - fast_hot, 3.6 V
+     - 47.78 / 52.99
+     - 53.06
+     - ends 13:17
+   * - tt, 1.8 V
+     - 49.85 / 55.77
+     - 55.76
+     - ends 13:26
+   * - slow_cold, 1.8 V
+     - 46.32 / 54.12
+     - 54.13
+     - ends 13:36
+   * - fast_hot, 1.8 V
+     - 44.37 / 49.89
+     - 50.12
+     - ends 13:44
+
+2.7 E7: load step with the clock running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-e7`` runs the 0.1 to 10 mA step and its release with the clock running from
+0.1 us, never held, and reads settling on VOUT averaged over each 50 ns period. The settled
+10 mA levels are within 0.05 % of ``step``'s levels with the clock paused, so ``step`` keeps
+its pause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot (mV)
+     - Overshoot (mV)
+     - Settling to 1 mV, step / release (us)
+     - Settled at 10 mA (V)
+     - Run
+   * - tt
+     - 121.1
+     - 250.3
+     - 2.75 / 3.65
+     - 1.2005
+     - 12:17-12:41
+   * - slow_cold
+     - 117.6
+     - 275.6
+     - 4.55 / 5.90
+     - 1.2006
+     - 13:11-13:28
+   * - fast_hot
+     - 122.6
+     - 249.7
+     - 2.20 / 2.65
+     - 1.2024
+     - 13:34-13:56
+
+2.8 E1 and E10: offset of the drawn amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``offset`` (signoff/ea.toml) is the row ``ea_offset`` itself, run here as single benches on
+commit 4fee7ac with 5 mismatch samples. It met at every corner once M8 was shortened and
+gatectl got its leakage bleeds; before them fast_hot gave +3.13 to +4.65 mV (12:10 run,
+doc/design_notes.rst). ``signoff run signoff/ea.toml`` on the same tree (13:20-13:43) ended
+SIGNOFF PASS, both planted faults caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - offset_mv, 5 samples
+     - Run
+   * - tt
+     - 3.3 V
+     - +0.13 to +0.42
+     - 13:10-13:15
+   * - slow_cold
+     - 1.5 V
+     - -0.14 to +0.46
+     - 13:06-13:09
+   * - fast_hot
+     - 3.6 V
+     - +0.77 to +1.07
+     - 13:00-13:06
