@@ -139,7 +139,7 @@ bias (blk_bias runs at tt, slow_cold, fast_hot; block notes in doc/bias.rst)
 fbdiv, trimdec, trim.py (blk_fbdiv runs; block notes in doc/trim.rst)
 ---------------------------------------------------------------------
 
-- Tap count: with the brief's 460 units the worst tap error was 0.131 % and one step in the range
+- Tap count: with the plan's 460 units the worst tap error was 0.131 % and one step in the range
   was two units. Cause: 460/1.2 x 0.0026 is not one unit a step. Fix: 461 units (0.087 %, one unit
   a step).
 - Pull-down too strong: one LV NMOS of 0.15/40 um passed 0.5..0.6 uA at a pin held at 1.2 V. Cause:
@@ -187,7 +187,7 @@ clkin, lvlshift (blk_lvlshift runs; block notes in doc/lvlshift.rst)
    same charge back. Undershoot is now >= -0.07 V.
 3. **Dead time below 0.5 ns with the ea cell's real switch loads.** The first sizing fed each NOR
    directly from the other phase's output, with 3.5/1.4 um drivers. It gave 0.63 / 2.18 / 0.60 ns
-   (tt / slow_cold / fast_hot) with the brief's 40 fF. The present ea cell loads each phase with
+   (tt / slow_cold / fast_hot) with the plan's 40 fF. The present ea cell loads each phase with
    only 10-14 fF, and with that load the dead time fell to 0.42 ns (tt) and 0.44 ns (fast_hot).
    Cause: the dead time was three gate delays, two of them the drivers of the load, and the NOR's
    series PMOS already conducts when its input has fallen only |Vtp| below VIN. A lighter load

@@ -16,7 +16,7 @@ throughout; no device sees more than VOUT (1.34 V at most).
 
 ``lvlshift`` (sg13_hv only, supplied from VIN): ``VIN VOUT GND CK CKB P1 P1B P2 P2B``.
 - One cross-coupled shifter with input NMOS on CK (node A) and CKB (node B): A is CKB at 0/VIN,
-  B is CK at 0/VIN. The brief asked for two shifters, one from CK and one from CKB. With both clock
+  B is CK at 0/VIN. The plan asked for two shifters, one from CK and one from CKB. With both clock
   polarities available, one pair already shifts both of them: A falls fast when CLK rises and
   B falls fast when CLK falls. A second pair would be a logical copy of the first, with the same
   edges and twice the contention current. The shifter PMOS are 0.5/1 um, weak enough that the
@@ -43,7 +43,7 @@ throughout; no device sees more than VOUT (1.34 V at most).
 Figures, bench blk_lvlshift (schematic)
 ---------------------------------------
 
-Copy 1 has 40 fF of cap_cmim on each phase, as the brief asks. Copy 5 has 15 fF: the present ea
+Copy 1 has 40 fF of cap_cmim on each phase, as the plan asks. Copy 5 has 15 fF: the present ea
 cell loads PnB with about 14 fF and Pn with about 10 fF (the full-swing charge of 4 x 2/0.5 um
 PMOS and 4 x 1/0.6 um NMOS switches). With EA-like MOS loads in place of copy 5's capacitors, the
 dead time agreed to within 0.02 ns at tt and fast_hot.
@@ -232,7 +232,7 @@ Design failures met (cause and fix)
    same charge back. Undershoot is now >= -0.07 V.
 3. **Dead time below 0.5 ns with the ea cell's real switch loads.** The first sizing fed each NOR
    directly from the other phase's output, with 3.5/1.4 um drivers. It gave 0.63 / 2.18 / 0.60 ns
-   (tt / slow_cold / fast_hot) with the brief's 40 fF. The present ea cell loads each phase with
+   (tt / slow_cold / fast_hot) with the plan's 40 fF. The present ea cell loads each phase with
    only 10-14 fF, and with that load the dead time fell to 0.42 ns (tt) and 0.44 ns (fast_hot).
    Cause: the dead time was three gate delays, two of them the drivers of the load, and the NOR's
    series PMOS already conducts when its input has fallen only |Vtp| below VIN. A lighter load
@@ -268,7 +268,7 @@ Open
 - Dead time at two crossings (3.9 ns at ss/125 C/1.44 V with 40 fF; 0.43 ns at ff/-40 C/3.6 V
   with 15 fF).
 - HV transient overshoot: 3.705 V at fast_hot, and 3.885 V at the ss/-40 C/3.6 V/vclk 1.08
-  crossing, for the lead's D8 stress record.
+  crossing, for the D8 stress record.
 - VIN current 29.1 uA at tt with the bench's 40 fF loads. That leaves 0.9 uA against the 30 uA
   budget for extraction.
 - Schematic only; no layout or extraction of these cells.

@@ -87,7 +87,7 @@ the same rppd) matches at tt.
 Design failures met
 -------------------
 
-- Tap count: with the brief's 460 units the worst tap error was 0.131 % and one step in the range
+- Tap count: with the plan's 460 units the worst tap error was 0.131 % and one step in the range
   was two units. Cause: 460/1.2 x 0.0026 is not one unit a step. Fix: 461 units (0.087 %, one unit
   a step).
 - Pull-down too strong: one LV NMOS of 0.15/40 um passed 0.5..0.6 uA at a pin held at 1.2 V. Cause:

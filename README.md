@@ -7,8 +7,11 @@ factor B = 4) whose output current integrates on the Miller capacitance at the p
 chopped Gm-C stage, so the offsets and flicker noise of the input pair and both mirrors
 alternate in sign at 20 MHz and average out, and a trim taken at 27 C holds across temperature.
 
-This is the first circuit: every block is first-cut transistors (xschem schematics with
-estimated wire loads); nothing is drawn or extracted yet.
+Every block is transistors (xschem schematics). The error amplifier `ea`, with its chopper
+switches, VREF resistor and soft start, is drawn by a Magic Tcl script and every whole-circuit
+row simulates it as extracted (wiring capacitance); the other blocks are simulated as
+schematics. A GATE sink and clamp (`gatectl`) hold VOUT within 1.0-1.65 V on 1 us VIN edges and
+load steps.
 
 ## Block diagram
 
@@ -19,7 +22,7 @@ estimated wire loads); nothing is drawn or extracted yet.
     + start-up, BOK           VFB ────────>                          ├─[ccomp: Rz + 40 pF]─┤
     + bleed sink (VOUT)       demodulator at the mirror copies       │                     │
                               chopped NMOS mirror                    │                     │
-                                    ^ P1 P1B P2 P2B                                        │
+                                    ^ P1 P1B P2 P2B P1N P2N       [gatectl: GATE sink and clamp] ─┤
                    [lvlshift: 2 level shifters + NOR non-overlap, VIN] <─ CK, CKB ─ [clkin, LV, on VOUT] <─ CLK
  VSNS ─[fbdiv: 461 rppd units, 32 taps, LV PMOS switches]─ VFB ─> ea
                          ^ SEL_N[31:0]
@@ -32,51 +35,51 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 | file | what |
 |---|---|
-| cells/*.sch | leaf cells (xschem): bias, ea, ccomp, pass, lvlshift, clkin, fbdiv |
+| cells/*.sch | leaf cells (xschem): bias, ea, ccomp, pass, gatectl, lvlshift, clkin, fbdiv |
 | cells/ldo.spice | the top level (hand-written SPICE) |
 | rtl/trim_decoder.sv, synth/ | the trim decoder, synthesised by Yosys to sg13g2 cells (`make logic`) |
 | trim/trim.py | the one-point production trim: VOUT at code 0 in, code out |
-| benches/ | plain ngspice decks (and the trim bench command) |
-| signoff/ldo.toml | the sign-off configuration; signoff/ldo.limits.toml is the locked copy |
+| layout/ea.tcl, layout/*.py | the drawn ea (Magic Tcl), the EXTBlock step and the layout plot (`make layout`, `make layout-plot`) |
+| benches/ | plain ngspice decks, and the command benches (trim, held-phase stab, psrr, noise, stress) |
+| signoff/ldo.toml | the whole regulator's sign-off; signoff/ldo.limits.toml is the locked copy |
+| signoff/ea.toml | the drawn ea's sign-off (DRC, LVS, extraction, ea_offset, two planted faults); signoff/ea.limits.toml is the locked copy |
+| records/records.toml | benches run outside CI (`make record-*`), results in doc/design_review.rst |
+| tests/ | unit tests of the project's own measurements; tests/faults/ the planted faults |
 | signoff/pending | every row and part not met or not built yet, with its reason |
-| docs/ | design notes (failures, cause, fix), the review table, block notes |
+| doc/ | design notes (failures, cause, fix), the review table, block notes, the layout of ea |
 
 ## Results
 
-Figures are from ngspice on the schematic netlists (xschem leaf cells, estimated wire loads),
-except those marked "extracted ea", which simulate the error amplifier as extracted from its
-layout (wiring capacitance) and the other blocks as schematics. "CI" is the clean-clone
-`.ci/run` of commit a62c5b3 (2026-12-23 04:40-05:33, 52 min), whose `signoff run` ended SIGNOFF
-OPEN: `regulation_tt` passed, and everything that failed is on signoff/pending. "CI 848be00" is
-the run before it (03:32-04:38), which ended SIGNOFF FAIL because `codes`, `dropout` and `psrr`
-(tt, 3.6 V) failed their operating points under a simulator setting since taken out of those
-benches (doc/design_notes.rst); its figures equal the later run's where both have one. Other
-figures are single benches at one corner (`signoff sim signoff/ldo.toml BENCH --corner C`) at
-the time given; they are not sign-off figures.
+Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as extracted from its
+layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
+runs so. "CI" is the clean-clone `.ci/run` of commit 2f290f3 (2026-12-23, started 15:12;
+signoff/ea.toml ended SIGNOFF PASS at 15:29, and the figures of signoff/ldo.toml below were read
+from its run folders while it was still running). Other figures are single benches at one corner
+(`signoff sim CONFIG BENCH --corner C`) at the time given; they are not sign-off figures, and
+those on 636a14a and c307092 predate the shorter M8 and gatectl's leakage bleeds of 4fee7ac.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.1984 V | 1.2010 V | 1.1993 V | CI |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.14-0.61 % | 0.13-0.45 % | 0.14-0.93 % | CI |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.06-0.64 % | | | CI |
-| untrimmed_error (stretch): the same at code 0 | <= 4 % | | | worst 0.66 % | CI |
-| dropout at 10 mA | <= 250 mV | | 112.9 mV | | CI |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.23 deg | 73.98 deg | 68.39 deg | single benches, extracted ea, 13:00-13:11 |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.53 / 54.85 dB | 53.97 / 54.23 dB | 50.12 / 53.06 dB | single benches, extracted ea, 12:53-13:15 |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 150.6 mV | 224.9 mV (missed) | 153.0 mV | CI |
-| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.87 uVrms | 27.41 uVrms | 41.42 uVrms | single benches, extracted ea, 13:00-13:06 |
-| iq at no load | <= 150 uA | 120.1 uA | | | CI |
-| ripple at 10 mA (stretch), after the loop has settled | <= 5 mVpp | 1.24 mVpp | 0.43 mVpp | 1.38 mVpp | CI |
-| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2044 V | CI |
-| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI |
-| trim_codes (own row): code map against the tap formula | <= 0.15 % | 0.085 % | | | CI |
-| trim_steps_min (own row) | >= 0.2 % | 0.242 % | | | CI |
-| model_psrr, logic_bench, logic_reset, flow_* | | not built | | | |
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2008 V | 1.2008 V | 1.2016 V | CI, extracted |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.07-0.32 % | 0.07-0.23 % | 0.05-0.68 % | CI, extracted |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.04-0.06 % (first three samples read) | | | CI, extracted |
+| ea_offset: 5 samples | +-2 mV | +0.13 to +0.42 mV | -0.14 to +0.46 mV | +0.77 to +1.07 mV | single benches on 4fee7ac, 13:00-13:15, extracted; met in CI (SIGNOFF PASS) |
+| dropout at 10 mA | <= 250 mV | | 117.9 mV | | single bench on 6725cc6, 13:01-13:10, extracted |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.23 deg | 73.98 deg | 68.39 deg | single benches on c307092, 13:00-13:11, extracted |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.53 / 54.85 dB | 53.97 / 54.23 dB | 50.12 / 53.06 dB | single benches on c307092, 12:53-13:15, extracted |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 121.6 mV | 117.8 mV | 122.6 mV | single benches on 636a14a, 11:53-12:32, extracted |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.87 uVrms | 27.41 uVrms | 41.42 uVrms | single benches on c307092, 13:00-13:06, extracted |
+| iq at no load | <= 150 uA | 139.2 uA | | | single bench on 636a14a, 12:58-13:01, extracted |
+| ripple at 10 mA (stretch) | <= 5 mVpp | 0.40 mVpp | 0.96 mVpp | 0.75 mVpp | single benches on 636a14a, 11:53-12:32, extracted |
+| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2055 V | single benches on 636a14a, 12:44-13:34, extracted |
+| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | the same runs |
+| vin_step_max (own row) | <= 1.65 V | 1.5557 V | 1.5841 V | 1.5240 V | single benches on 636a14a, 11:53-12:41, extracted |
+| vin_step_min (own row) | >= 1.0 V | 1.0526 V | 1.0332 V | 1.0716 V | the same runs |
+| model_psrr, logic_bench, logic_reset, flow_* | | not built | | | signoff/pending |
 
-Also printed (no row): start's highest VOUT after a 1 us VIN ramp (D7, limit 1.65 V for the
-LV devices): 2.064 V at tt, 2.324 V at fast_hot (CI); stab's loop gain at fclk
--21.1 dB (tt), -20.6 dB (fast_hot), gain margin 26.8 / 26.4 dB (CI); D1 record
-(chopper running minus frozen): +0.025 % at VIN 1.6 V, -0.24 % at 3.6 V (tt, 2026-12-22 23:05).
+The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off) and their runs
+are in doc/design_review.rst. D10 (the line step with the chopper running) and D8 (device
+stress) are open there and in signoff/pending.
 
 ## Use
 
@@ -88,22 +91,14 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
   VOUT.
 - `make check`: the unit tests, then `signoff run` on each configuration in signoff/. This is
   what CI (`.ci/run`) runs.
-- `make record-d1`: the D1/D5 record (chopper running against frozen), outside CI.
-- `make record-trim-vref`: the one-point trim with VREF 3 % high and low, outside CI.
-- `make record-d2`: the D2 record (Ron x C of the chopper switches at VIN 1.44 V), slow_cold and tt.
-- `make record-d10`: the D10 record (a 50 mV VIN step with the chopper running and held), every
-  corner at VIN 3.6 and 1.8 V.
+- `make record-d1`, `record-d2`, `record-d10`, `record-e7`, `record-stress`, `record-crossings`, `record-trim-vref`: the records outside CI (doc/design_review.rst).
 
 ## CI time (D9)
 
-Measured on this machine (8 cores). Every transient bench starts from VIN = 0 and settles for
-30 us with the clock held, then runs chopped. With the time step capped at 5 ns (the
-simulator's default cap was the 1 ns print step) the frozen settling costs about 30 s and a
-chopped microsecond about 30 s; `reg` takes about 2.5 min a corner. A trim command is a
-calibration (shared by the points of one corner and mismatch sample) and two point runs of
-3.5 us chopped each. The CI run of a62c5b3 took 52 min in all: about 40 min for `reg` and the 38 trim commands
-(output_error 18, output_error_mismatch 20) side by side, then the other benches, among them
-`stab`, `psrr` (3.6 V) and `noise` at slow_cold, whose operating points fail, each running to
-its 5-minute limit. (The run of 848be00 took 66 min, 30 of them `stab` at slow_cold reaching
-the default 30-minute limit.) The run is longer than the 30 minutes the specification aims
-at; the trim commands are most of it.
+Measured on this machine (8 cores) in the CI run of 2f290f3: the unit tests and the builds take
+under a minute; signoff/ea.toml took 17 min (DRC 5 s, LVS and extraction 1 s each, `offset` at
+three corners with 5 samples 255 s, the two planted faults 487 s, all runs side by side).
+signoff/ldo.toml had run 18 min when the trim commands, each its own calibration and one point
+run of about 8 min, were 24 of 38 started. The whole run is over the 60 minutes aimed at; the 38
+trim commands (output_error 18, output_error_mismatch 20) are most of it, each with a
+calibration of its own so that no run reads another's file.
