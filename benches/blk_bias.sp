@@ -1,4 +1,7 @@
 blk_bias: bias cell, start-up on a 100 us and a 1 us VIN ramp, outputs, BOK
+* ------------------------------------------------------------------------------
+* blk_bias.sp bias block bench: start-up, currents, BOK
+* ------------------------------------------------------------------------------
 * Three instances of the cell:
 *   xdut   VIN ramps 0 -> vdd in 100 us; figures at 120 us (ramp + 20 us)
 *   xdut2  VIN ramps 0 -> vdd in 1 us;   figures at 21 us   (names *_fast_*)

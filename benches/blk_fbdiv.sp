@@ -1,4 +1,7 @@
 blk_fbdiv: feedback divider fbdiv with the trim decoder trimdec, every trim code
+* ------------------------------------------------------------------------------
+* blk_fbdiv.spdivider and decoder over all 32 codes
+* ------------------------------------------------------------------------------
 * VSNS = VOUT from one 1.2 V source (VOUT is the regulated output, so this block sees 1.2 V at
 * every corner, not {vdd}). The TRIM pins are driven through 1 kohm, from pulse sources that walk
 * k = -16..+15 in one transient, 2 us a code (the sign bit inverted counts like a binary counter),

@@ -1,4 +1,7 @@
 * blk_gatectl: GATE sink and clamp currents against VOUT, with the real bias cell
+* ------------------------------------------------------------------------------
+* blk_gatectl.spGATE sink and clamp currents against VOUT
+* ------------------------------------------------------------------------------
 *
 * VIN ramps to vdd in 1 us and the bias raises BOK. VOUT is forced: 0 V until 10 us (sink not
 * armed), 1.2 V from 12 us (armed), then slowly down to 0.9 V and up to 1.7 V, so that the

@@ -1,4 +1,7 @@
 blk_lvlshift: chopper clock path (clkin + lvlshift), dead time, overlap, supply currents, start-up
+* ------------------------------------------------------------------------------
+* blk_lvlshift.spclock path: level shifters and non-overlap
+* ------------------------------------------------------------------------------
 * Figures (printed as 'name = value'):
 *   dead_n_rise_ns  min over 4 CLK rising edges of t(P1 up through VIN/2) - t(P2 down through VIN/2)
 *   dead_n_fall_ns  min over 4 CLK falling edges of t(P2 up) - t(P1 down)           (NMOS view)

@@ -1,4 +1,7 @@
 * codes: VOUT of the whole regulator at all 32 trim codes, chopper held (CLK low), 1 mA.
+* ------------------------------------------------------------------------------
+* codes.sp    VOUT at all 32 trim codes
+* ------------------------------------------------------------------------------
 * One transient walks the codes k = 0..15, -16..-1 (TRIM counts up in binary from 00000), 2 us
 * a code; VOUT is averaged over the last 0.5 us of each slot. Settling was not checked slot by
 * slot: at the wrap from k = +15 to -16 VOUT must fall 8 % with only the 1 mA load, the bleed and

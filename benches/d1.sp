@@ -1,4 +1,7 @@
 * d1: chopped minus frozen VOUT (record, make record-d1)
+* ------------------------------------------------------------------------------
+* d1.sp       chopped against frozen VOUT (D1 record)
+* ------------------------------------------------------------------------------
 * The whole regulator at code 0 and 1 mA, from VIN = 0 as in reg: VOUT frozen in phase 2 (CLK
 * held low) just before the clock starts at 30 us, then averaged over 40 whole periods with the
 * chopper running. A transient, since the held operating point fails at slow_cold.

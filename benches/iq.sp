@@ -1,4 +1,7 @@
 * iq: quiescent current, no load, chopper running: mean VIN current over whole chopping periods
+* ------------------------------------------------------------------------------
+* iq.sp       quiescent current at no load
+* ------------------------------------------------------------------------------
 * (from a transient, so the level shifters' dynamic current is in it).
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0
 .param cklo=0 ckhi=1 tck=30u il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2

@@ -1,4 +1,7 @@
 * reg: the whole regulator, code 0, 1 mA, chopper running; VOUT averaged over whole periods.
+* ------------------------------------------------------------------------------
+* reg.sp      VOUT averaged with the chopper running
+* ------------------------------------------------------------------------------
 * Starts from VIN = 0 (an operating point that always converges), VIN ramps to vdd in 2 us with
 * CLK held low (frozen in phase 2), the loop settles, and the clock starts at 30 us.
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0

@@ -1,4 +1,7 @@
 * start: VIN 0 -> vdd in 100 us with CLK held low and TRIM 0: VOUT averaged at the end and the
+* ------------------------------------------------------------------------------
+* start.sp    start-up from a 100 us and a 1 us VIN ramp
+* ------------------------------------------------------------------------------
 * beta-multiplier current (V(NRS)/R, R taken from a replica rppd of the same geometry in this
 * bench, so it follows the corner). Then VIN 0 -> vdd in 1 us: the highest VOUT (D7).
 .param vin0=0 vin1={vdd} tv0=1u tv1=101u acvin=0 acinj=0

@@ -1,4 +1,7 @@
 * step: load 0.1 -> 10 -> 0.1 mA with 1 us edges, chopper running through both edges.
+* ------------------------------------------------------------------------------
+* step.sp     0.1 to 10 mA load step and release
+* ------------------------------------------------------------------------------
 * Undershoot and overshoot against the VOUT averaged over whole periods before the step up (the
 * level the release returns to); chopping ripple (peak to peak) over whole periods at
 * 10 mA once the loop has settled. Also VOUT's least value after the release and the peak currents

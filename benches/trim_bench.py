@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trim_bench.py  one-point trim command bench
+# ------------------------------------------------------------------------------
 """trim: the one-point production trim on the whole regulator, as the tester runs it.
 
 1. Calibration: 27 C, VIN 3.3 V, 1 mA, code 0, chopper running; VOUT averaged over whole

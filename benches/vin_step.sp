@@ -1,4 +1,7 @@
 * vin_step: VOUT on fast VIN edges while regulating and on fast start ramps
+* ------------------------------------------------------------------------------
+* vin_step.sp VOUT on fast VIN edges and start ramps
+* ------------------------------------------------------------------------------
 *
 * Edges: VIN 0 -> 1.5 V in 2 us, settle, 1.5 -> 3.6 V in 1 us at 12 us, 3.6 -> 1.5 V in 1 us at
 * 20 us, with no load and into 120 ohm. Start ramps: VIN 0 -> vdd in 1, 3 and 10 us with the same

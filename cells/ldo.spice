@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* ldo.spice   top level of the ldo macro
+* ------------------------------------------------------------------------------
 * ldo: capless 1.2 V, 10 mA chopper-stabilised LDO, IHP SG13G2 (hard macro top level).
 * Hand-written SPICE: it only instantiates the leaf cells (xschem, cells/*.sch) and the trim
 * decoder (rtl/trim_decoder.sv synthesised to sg13g2 standard cells, build/logic/trimdec.spice).

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_extblock.py  tests of the EXTBlock step
+# ------------------------------------------------------------------------------
 """layout/extblock.py: EXTBlock over each rppd's pSD, and its refusals."""
 import subprocess
 import sys

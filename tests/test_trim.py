@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_trim.py  tests of the trim code calculation
+# ------------------------------------------------------------------------------
 """trim/trim.py: the code from one VOUT reading at code 0, and the CLI's refusals."""
 import subprocess
 import sys

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_trim_bench.py  tests of the trim bench's readings
+# ------------------------------------------------------------------------------
 """Short tests of the trim bench's own measurement code (benches/trim_bench.py)."""
 import os
 import re

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trim.py     trim code from one VOUT reading
+# ------------------------------------------------------------------------------
 """One-point trim of the ldo: the trim code k from one VOUT measurement taken at code 0.
 
     python3 trim/trim.py FILE
