@@ -150,10 +150,11 @@ def device_peaks(devices, wave):
     return peaks
 
 
-def worst(devices, wave):
-    """{kind: {"vgs": (volts, device), "vgd": ..., "vds": ...}} over one run's waveforms."""
+def worst(peaks):
+    """{kind: {"vgs": (volts, device), "vgd": ..., "vds": ...}} from {device: (kind, |VGS|,
+    |VGD|, |VDS|)}; of equal readings the first device by name is kept."""
     result = {}
-    for path, (kind, *volts) in device_peaks(devices, wave).items():
+    for path, (kind, *volts) in peaks.items():
         for label, top in zip(LABELS, volts):
             best = result.setdefault(kind, {}).get(label)
             if best is None or top > best[0] or (top == best[0] and path < best[1]):
@@ -246,19 +247,19 @@ def main(benches):
             merge(peaks, device_peaks(devices, read_raw(raw)), tag)
             os.remove(raw)
 
+    volts_only = {p: (v[0], *[x[0] for x in v[1:]]) for p, v in peaks.items()}
+    largest = worst(volts_only)
     for kind in ("hv", "lv"):
-        mine = {p: v for p, v in peaks.items() if v[0] == kind}
-        if not mine:
+        if kind not in largest:
             raise RuntimeError(f"no {kind} device reading")
         for i, label in enumerate(LABELS, start=1):
-            path = max(sorted(mine), key=lambda p: mine[p][i][0])
-            volts, tag = mine[path][i]
+            volts, path = largest[kind][label]
             print(f"{kind}_{label}_max_v = {volts:.4f}")
-            print(f"# {kind} {label}: {path} ({tag}), rating {RATING_V[kind]} V")
-        over = over_rating({p: (v[0], *[x[0] for x in v[1:]]) for p, v in mine.items()})
+            print(f"# {kind} {label}: {path} ({peaks[path][i][1]}), rating {RATING_V[kind]} V")
+        over = over_rating({p: v for p, v in volts_only.items() if v[0] == kind})
         print(f"{kind}_over_rating = {len({row[0] for row in over})}")
         for path, _, label, volts in over:
-            tag = mine[path][1 + LABELS.index(label)][1]
+            tag = peaks[path][1 + LABELS.index(label)][1]
             print(f"# {kind} over {RATING_V[kind]} V: {path} {label} {volts:.4f} V ({tag})")
     if failures:
         raise RuntimeError("; ".join(failures))

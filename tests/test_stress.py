@@ -41,7 +41,7 @@ def test_raw_and_worst_known_answer(tmp_path):
     write_raw(raw, names, [[0, 0.0, 0.0, 0.0], [1e-6, 3.3, 1.2, 0.2], [2e-6, 1.5, 1.3, 0.1]])
     wave = stress.read_raw(str(raw))
     assert list(wave) == ["time", "vin", "out", "xdut.inner"]
-    result = stress.worst(devices(), wave)
+    result = stress.worst(stress.device_peaks(devices(), wave))
     # xm1: vgs = out = 1.3, vds = vin = 3.3; xm2: vgs = vin - inner = 3.1; xm3: vgs = out = 1.3
     assert result["hv"]["vds"] == (pytest.approx(3.3), "xdut.xl1.xm1")
     assert result["hv"]["vgs"] == (pytest.approx(3.1), "xdut.xm2")
@@ -54,8 +54,9 @@ def test_worst_takes_the_larger_in_both_orders(tmp_path):
     write_raw(raw, ["time", "v(vin)", "v(out)", "v(xdut.inner)"], [[0, 2.0, 1.0, 0.0]])
     wave = stress.read_raw(str(raw))
     both = devices()
-    assert stress.worst(both, wave) == stress.worst(list(reversed(both)), wave)
-    assert stress.worst(both, wave)["hv"]["vds"][1] == "xdut.xl1.xm1"
+    forward = stress.worst(stress.device_peaks(both, wave))
+    assert forward == stress.worst(stress.device_peaks(list(reversed(both)), wave))
+    assert stress.worst(stress.device_peaks(both, wave))["hv"]["vds"][1] == "xdut.xl1.xm1"
 
 
 def test_peaks_gate_drain_and_over_rating(tmp_path):
@@ -71,7 +72,7 @@ def test_peaks_gate_drain_and_over_rating(tmp_path):
     over = stress.over_rating(peaks)
     assert [row[:3] for row in over] == [("xdut.xl1.xm1", "hv", "vds"), ("xdut.xm3", "lv", "vgs")]
     assert stress.over_rating(dict(reversed(list(peaks.items())))) == over
-    assert stress.worst(devices(), stress.read_raw(str(raw)))["hv"]["vgd"][0] == pytest.approx(2.5)
+    assert stress.worst(peaks)["hv"]["vgd"][0] == pytest.approx(2.5)
 
 
 def test_merge_keeps_the_larger_in_both_orders():
@@ -86,7 +87,7 @@ def test_missing_node_fails(tmp_path):
     raw = tmp_path / "a.raw"
     write_raw(raw, ["time", "v(vin)", "v(out)"], [[0, 2.0, 1.0]])
     with pytest.raises(KeyError):
-        stress.worst(devices(), stress.read_raw(str(raw)))
+        stress.worst(stress.device_peaks(devices(), stress.read_raw(str(raw))))
 
 
 def test_garbled_raw_fails(tmp_path):
