@@ -9,6 +9,7 @@
 .param cklo=0 ckhi=0 tck=10n il0=0.1m il1=10m tl1=8u tl2=1 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
+* the fixture's VIN step (unused here, dls = 0) comes before its ramp, so tls goes below tv2
 .param tls=5u tv2=20u tv3=160u vin2=1.1
 
 .control

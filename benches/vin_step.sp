@@ -9,6 +9,8 @@
 * supply while VIN ramps. The clock is held low (chopper frozen in phase 2) unless ckrun = 1, which
 * starts it at 10 us, before the edges.
 .param ckrun=0 ramp=0 tramp=2u rl=1e12
+* the corner's VIN under a name of its own: signoff looks for {vdd} written as such in a deck,
+* and finds none inside the conditional below
 .param vcorner={vdd}
 .param vstart={ramp ? vcorner : 1.5} vhigh={ramp ? vcorner : 3.6}
 .param tup={ramp ? 100u : 12u} tdown={ramp ? 200u : 20u} tbegin=0.1u
