@@ -543,5 +543,9 @@ Fast_hot: the idle GATE sink and clamp take 37 dB of low-frequency loop gain
   gave 51.5 dB with MSINK off, 30.7 dB with MCLAMP off and 67.3 dB with both off. The two paths
   are idle by their current but not by their small-signal effect at 125 C. Which of their
   devices sets it is not taken apart yet.
-- Fix: none yet. PSRR at 1 kHz (set by Cc) and the phase margin hardly move (68.39 against
-  68.91 deg with both off), but the load regulation at fast_hot (3.5 mV) does.
+- PSRR at 1 kHz (set by Cc) and the phase margin hardly move (68.39 against 68.91 deg with
+  both off), but the load regulation at fast_hot (3.5 mV) does.
+- Fix: the leakage bleeds on gatectl's mirror inputs (see the note on the offset at fast_hot
+  below), which keep those mirrors off at 125 C. ``stab`` at fast_hot in the clean-clone CI
+  of 2f290f3 (2026-12-23, 15:29-16:20) then gave a loop gain at 10 Hz of 72.3 dB at 0 mA and
+  84.9 dB at 10 mA, and a worst PM of 69.0 deg.

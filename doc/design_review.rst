@@ -49,7 +49,7 @@ README repeats every row after them.
      - high
      - cascoded output mirrors (D1); the model takes g to GND and to VIN from block runs
      - ``psrr``, ``output_error``; ``model_psrr``
-     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea); ``output_error`` from the CI run named in the README; ``model_psrr`` not built (signoff/pending)
+     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea), 50.90 dB in the CI of 2f290f3; ``output_error`` met, worst 0.68 % (fast_hot, 125 C, 1.6 V; CI of 2f290f3, extracted ea); ``model_psrr`` not built (signoff/pending)
    * - D4
      - weak-inversion pair with Cc 10-20 pF: PM 20-45 deg, loop gain near 0 dB up to fclk
      - high
@@ -85,7 +85,7 @@ README repeats every row after them.
      - medium
      - short chopped transients from a frozen start, time step capped at 5 ns, reltol 1e-3, no caching
      - CI's time (README)
-     - see E6
+     - see E6 (CI of 2f290f3: 68 min)
    * - D10
      - with the chopper running, switched paths add ~1.9 uS at GATE and a line path: PSRR ~34 dB while .ac prints 44-48 dB
      - medium
@@ -121,13 +121,13 @@ README repeats every row after them.
      - medium
      - each trim command runs its own calibration
      - ``benches/trim_bench.py`` and its unit tests; CI's time table
-     - each trim command calibrates itself (benches/trim_bench.py, tests/test_trim_bench.py); trim rows from the CI run named in the README
+     - each trim command calibrates itself (benches/trim_bench.py, tests/test_trim_bench.py); the 38 trim commands ran and met in the CI of 2f290f3 (output_error worst 0.68 %)
    * - E6
      - 52 min of CI before extraction, the analog configuration and the faults
      - medium
      - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches
      - the README's CI time table, at most 60 min
-     - the README's CI time table, from the CI run named there
+     - missed: the CI of 2f290f3 took 68 min against the 60 aimed at, most of it the 38 trim commands (README)
    * - E7
      - how long the running chopper takes to recover from a load step was never measured
      - medium
@@ -175,7 +175,7 @@ README repeats every row after them.
      - high
      - the rule SEL_N[k+16] selects the tap of trim k, stated in the decoder and the divider; rows ``trim_codes`` and ``trim_steps_min``; the trim with VREF 3 % high and low
      - ``codes`` at tt; ``make record-trim-vref``
-     - ``codes`` at tt (all 32 codes in order, CI run named in the README); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); its mismatch samples not run (signoff/pending)
+     - ``codes`` at tt: no value in the clean-clone CI of 2f290f3 (its first operating point failed, with the extracted ea; listed in signoff/pending); on the schematic ea it had met, 0.085 % worst and 0.242 % least step (2026-12-22 23:19); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); its mismatch samples not run (signoff/pending)
 
 2. Records outside CI
 ---------------------

@@ -52,9 +52,10 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as extracted from its
 layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
-runs so. "CI" is the clean-clone `.ci/run` of commit 2f290f3 (2026-12-23, started 15:12;
-signoff/ea.toml ended SIGNOFF PASS at 15:29, and the figures of signoff/ldo.toml below were read
-from its run folders while it was still running). Other figures are single benches at one corner
+runs so. "CI" is the clean-clone `.ci/run` of commit 2f290f3 (2026-12-23, 15:12-16:20):
+signoff/ea.toml ended SIGNOFF PASS, and signoff/ldo.toml SIGNOFF FAIL, because the `vin_step`
+rows were refused (the deck named the corner's VIN only inside a conditional, since mended)
+and `codes` gave no value (pending). Other figures are single benches at one corner
 (`signoff sim CONFIG BENCH --corner C`) at the time given; they are not sign-off figures, and
 those on 636a14a and c307092 predate the shorter M8 and gatectl's leakage bleeds of 4fee7ac.
 
@@ -62,19 +63,20 @@ those on 636a14a and c307092 predate the shorter M8 and gatectl's leakage bleeds
 |---|---|---|---|---|---|
 | regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2008 V | 1.2008 V | 1.2016 V | CI, extracted |
 | output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.07-0.32 % | 0.07-0.23 % | 0.05-0.68 % | CI, extracted |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.04-0.06 % (first three samples read) | | | CI, extracted |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | met | | | CI, extracted |
 | ea_offset: 5 samples | +-2 mV | +0.13 to +0.42 mV | -0.14 to +0.46 mV | +0.77 to +1.07 mV | single benches on 4fee7ac, 13:00-13:15, extracted; met in CI (SIGNOFF PASS) |
 | dropout at 10 mA | <= 250 mV | | 117.9 mV | | single bench on 6725cc6, 13:01-13:10, extracted |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.23 deg | 73.98 deg | 68.39 deg | single benches on c307092, 13:00-13:11, extracted |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.53 / 54.85 dB | 53.97 / 54.23 dB | 50.12 / 53.06 dB | single benches on c307092, 12:53-13:15, extracted |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 121.6 mV | 117.8 mV | 122.6 mV | single benches on 636a14a, 11:53-12:32, extracted |
-| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.87 uVrms | 27.41 uVrms | 41.42 uVrms | single benches on c307092, 13:00-13:06, extracted |
-| iq at no load | <= 150 uA | 139.2 uA | | | single bench on 636a14a, 12:58-13:01, extracted |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.6 deg | 74.8 deg | 69.0 deg | CI, extracted |
+| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.04 dB | 50.90 / 53.97 dB | CI, extracted |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 121.9 mV | 119.8 mV | 124.1 mV | CI, extracted |
+| noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.9 uVrms | 27.5 uVrms | 42.0 uVrms | CI, extracted |
+| iq at no load | <= 150 uA | 138.9 uA | | | CI, extracted |
 | ripple at 10 mA (stretch) | <= 5 mVpp | 0.40 mVpp | 0.96 mVpp | 0.75 mVpp | single benches on 636a14a, 11:53-12:32, extracted |
 | startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2055 V | single benches on 636a14a, 12:44-13:34, extracted |
 | bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | the same runs |
 | vin_step_max (own row) | <= 1.65 V | 1.5557 V | 1.5841 V | 1.5240 V | single benches on 636a14a, 11:53-12:41, extracted |
 | vin_step_min (own row) | >= 1.0 V | 1.0526 V | 1.0332 V | 1.0716 V | the same runs |
+| trim_codes, trim_steps_min (own rows) | <= 0.15 %, >= 0.2 % | no value: the first operating point of `codes` failed | | | CI, extracted; signoff/pending |
 | model_psrr, logic_bench, logic_reset, flow_* | | not built | | | signoff/pending |
 
 The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off) and their runs
@@ -98,7 +100,6 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 Measured on this machine (8 cores) in the CI run of 2f290f3: the unit tests and the builds take
 under a minute; signoff/ea.toml took 17 min (DRC 5 s, LVS and extraction 1 s each, `offset` at
 three corners with 5 samples 255 s, the two planted faults 487 s, all runs side by side).
-signoff/ldo.toml had run 18 min when the trim commands, each its own calibration and one point
-run of about 8 min, were 24 of 38 started. The whole run is over the 60 minutes aimed at; the 38
-trim commands (output_error 18, output_error_mismatch 20) are most of it, each with a
-calibration of its own so that no run reads another's file.
+signoff/ldo.toml took 51 min, its rows 3325 s side by side; each of the 38 trim commands
+(output_error 18, output_error_mismatch 20) is its own calibration and one point run of about
+8 min, and they are most of it. The whole run took 68 min, over the 60 minutes aimed at.
