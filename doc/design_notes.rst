@@ -549,3 +549,26 @@ Fast_hot: the idle GATE sink and clamp take 37 dB of low-frequency loop gain
   below), which keep those mirrors off at 125 C. ``stab`` at fast_hot in the clean-clone CI
   of 2f290f3 (2026-12-23, 15:29-16:20) then gave a loop gain at 10 Hz of 72.3 dB at 0 mA and
   84.9 dB at 10 mA, and a worst PM of 69.0 deg.
+
+vin_step: rows refused in CI
+----------------------------
+
+- Seen: in the clean-clone CI of 2f290f3 (2026-12-23, 15:12-16:20) signoff refused
+  ``vin_step_max`` and ``vin_step_min``: the deck never names ``{vdd}``, which their corners
+  set.
+- Cause: the deck read the corner's VIN only inside a conditional (``{ramp ? vdd : 1.5}``),
+  and signoff looks for ``{vdd}`` written as such.
+- Fix: ``.param vcorner={vdd}``, and the conditionals use ``vcorner``; the deck's behaviour is
+  unchanged.
+
+codes: no operating point on the extracted ea
+---------------------------------------------
+
+- Seen: in the same CI run ``codes`` at tt stopped in its first operating point (dynamic and
+  true gmin stepping and source stepping failed, then "timestep too small"), so
+  ``trim_codes`` and ``trim_steps_min`` had no value. On the schematic ea it had run
+  (2026-12-22 23:19: 0.085 % worst, 0.242 % least step).
+- Cause: not taken apart. It is the only deck of the whole circuit that starts from an
+  operating point with VIN up rather than from VIN = 0, which the other benches do because
+  that always converges (reg.sp).
+- Fix: none yet; both rows are in signoff/pending.
