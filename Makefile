@@ -43,7 +43,8 @@ clean:
 	rm -rf build
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
-.PHONY: record-d1 record-d2 record-d10 record-trim-vref record-stress record-crossings record-e7
+.PHONY: record-d1 record-d2 record-d10 record-trim-vref record-stress record-crossings record-e7 \
+  record-settle
 record-d1: netlists logic layout
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
@@ -54,6 +55,13 @@ record-d2: netlists logic layout
 record-d10: netlists logic layout
 	for c in tt slow_cold fast_hot; do for v in 3.6 1.8; do \
 	  signoff sim records/records.toml d10 --corner $$c --at vdd=$$v || exit 1; done; done
+
+# The trim bench's settling margins (benches/settle.sp) at the slowest and fastest trim points
+record-settle: netlists logic layout
+	signoff sim records/records.toml settle --corner tt --out build/signoff/records.settle.tt
+	signoff sim records/records.toml settle --corner slow_cold --at vdd=1.6 \
+	  --out build/signoff/records.settle.slow_cold
+	signoff sim records/records.toml settle --corner fast_hot --out build/signoff/records.settle.fast_hot
 
 record-trim-vref: netlists logic layout
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 -j 1

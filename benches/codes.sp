@@ -2,16 +2,22 @@
 * ------------------------------------------------------------------------------
 * codes.sp    VOUT at all 32 trim codes
 * ------------------------------------------------------------------------------
-* One transient walks the codes k = 0..15, -16..-1 (TRIM counts up in binary from 00000), 2 us
-* a code; VOUT is averaged over the last 0.5 us of each slot. Settling was not checked slot by
-* slot: at the wrap from k = +15 to -16 VOUT must fall 8 % with only the 1 mA load, the bleed and
-* the divider to discharge it, so the k = -16 reading may sit slightly high.
+* Starts from VIN = 0 as benches/reg.sp does (VIN ramps to vdd in 2 us): with DC VIN the first
+* operating point failed on the extracted ea (gmin and source stepping, then 'timestep too
+* small', CI of 2f290f3). Code 0 holds for 10 us while the loop settles (frozen VOUT settles
+* within 5 us of the ramp at tt, within 12 us at ss, -40 C, 1.6 V; doc/design_notes.rst).
+* Then one transient walks the codes k = 0..15, -16..-1 (TRIM counts up in binary from 00000),
+* 2 us a code; VOUT is averaged over the last 0.5 us of each slot. Settling was not checked slot
+* by slot: at the wrap from k = +15 to -16 VOUT must fall 8 % with only the 1 mA load, the bleed
+* and the divider to discharge it, so the k = -16 reading may sit slightly high.
 * Against the tap formula VOUT(k) = 1.2 V (1 + 0.0026 (k + 0.5)) with one common scale, the one
 * that centres the spread of VOUT(k)/formula(k), so that VREF and the amplifier's offset drop
 * out: code_err_max_pct = (max - min) / (max + min) of that ratio. A reversed or shifted tap
 * order, or a decoder that drives the wrong SEL_N, shows as an error of several steps.
+* Time step capped at 5 ns, as in the trim bench: a 10 ns cap stopped in the VIN ramp there.
+.param tw=10u
 .include $ROOT/cells/ldo.spice
-VVIN vin_s 0 {vdd}
+VVIN vin_s 0 PWL(0 0 0.1u 0 2.1u {vdd})
 RVIN vin_s vin 0.2
 VVREF vref_s 0 {vref}
 RVREF vref_s vref 10
@@ -19,12 +25,12 @@ RVREF vref_s vref 10
 BHI hi 0 V = min({vclk}, v(vout) + 0.2)
 VCLK clk_s 0 0
 RCLK clk_s clk 1k
-* TRIM bit b toggles every 2^b slots of 2 us (1 ns edges), through 1 kohm
-VB0 b0 0 PULSE(0 1 2u 1n 1n {2u - 1n} 4u)
-VB1 b1 0 PULSE(0 1 4u 1n 1n {4u - 1n} 8u)
-VB2 b2 0 PULSE(0 1 8u 1n 1n {8u - 1n} 16u)
-VB3 b3 0 PULSE(0 1 16u 1n 1n {16u - 1n} 32u)
-VB4 b4 0 PULSE(0 1 32u 1n 1n {32u - 1n} 64u)
+* TRIM bit b toggles every 2^b slots of 2 us from tw (1 ns edges), through 1 kohm
+VB0 b0 0 PULSE(0 1 {tw + 2u} 1n 1n {2u - 1n} 4u)
+VB1 b1 0 PULSE(0 1 {tw + 4u} 1n 1n {4u - 1n} 8u)
+VB2 b2 0 PULSE(0 1 {tw + 8u} 1n 1n {8u - 1n} 16u)
+VB3 b3 0 PULSE(0 1 {tw + 16u} 1n 1n {16u - 1n} 32u)
+VB4 b4 0 PULSE(0 1 {tw + 32u} 1n 1n {32u - 1n} 64u)
 BT0 t0_s 0 V = v(hi) * v(b0)
 BT1 t1_s 0 V = v(hi) * v(b1)
 BT2 t2_s 0 V = v(hi) * v(b2)
@@ -38,18 +44,17 @@ RT4 t4_s t4 1k
 xdut vin 0 vout vout vref clk t4 t3 t2 t1 t0 ldo
 XCL vout 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
 IL vout 0 1m
-.nodeset v(vout)=1.2 v(xdut.vfb)=1.0 v(xdut.gate)={vdd - 0.7} v(xdut.bok)={vdd}
-.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)={vdd} v(xdut.p2b)=0
 .control
 set num_threads=1
 save v(vout)
-tran 10n 64u 0 50n
+* 74 us = tw + 32 slots of 2 us (the .control block does not read .param tw)
+tran 10n 74u 0 5n
 * slot j holds TRIM = j, i.e. k = j for j < 16 and k = j - 32 above
 let vk = vector(32)
 let j = 0
 while j < 32
-  let t1 = 2e-6 * j + 1.5e-6
-  let t2 = 2e-6 * j + 2e-6
+  let t1 = 10e-6 + 2e-6 * j + 1.5e-6
+  let t2 = 10e-6 + 2e-6 * j + 2e-6
   meas tran vslot avg v(vout) from=$&t1 to=$&t2
   let slot = j + 16
   if j > 15

@@ -15,10 +15,17 @@
 * Left at the defaults below unless a deck sets them after including this file (the last
 * .param of a name wins):
 *   k2, tk1, tk2           code k2 from tk1 to tk2 (1 ns edges), k before and after
-*   tps2, tpe2, tps3, tpe3 two more clock pauses, as tps/tpe
+*   ncl                    the clock started at tck runs ncl periods, then CLK stays low (0: runs
+*                          to the end)
+*   tb1, nb1 .. tb3, nb3   three more bursts of the clock (cklo = 0 only): nbN periods from tbN,
+*                          each tbN a whole number of periods after tck, so that the chopper's
+*                          phase sequence goes on as if it had paused. Unlike a pause (tps/tpe),
+*                          a burst's source sets no time-step breakpoints outside the burst: the
+*                          trim point ran 12 % faster with bursts than with pauses
+*                          (doc/design_notes.rst)
 *   tls, dls, tle          VIN steps by dls at tls with an edge of tle (after tv1)
 *   tv2, tv3, vin2         then VIN from vin1 + dls at tv2 to vin2 + dls at tv3 (after tls)
-.param k2={k} tk1=1 tk2=2 tps2=3 tpe2=4 tps3=5 tpe3=6 tls=3 dls=0 tle=100n tv2=10 tv3=11 vin2={vin1}
+.param k2={k} tk1=1 tk2=2 ncl=0 tb1=1 nb1=1 tb2=1 nb2=1 tb3=1 nb3=1 tls=3 dls=0 tle=100n tv2=10 tv3=11 vin2={vin1}
 * bit n of code c in 5-bit two's complement; a function, so that a k2 set later is seen
 .func tbit(c, n) {floor((c + 32 * (c < 0)) / pow(2, n)) - 2 * floor((c + 32 * (c < 0)) / pow(2, n + 1))}
 VVIN vin_s 0 PWL(0 {vin0} {tv0} {vin0} {tv1} {vin1} {tls} {vin1} {tls + tle} {vin1 + dls}
@@ -32,9 +39,11 @@ RVREF vref_s vref 10
 * at vclk above a dead VOUT also kept the operating point from converging.)
 BHI hi 0 V = min({vclk}, v(vout) + 0.2)
 * CLK: 1 ns edges, the first at tck; before it CLK is at cklo (phase 2 when low)
-VCLKN clk_n 0 PULSE({cklo} {ckhi} {tck} 1n 1n {0.5/fclk - 1n} {1/fclk})
-VCKEN cken 0 PWL(0 1 {tps} 1 {tps + 1n} 0 {tpe} 0 {tpe + 1n} 1
-+ {tps2} 1 {tps2 + 1n} 0 {tpe2} 0 {tpe2 + 1n} 1 {tps3} 1 {tps3 + 1n} 0 {tpe3} 0 {tpe3 + 1n} 1)
+VCLKN clk_n clk_b1 PULSE({cklo} {ckhi} {tck} 1n 1n {0.5/fclk - 1n} {1/fclk} {ncl})
+VCLKB1 clk_b1 clk_b2 PULSE(0 {ckhi} {tb1} 1n 1n {0.5/fclk - 1n} {1/fclk} {nb1})
+VCLKB2 clk_b2 clk_b3 PULSE(0 {ckhi} {tb2} 1n 1n {0.5/fclk - 1n} {1/fclk} {nb2})
+VCLKB3 clk_b3 0 PULSE(0 {ckhi} {tb3} 1n 1n {0.5/fclk - 1n} {1/fclk} {nb3})
+VCKEN cken 0 PWL(0 1 {tps} 1 {tps + 1n} 0 {tpe} 0 {tpe + 1n} 1)
 BCLK clk_s 0 V = v(clk_n) * v(hi) * v(cken)
 RCLK clk_s clk 1k
 VKSEL ksel 0 PWL(0 0 {tk1} 0 {tk1 + 1n} 1 {tk2} 1 {tk2 + 1n} 0)

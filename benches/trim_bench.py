@@ -6,13 +6,23 @@
 
 1. Calibration: 27 C, VIN 3.3 V, 1 mA, code 0, chopper running; VOUT averaged over whole
    chopping periods. Every run starts from VIN = 0 (VIN ramps in 2 us, CLK held low until
-   30 us, as in benches/reg.sp), since the operating point at VIN does not converge everywhere.
-   Each command runs its own calibration: no run reads a figure that another run wrote.
+   15 us), since the operating point at VIN does not converge everywhere. Each command runs its
+   own calibration: no run reads a figure that another run wrote.
 2. trim/trim.py turns that one VOUT into a code.
 3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
    draw), one transient reads code 0 and the trimmed code at 0 mA and at 10 mA.
    error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the trimmed code over both loads;
    untrimmed_error_pct the same at code 0.
+
+Settling (records/records.toml, bench settle; doc/design_notes.rst): with CLK held low and no
+load, VOUT settles from the VIN ramp to within 2 uV in 5 us at tt, at ss, -40 C, 1.6 V and at
+ff, 125 C, 3.6 V (at 1 mA within 30 uV in 10 us at ss, -40 C, 1.6 V), so the clock starts at
+15 us. A chopped reading averages 5 whole periods from 0.75 us after a clock burst starts; at
+those three points it lay 0.06-0.14 mV (at most 0.012 %) below the average over 1.0-1.5 us at
+no load, and within 0.02 mV at 10 mA. In mismatch samples, whose frozen offset is larger, the
+readings moved by up to 0.7 mV (0.06 %) against the longer windows (doc/design_notes.rst),
+against the 1 % of output_error. A chopped microsecond costs 25 to 30 frozen ones, so the
+chopped windows are short.
 
 Run by signoff as a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own
 decks, works in $SIGNOFF_DIR and exits non-zero when a simulation or a measurement fails.
@@ -20,6 +30,10 @@ decks, works in $SIGNOFF_DIR and exits non-zero when a simulation or a measureme
 Time step: every transient caps its step at 5 ns (tmax). With the default cap (the 1 ns print
 step) a run took 2.4 times as long; at 5 ns the chopped VOUT moved by 4 uV (reg at tt,
 doc/design_notes.rst); a 10 ns cap stopped at 1 us into the VIN ramp (time step too small).
+Solver: KLU (.option klu), transient only: the point run at ff, 125 C, 3.6 V took 213 s against
+245 s with the default solver and printed the same four readings to 7 digits (2026-12-23
+22:02-22:07); the kit's .spiceinit leaves KLU off, since it does not yet work for every
+simulation (it breaks .noise here), so the other benches keep the default.
 """
 import os
 import re
@@ -35,14 +49,15 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 CAL = """\
 .param vin0=0 vin1=3.3 tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
+.param cklo=0 ckhi=1 tck=15u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
+.option klu
 .control
 set num_threads=1
 save v(vout)
-tran 1n 31.5u 0 5n
-meas tran vcal avg v(vout) from=31u to=31.5u
+tran 1n 16u 0 5n
+meas tran vcal avg v(vout) from=15.75u to=16u
 echo "vout_v = $&vcal"
 .endc
 .end
@@ -50,24 +65,26 @@ echo "vout_v = $&vcal"
 
 POINT = """\
 .param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=0 il1=10m tl1=36u tl2=1 k=0 tps=31.53u tpe=33.99u
+.param cklo=0 ckhi=1 tck=15u il0=0 il1=10m tl1=20.5u tl2=1 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
-.param k2={code} tk1=31.6u tk2=44.6u tps2=35.53u tpe2=42.99u tps3=44.53u tpe3=46.99u
+.param k2={code} tk1=16.1u tk2=28.6u ncl=21 tb1=19u nb1=21 tb2=27.5u nb2=21 tb3=31.5u nb3=20
+.option klu
 .control
 set num_threads=1
 save v(vout)
-* Four readings, each over 10 whole periods 1 us after the clock (re)starts. Between them the
-* clock pauses (CLK low, chopper frozen) while the code or the load changes and the loop
-* settles: code 0 at 0 mA, the trimmed code at 0 mA (code changed at 31.6 us), the trimmed code
-* at 10 mA (load edge 36-37 us, 6 us of settling as in step), code 0 at 10 mA (code changed at
-* 44.6 us). 0 mA comes first, since after a step down only the bleed and the divider discharge
-* VOUT.
-tran 1n 48.5u 0 5n
-meas tran v00 avg v(vout) from=31u to=31.5u
-meas tran vk0 avg v(vout) from=35u to=35.5u
-meas tran vk10 avg v(vout) from=44u to=44.5u
-meas tran v010 avg v(vout) from=48u to=48.5u
+* Four readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst
+* starts (bursts of 21 periods from 15, 19, 27.5 and 31.5 us; the last, cut by the run's end at
+* 32.5 us, has 20). Between the bursts CLK stays low (chopper frozen in phase 2) while the code
+* or the load changes and the loop settles: code 0 at 0 mA, the trimmed code at 0 mA (code
+* changed at 16.1 us, 2.9 us frozen), the trimmed code at 10 mA (load edge 20.5-21.5 us, 6 us
+* of settling as in step), code 0 at 10 mA (code changed at 28.6 us, 2.9 us frozen). 0 mA comes first, since after a step down
+* only the bleed and the divider discharge VOUT.
+tran 1n 32.5u 0 5n
+meas tran v00 avg v(vout) from=15.75u to=16u
+meas tran vk0 avg v(vout) from=19.75u to=20u
+meas tran vk10 avg v(vout) from=28.25u to=28.5u
+meas tran v010 avg v(vout) from=32.25u to=32.5u
 echo "code0_0ma_v = $&v00"
 echo "trimmed_0ma_v = $&vk0"
 echo "trimmed_10ma_v = $&vk10"

@@ -550,6 +550,42 @@ Fast_hot: the idle GATE sink and clamp take 37 dB of low-frequency loop gain
   of 2f290f3 (2026-12-23, 15:29-16:20) then gave a loop gain at 10 Hz of 72.3 dB at 0 mA and
   84.9 dB at 10 mA, and a worst PM of 69.0 deg.
 
+CI time: the trim transients shortened (D9, E6)
+-----------------------------------------------
+
+- Seen: the clean-clone CI of 2f290f3 took 68 min against the 60 aimed at; its 38 trim
+  commands each ran a calibration of 31.5 us and a point of 48.5 us, 7.6 us of it chopped,
+  about 8.5 min a command with eight side by side.
+- Measured (plain ngspice runs of the trim and reg decks at tt, ss -40 C 1.6 V and ff 125 C
+  3.6 V, 2026-12-23 20:40-22:05): a chopped microsecond of the whole circuit costs about 50 s,
+  a frozen one about 2 s; a pause of the clock (CLK held low by the enable while its PULSE
+  source runs on) costs more than a frozen start, since the source still sets a time-step
+  breakpoint at each of its edges.
+- Fix, shown by the record ``settle`` (records/records.toml, benches/settle.sp, ``make
+  record-settle`` on the working tree of 391ebdd, 21:30-21:36, extracted ea; design_review 2.9): frozen, VOUT settles
+  from the VIN ramp within 2 uV in 5 us at no load at tt, ss -40 C 1.6 V and ff 125 C 3.6 V,
+  and at 1 mA within 30 uV in 10 us (ss -40 C 1.6 V), so the clock starts at 15 us instead of
+  30 us. A reading averages 5 whole periods from 0.75 us after the clock starts instead of 10
+  from 1 us: at those points 0.06-0.14 mV below the longer window at no load, within 0.02 mV
+  at 10 mA. The point's four readings are four clock bursts (fixture.inc: ncl, tbN, nbN)
+  instead of one clock with pauses: 264 s against 300 s for the same point run (ff 125 C
+  3.6 V, 21:47-21:52), the same readings within 0.01 mV except the trimmed code at no load,
+  which after a pause read 0.08 mV below the same code before it. Chopped time per command:
+  7.6 us before, 5.1 us now; frozen 72 us before, 43 us now. The two trim decks also run on
+  the KLU solver: the same point run took 213 s against 245 s with the same four readings to
+  7 digits (22:02-22:07); the other benches keep the default solver (KLU breaks .noise, and the
+  kit's .spiceinit leaves it off).
+- Cost: in mismatch samples, whose frozen offset is larger, the shorter readings moved by up
+  to 0.7 mV (0.06 %) against the old ones: sample 2 at ss -40 C 1.6 V read 0.44 mV lower in the
+  calibration, 0.68 mV lower at no load and 0.48 mV lower at 10 mA (trim bench old and new side
+  by side, 20:59-21:22); output_error's limit is 1 %. At ff 125 C 3.6 V the five samples and the
+  nominal point read error_pct 0.475-0.530 % with the bursts (21:54-22:01) against
+  0.500-0.528 % for the three that ran with the old windows.
+- Tried and dropped: the ``offset`` bench of signoff/ea.toml with the clock from 20 us and
+  windows of 1.5 us settling and 1 us averaging (1.5 min a run against 2.3 min): its five
+  samples at slow_cold moved by -0.42 to +0.24 mV (-0.14..+0.64 mV against -0.14..+0.46 mV,
+  21:37-21:45), too much on a figure of +-2 mV; the bench is unchanged.
+
 vin_step: rows refused in CI
 ----------------------------
 
@@ -568,7 +604,12 @@ codes: no operating point on the extracted ea
   true gmin stepping and source stepping failed, then "timestep too small"), so
   ``trim_codes`` and ``trim_steps_min`` had no value. On the schematic ea it had run
   (2026-12-22 23:19: 0.085 % worst, 0.242 % least step).
-- Cause: not taken apart. It is the only deck of the whole circuit that starts from an
+- Cause: not taken apart. It was the only deck of the whole circuit that started from an
   operating point with VIN up rather than from VIN = 0, which the other benches do because
   that always converges (reg.sp).
-- Fix: none yet; both rows are in signoff/pending.
+- Fix: codes.sp starts from VIN = 0 (VIN ramps to 3.3 V in 2 us), holds code 0 for 10 us and
+  then walks the 32 codes as before, with the 5 ns time-step cap of the trim decks. ``signoff
+  sim signoff/ldo.toml codes --corner tt`` (2026-12-23 20:48-20:51, extracted ea) ran through:
+  0.0845 % worst (``trim_codes``, at most 0.15 %), 0.243 % least step (``trim_steps_min``, at
+  least 0.2 %), VOUT 1.153 / 1.201 / 1.250 V at codes -16 / 0 / +15. Both rows left
+  signoff/pending.

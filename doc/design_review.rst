@@ -585,3 +585,36 @@ SIGNOFF PASS, both planted faults caught.
      - 3.6 V
      - +0.77 to +1.07
      - 13:00-13:06
+
+2.9 D9: settling margins of the trim bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make record-settle`` (benches/settle.sp) shows how soon the trim bench may read VOUT: the
+frozen start from the VIN ramp (CLK low), and a chopped reading of 5 periods from 0.75 us
+after the clock starts against the average over 1.0-1.5 us. Run on the working tree of 391ebdd
+with benches/settle.sp added and fixture.inc not yet given its clock bursts (2026-12-23
+21:30-21:36, extracted ea); values in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - frozen, no load, at 5 / 10 / 15 us
+     - frozen, 1 mA, at 5 / 10 / 12 us
+     - chopped reading minus the longer window, 0 / 10 mA
+   * - tt, 3.3 V
+     - -0.001 / 0 / 0
+     - +0.010 / 0 / 0
+     - -0.059 / +0.019
+   * - slow_cold, 1.6 V
+     - -0.002 / 0 / 0
+     - -707.9 / -0.029 / 0
+     - -0.140 / +0.005
+   * - fast_hot, 3.6 V
+     - 0 / 0 / 0
+     - +0.002 / 0 / 0
+     - -0.128 / +0.010
+
+At slow_cold with 1 mA VOUT is still rising at 5 us; the trim bench's calibration (1 mA) runs
+at 27 C and 3.3 V and its clock starts at 15 us. The record covers nominal devices only: in
+mismatch samples the shorter readings moved by up to 0.7 mV (doc/design_notes.rst, CI time).

@@ -66,16 +66,22 @@ def test_header_replaces_temp_and_vdd(monkeypatch, tmp_path):
     assert "-40" not in text and "1.6" not in text
 
 
-def test_point_readings_cover_whole_periods_after_a_restart():
-    # every reading window is 10 whole 50 ns periods counted from the clock's start at 30 us,
-    # and starts 1 us after the pause before it ends (a swapped window or pause would show)
+def test_point_readings_cover_whole_periods_at_the_end_of_each_burst():
+    # every reading window is 5 whole 50 ns periods, starts 0.75 us after its clock burst starts
+    # and ends with the burst; each burst starts a whole number of periods after the first (a
+    # swapped window or burst, or one shifted by half a period, would show)
     deck = trim_bench.POINT.format(root="/r", code=3)
     starts = [float(x) for x in re.findall(r"from=([\d.]+)u", deck)]
     ends = [float(x) for x in re.findall(r"to=([\d.]+)u", deck)]
-    assert starts == [31.0, 35.0, 44.0, 48.0]
-    for a, b in zip(starts, ends):
-        assert round((b - a) / 0.05, 6) == 10
-        assert round((a - 30) / 0.05, 6) == int(round((a - 30) / 0.05))
-    resumes = [float(x) + 0.001 for x in re.findall(r"tpe\d?=([\d.]+)u", deck)]
-    assert [round(a - r, 2) for a, r in zip(starts[1:], resumes)] == [1.01, 1.01, 1.01]
+    tck = float(re.search(r"tck=([\d.]+)u", deck).group(1))
+    bursts = [(tck, int(re.search(r"ncl=(\d+)", deck).group(1)))]
+    bursts += [(float(a), int(b)) for a, b in re.findall(r"tb\d=([\d.]+)u nb\d=(\d+)", deck)]
+    assert [b[0] for b in bursts] == [15.0, 19.0, 27.5, 31.5]
+    run_end = float(re.search(r"tran 1n ([\d.]+)u", deck).group(1))
+    for (a, b), (t0, n) in zip(zip(starts, ends), bursts):
+        assert round((b - a) / 0.05, 6) == 5
+        assert round(a - t0, 6) == 0.75
+        assert round((t0 - tck) / 0.05, 6) == int(round((t0 - tck) / 0.05))
+        assert b <= min(t0 + n * 0.05, run_end) + 1e-9
+        assert b >= min(t0 + (n - 1) * 0.05, run_end) - 1e-9
     assert ".param k2=3 " in deck

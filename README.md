@@ -93,7 +93,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
   VOUT.
 - `make check`: the unit tests, then `signoff run` on each configuration in signoff/. This is
   what CI (`.ci/run`) runs.
-- `make record-d1`, `record-d2`, `record-d10`, `record-e7`, `record-stress`, `record-crossings`, `record-trim-vref`: the records outside CI (doc/design_review.rst).
+- `make record-d1`, `record-d2`, `record-d10`, `record-e7`, `record-stress`, `record-crossings`, `record-trim-vref`, `record-settle`: the records outside CI (doc/design_review.rst).
 
 ## CI time (D9)
 
