@@ -33,9 +33,20 @@ sim: netlists logic
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
+# The two sign-offs run side by side: signoff/ea.toml's offset runs come in waves of 15 (the
+# row, then the planted fault) and kept the cores half idle for 18 min when it ran first; on
+# three cores beside signoff/ldo.toml it ends within the other's time (README, CI time). Each
+# run's log is printed when both have ended; either one failing fails the target.
+SIGNOFF_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: netlists logic layout
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@test "$(SIGNOFF_CONFIGS)" = "signoff/ea.toml signoff/ldo.toml" || \
+	  { echo "signoff: configurations are $(SIGNOFF_CONFIGS), not ea and ldo"; exit 1; }
+	@signoff run signoff/ea.toml -j 3 >build/signoff-ea.log 2>&1 & ea_pid=$$!; \
+	  signoff run signoff/ldo.toml >build/signoff-ldo.log 2>&1; ldo=$$?; \
+	  wait $$ea_pid; ea=$$?; \
+	  for c in ea ldo; do echo "== signoff run signoff/$$c.toml"; cat build/signoff-$$c.log; done; \
+	  test $$ea -eq 0 && test $$ldo -eq 0
 
 check: unit signoff
 

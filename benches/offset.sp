@@ -22,7 +22,7 @@ RVREF  vref_s vref  10
 * The CLK driver's high level cannot rise far above the LV domain (VOUT)
 * while VOUT is still low, so it is limited to VOUT + 0.2 V.
 BHI    hi     0  V = min({vclk}, v(vout) + 0.2)
-VCLKN  clk_n  0  PULSE(0 1 30u 1n 1n {0.5/fclk - 1n} {1/fclk})
+VCLKN  clk_n  0  PULSE(0 1 20u 1n 1n {0.5/fclk - 1n} {1/fclk})
 BCLK   clk_s  0  V = v(clk_n) * v(hi)
 RCLK   clk_s  clk   1k
 
@@ -46,19 +46,22 @@ IL     vout 0  1m
 
 * ---- run --------------------------------------------------------------------
 * VIN ramps from 0 with CLK low (phase 2), the loop settles, the clock starts
-* at 30 us, and the averages take 40 whole periods from 33 us.
+* at 20 us, and the averages take 40 whole periods from 23 us. Frozen, VOUT
+* settles within 30 uV in 10 us of the ramp at ss, -40 C, 1.6 V and 1 mA
+* (records/records.toml, bench settle); the clock started at 30 us until
+* 2026-12-23 (doc/design_notes.rst).
 
 .control
 set num_threads=1
 save v(vout) v(vfb) v(vref)
-tran 1n 35u 0 5n
+tran 1n 25u 0 5n
 
 * frozen (phase 2) just before the clock starts, then chopped
-meas tran vfb_frozen  avg v(vfb)  from=28u to=30u
-meas tran vref_frozen avg v(vref) from=28u to=30u
-meas tran vfb_avg     avg v(vfb)  from=33u to=35u
-meas tran vref_avg    avg v(vref) from=33u to=35u
-meas tran vout_avg    avg v(vout) from=33u to=35u
+meas tran vfb_frozen  avg v(vfb)  from=18u to=20u
+meas tran vref_frozen avg v(vref) from=18u to=20u
+meas tran vfb_avg     avg v(vfb)  from=23u to=25u
+meas tran vref_avg    avg v(vref) from=23u to=25u
+meas tran vout_avg    avg v(vout) from=23u to=25u
 let offset = (vfb_avg - vref_avg) * 1000
 let offset_frozen = (vfb_frozen - vref_frozen) * 1000
 echo "offset_mv = $&offset"

@@ -6,7 +6,7 @@
 
 1. Calibration: 27 C, VIN 3.3 V, 1 mA, code 0, chopper running; VOUT averaged over whole
    chopping periods. Every run starts from VIN = 0 (VIN ramps in 2 us, CLK held low until
-   15 us), since the operating point at VIN does not converge everywhere. Each command runs its
+   12 us), since the operating point at VIN does not converge everywhere. Each command runs its
    own calibration: no run reads a figure that another run wrote.
 2. trim/trim.py turns that one VOUT into a code.
 3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
@@ -16,13 +16,14 @@
 
 Settling (records/records.toml, bench settle; doc/design_notes.rst): with CLK held low and no
 load, VOUT settles from the VIN ramp to within 2 uV in 5 us at tt, at ss, -40 C, 1.6 V and at
-ff, 125 C, 3.6 V (at 1 mA within 30 uV in 10 us at ss, -40 C, 1.6 V), so the clock starts at
-15 us. A chopped reading averages 5 whole periods from 0.75 us after a clock burst starts; at
-those three points it lay 0.06-0.14 mV (at most 0.012 %) below the average over 1.0-1.5 us at
-no load, and within 0.02 mV at 10 mA. In mismatch samples, whose frozen offset is larger, the
-readings moved by up to 0.7 mV (0.06 %) against the longer windows (doc/design_notes.rst),
-against the 1 % of output_error. A chopped microsecond costs 25 to 30 frozen ones, so the
-chopped windows are short.
+ff, 125 C, 3.6 V, and at 1 mA within 30 uV in 10 us at ss, -40 C, 1.6 V: the clock starts at
+10 us in the point run (no load) and at 12 us in the calibration (1 mA, 27 C, 3.3 V). A chopped
+reading averages 5 whole periods from 0.75 us after a clock burst starts; at those three points
+it lay 0.06-0.14 mV (at most 0.012 %) below the average over 1.0-1.5 us at no load, and within
+0.02 mV at 10 mA. In mismatch samples, whose frozen offset is larger, the readings moved by up
+to 0.7 mV (0.06 %) against the longer windows (doc/design_notes.rst), against the 1 % of
+output_error. A chopped microsecond costs 25 to 30 frozen ones, so the chopped windows are
+short.
 
 Run by signoff as a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own
 decks, works in $SIGNOFF_DIR and exits non-zero when a simulation or a measurement fails.
@@ -49,15 +50,15 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 CAL = """\
 .param vin0=0 vin1=3.3 tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=15u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
+.param cklo=0 ckhi=1 tck=12u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .option klu
 .control
 set num_threads=1
 save v(vout)
-tran 1n 16u 0 5n
-meas tran vcal avg v(vout) from=15.75u to=16u
+tran 1n 13u 0 5n
+meas tran vcal avg v(vout) from=12.75u to=13u
 echo "vout_v = $&vcal"
 .endc
 .end
@@ -65,26 +66,26 @@ echo "vout_v = $&vcal"
 
 POINT = """\
 .param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=15u il0=0 il1=10m tl1=20.5u tl2=1 k=0 tps=1 tpe=2
+.param cklo=0 ckhi=1 tck=10u il0=0 il1=10m tl1=15.5u tl2=1 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
-.param k2={code} tk1=16.1u tk2=28.6u ncl=21 tb1=19u nb1=21 tb2=27.5u nb2=21 tb3=31.5u nb3=20
+.param k2={code} tk1=11.1u tk2=23.6u ncl=21 tb1=14u nb1=21 tb2=22.5u nb2=21 tb3=26.5u nb3=20
 .option klu
 .control
 set num_threads=1
 save v(vout)
 * Four readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst
-* starts (bursts of 21 periods from 15, 19, 27.5 and 31.5 us; the last, cut by the run's end at
-* 32.5 us, has 20). Between the bursts CLK stays low (chopper frozen in phase 2) while the code
+* starts (bursts of 21 periods from 10, 14, 22.5 and 26.5 us; the last, cut by the run's end at
+* 27.5 us, has 20). Between the bursts CLK stays low (chopper frozen in phase 2) while the code
 * or the load changes and the loop settles: code 0 at 0 mA, the trimmed code at 0 mA (code
-* changed at 16.1 us, 2.9 us frozen), the trimmed code at 10 mA (load edge 20.5-21.5 us, 6 us
-* of settling as in step), code 0 at 10 mA (code changed at 28.6 us, 2.9 us frozen). 0 mA comes first, since after a step down
+* changed at 11.1 us, 2.9 us frozen), the trimmed code at 10 mA (load edge 15.5-16.5 us, 6 us
+* of settling as in step), code 0 at 10 mA (code changed at 23.6 us, 2.9 us frozen). 0 mA comes first, since after a step down
 * only the bleed and the divider discharge VOUT.
-tran 1n 32.5u 0 5n
-meas tran v00 avg v(vout) from=15.75u to=16u
-meas tran vk0 avg v(vout) from=19.75u to=20u
-meas tran vk10 avg v(vout) from=28.25u to=28.5u
-meas tran v010 avg v(vout) from=32.25u to=32.5u
+tran 1n 27.5u 0 5n
+meas tran v00 avg v(vout) from=10.75u to=11u
+meas tran vk0 avg v(vout) from=14.75u to=15u
+meas tran vk10 avg v(vout) from=23.25u to=23.5u
+meas tran v010 avg v(vout) from=27.25u to=27.5u
 echo "code0_0ma_v = $&v00"
 echo "trimmed_0ma_v = $&vk0"
 echo "trimmed_10ma_v = $&vk10"

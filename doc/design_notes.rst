@@ -584,7 +584,20 @@ CI time: the trim transients shortened (D9, E6)
 - Tried and dropped: the ``offset`` bench of signoff/ea.toml with the clock from 20 us and
   windows of 1.5 us settling and 1 us averaging (1.5 min a run against 2.3 min): its five
   samples at slow_cold moved by -0.42 to +0.24 mV (-0.14..+0.64 mV against -0.14..+0.46 mV,
-  21:37-21:45), too much on a figure of +-2 mV; the bench is unchanged.
+  21:37-21:45), too much on a figure of +-2 mV; its chopped windows stay as they were.
+- Result: the clean-clone CI of 59c32ca (22:13-23:15) took 61 min, SIGNOFF PASS and OPEN; the
+  38 trim commands took 192 min of run time (5.0 min each, 8.6 before), but ran first and left
+  start, step, dropout and vin_step (7-13 min a corner) to the end, and signoff/ea.toml (18 min
+  before it) kept the cores half idle in its waves of 15 runs.
+- Fix: signoff/ldo.toml lists its benches longest first and the trim last (signoff starts runs
+  in that order); signoff/ea.toml runs beside it on three cores (Makefile, ``signoff``); the
+  frozen starts shrink again where the settle record shows VOUT settled: the trim point's clock
+  from 10 us (no load: 2 uV at 5 us), the calibration's from 12 us (1 mA: 0 at 12 us at ss
+  -40 C 1.6 V), and ``offset``'s from 20 us instead of 30 with its chopped windows unchanged:
+  its five samples at slow_cold read +0.225 / +0.455 / -0.134 / +0.406 / +0.275 mV against
+  +0.223 / +0.458 / -0.137 / +0.403 / +0.273 mV in the CI of 59c32ca (23:16-23:19), and the
+  trim at ss -40 C 1.6 V read the same to 0.01 mV as with the clock from 15 us for the nominal
+  point and samples 1 and 2 (23:16-23:22; samples 3-5 were stopped unrun).
 
 vin_step: rows refused in CI
 ----------------------------

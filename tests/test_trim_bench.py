@@ -76,7 +76,7 @@ def test_point_readings_cover_whole_periods_at_the_end_of_each_burst():
     tck = float(re.search(r"tck=([\d.]+)u", deck).group(1))
     bursts = [(tck, int(re.search(r"ncl=(\d+)", deck).group(1)))]
     bursts += [(float(a), int(b)) for a, b in re.findall(r"tb\d=([\d.]+)u nb\d=(\d+)", deck)]
-    assert [b[0] for b in bursts] == [15.0, 19.0, 27.5, 31.5]
+    assert [b[0] for b in bursts] == [10.0, 14.0, 22.5, 26.5]
     run_end = float(re.search(r"tran 1n ([\d.]+)u", deck).group(1))
     for (a, b), (t0, n) in zip(zip(starts, ends), bursts):
         assert round((b - a) / 0.05, 6) == 5

@@ -52,34 +52,33 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as extracted from its
 layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
-runs so. "CI" is the clean-clone `.ci/run` of commit 2f290f3 (2026-12-23, 15:12-16:20):
-signoff/ea.toml ended SIGNOFF PASS, and signoff/ldo.toml SIGNOFF FAIL, because the `vin_step`
-rows were refused (the deck named the corner's VIN only inside a conditional, since mended)
-and `codes` gave no value (pending). Other figures are single benches at one corner
-(`signoff sim CONFIG BENCH --corner C`) at the time given; they are not sign-off figures, and
-those on 636a14a and c307092 predate the shorter M8 and gatectl's leakage bleeds of 4fee7ac.
+and signoff/ea.toml runs so. "CI" is the clean-clone `.ci/run` of commit 59c32ca (2026-12-23,
+22:13-23:15): signoff/ea.toml ended SIGNOFF PASS and signoff/ldo.toml SIGNOFF OPEN, every
+built row met and only the rows of parts not built yet open (signoff/pending).
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2008 V | 1.2008 V | 1.2016 V | CI, extracted |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.07-0.32 % | 0.07-0.23 % | 0.05-0.68 % | CI, extracted |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | met | | | CI, extracted |
-| ea_offset: 5 samples | +-2 mV | +0.13 to +0.42 mV | -0.14 to +0.46 mV | +0.77 to +1.07 mV | single benches on 4fee7ac, 13:00-13:15, extracted; met in CI (SIGNOFF PASS) |
-| dropout at 10 mA | <= 250 mV | | 117.9 mV | | single bench on 6725cc6, 13:01-13:10, extracted |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.65 % | CI, extracted |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.01-0.40 % | | | CI, extracted |
+| untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.65 % | CI, extracted |
+| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | +0.13 to +0.42 mV | -0.14 to +0.46 mV | +0.77 to +1.07 mV | CI, extracted |
+| dropout at 10 mA | <= 250 mV | | 118.8 mV | | CI, extracted |
 | phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.6 deg | 74.8 deg | 69.0 deg | CI, extracted |
 | psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.04 dB | 50.90 / 53.97 dB | CI, extracted |
 | undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 121.9 mV | 119.8 mV | 124.1 mV | CI, extracted |
 | noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.9 uVrms | 27.5 uVrms | 42.0 uVrms | CI, extracted |
 | iq at no load | <= 150 uA | 138.9 uA | | | CI, extracted |
-| ripple at 10 mA (stretch) | <= 5 mVpp | 0.40 mVpp | 0.96 mVpp | 0.75 mVpp | single benches on 636a14a, 11:53-12:32, extracted |
-| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2010 V | 1.2005 V | 1.2055 V | single benches on 636a14a, 12:44-13:34, extracted |
-| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | the same runs |
-| vin_step_max (own row) | <= 1.65 V | 1.5557 V | 1.5841 V | 1.5240 V | single benches on 636a14a, 11:53-12:41, extracted |
-| vin_step_min (own row) | >= 1.0 V | 1.0526 V | 1.0332 V | 1.0716 V | the same runs |
-| trim_codes, trim_steps_min (own rows) | <= 0.15 %, >= 0.2 % | no value: the first operating point of `codes` failed | | | CI, extracted; signoff/pending |
+| ripple at 10 mA (stretch) | <= 5 mVpp | 0.34 mVpp | 0.85 mVpp | 0.50 mVpp | CI, extracted |
+| startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2011 V | 1.2005 V | 1.2036 V | CI, extracted |
+| bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI, extracted |
+| vin_step_max (own row) | <= 1.65 V | 1.5798 V | 1.5890 V | 1.5544 V | CI, extracted |
+| vin_step_min (own row) | >= 1.0 V | 1.0446 V | 1.0225 V | 1.0633 V | CI, extracted |
+| trim_codes (own row): spread of VOUT(k) / formula(k), 32 codes | <= 0.15 % | 0.084 % | | | CI, extracted |
+| trim_steps_min (own row): least step between adjacent codes | >= 0.2 % | 0.243 % | | | CI, extracted |
 | model_psrr, logic_bench, logic_reset, flow_* | | not built | | | signoff/pending |
 
-The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off) and their runs
+The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off, the trim bench's settling) and their runs
 are in doc/design_review.rst. D10 (the line step with the chopper running) and D8 (device
 stress) are open there and in signoff/pending.
 
