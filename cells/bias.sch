@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+bias.sch    beta-multiplier bias with start-up
+----------------------------------------------------------------} -200 -1120 0 0 0.3 0.3 {}
 T {bias: beta-multiplier current reference of ldo, on VIN (HV devices).
 Core: MP1/MP2 1:1 PMOS mirror, M1 (K=1) and M2 (K=8) NMOS, R at the M2 source.
  I0 = VR/R, VR = 3.0 Ut at every corner (moderate inversion; Ut ln 8 = 2.1 Ut in weak): PTAT over rppd.

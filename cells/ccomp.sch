@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+ccomp.sch    Miller compensation capacitor, GATE to VOUT
+----------------------------------------------------------------} -300 -420 0 0 0.3 0.3 {}
 T {ccomp: Miller capacitance Cc from GATE to VOUT, the integrating capacitance of the
 chopped Gm-C error amplifier, with Rz in series only to null the right-half-plane zero (D4).
 Cc = 4 x cap_cmim 81.6 x 81.6 um = 40 pF (1.5 fF/um2): UGF = beta Gm / (2 pi Cc) ~ 0.6 MHz with

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+clkin.sch    chopping clock input buffer
+----------------------------------------------------------------} -300 -720 0 0 0.3 0.3 {}
 T {clkin: input buffer of the 20 MHz chopping clock (VOUT domain, sg13_lv only, <= 1.32 V)
 
 CLK (0/vclk, 1 ns edges, ~1 kohm source) -> MP0/MN0 -> X -> MPA/MNA -> Y (= CLK, buffered).

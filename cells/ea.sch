@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+ea.sch    chopped cascoded symmetric OTA
+----------------------------------------------------------------} -1100 -1220 0 0 0.3 0.3 {}
 T {ea: chopped, cascoded symmetric OTA (copy factor B = 4), a Gm-C stage whose output current
 integrates on Cc (ccomp) at GATE. It = 6 uA tail, 3 uA per input branch, 12 uA per output branch
 (slew B It / Cc = 24 uA / 40 pF = 0.6 V/us for the 0.1-10 mA step).

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+fbdiv.sch    trimmable feedback divider, 32 taps
+----------------------------------------------------------------} -560 -820 0 0 0.3 0.3 {}
 T {fbdiv: the LDO's trimmable feedback divider, on VOUT (1.2 V). VSNS (Kelvin sense of VOUT) to GND through one string
 of 461 identical rppd units; 32 taps T0..T31 reach VFB through LV PMOS switches selected by SEL_N0..SEL_N31
 (active low, one-hot, from trimdec). With VFB regulated to VREF = 1.0 V, tap Tj (trim k = j - 16) has 400 - j

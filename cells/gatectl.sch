@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+gatectl.sch    GATE sink and clamp
+----------------------------------------------------------------} -200 -1120 0 0 0.3 0.3 {}
 T {gatectl: fast GATE sink and GATE clamp of ldo, on VIN (HV devices).
 Both act only outside regulation. A divider of 26 rppd units on VOUT gives TS = 23/26 VOUT and TC = 18/26 VOUT.
 Each side compares its tap with VREF in an NMOS pair and sets the pair current on the active side

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+lvlshift.sch    chopper clock level shifters and non-overlap
+----------------------------------------------------------------} -600 -1020 0 0 0.3 0.3 {}
 T {lvlshift: chopper clock level shifter and non-overlap generator (VIN domain, sg13_hv only)
 
 CK/CKB (0/VOUT, from clkin) -> cross-coupled shifter MNA/MNB/MPA/MPB: node A = CKB and node B = CK,

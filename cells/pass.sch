@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {----------------------------------------------------------------
+pass.sch    PMOS pass device
+----------------------------------------------------------------} -300 -420 0 0 0.3 0.3 {}
 T {pass: PMOS pass device. W 2500 / L 0.5 um as 250 fingers of 10 um.
 L 0.5 um is the rated length (D8): VSG reaches VIN - 0.35 V = 3.25 V at 3.6 V.
 Ron <= 15 ohm at ss, -40 C, VIN 1.45 V with GATE at its floor (~0.35 V), so

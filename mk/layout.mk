@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# layout.mk             layout of ea: Magic, EXTBlock, plot
+# ----------------------------------------------------------------------------------------------
 # The drawn amplifier: layout/ea.tcl -> Magic in batch -> build/layout/ea.gds, with EXTBlock
 # added on the VREF resistor (layout/extblock.py, KLayout's Python module). HOME may be empty.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# logic.mk              trim decoder synthesis to SPICE
+# ----------------------------------------------------------------------------------------------
 # The trim decoder: rtl/trim_decoder.sv -> Yosys (sg13g2 cells, typ liberty) -> build/logic/trimdec.spice,
 # a self-contained .subckt trimdec with the kit's cells copied in (synth/yosys2spice.py).
 # Included by the top Makefile; needs no HOME (Yosys runs a script, with no history file).

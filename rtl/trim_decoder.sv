@@ -1,3 +1,6 @@
+// ----------------------------------------------------------------------------------------------
+// trim_decoder.sv       trim code to one-hot tap selects
+// ----------------------------------------------------------------------------------------------
 // trim_decoder: the trim code of the feedback divider (cell fbdiv) to its tap selects.
 // trim is the two's complement trim step k = -16..+15 (5'b00000 = k = 0, nominal).
 // sel_n is active low and one-hot: sel_n[k + 16] = 0 selects the tap of step k, so

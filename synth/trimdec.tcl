@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# trimdec.tcl           Yosys script for the trim decoder
+# ----------------------------------------------------------------------------------------------
 # Yosys (yosys -c): rtl/trim_decoder.sv -> sg13g2 standard cells at the typical corner.
 # Writes build/logic/trimdec.json and trimdec.v; synth/yosys2spice.py turns the JSON into SPICE.
 # The cells chosen are listed in build/logic/trimdec.stat; the kit marks only fill, decap, antenna,

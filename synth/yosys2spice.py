@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# yosys2spice.py        Yosys JSON netlist to SPICE subcircuit
+# ----------------------------------------------------------------------------------------------
 """Yosys JSON netlist of trim_decoder -> self-contained SPICE subcircuit `trimdec`.
 
     python3 synth/yosys2spice.py NETLIST.json KIT.spice OUT.spice
