@@ -589,8 +589,7 @@ CI time: the trim transients shortened (D9, E6)
   38 trim commands took 192 min of run time (5.0 min each, 8.6 before), but ran first and left
   start, step, dropout and vin_step (7-13 min a corner) to the end, and signoff/ea.toml (18 min
   before it) kept the cores half idle in its waves of 15 runs.
-- Fix: signoff/ldo.toml lists its benches longest first and the trim last (signoff starts runs
-  in that order); signoff/ea.toml runs beside it on three cores (Makefile, ``signoff``); the
+- Fix: signoff/ea.toml runs beside signoff/ldo.toml on three cores (Makefile, ``signoff``); the
   frozen starts shrink again where the settle record shows VOUT settled: the trim point's clock
   from 10 us (no load: 2 uV at 5 us), the calibration's from 12 us (1 mA: 0 at 12 us at ss
   -40 C 1.6 V), and ``offset``'s from 20 us instead of 30 with its chopped windows unchanged:
@@ -598,6 +597,10 @@ CI time: the trim transients shortened (D9, E6)
   +0.223 / +0.458 / -0.137 / +0.403 / +0.273 mV in the CI of 59c32ca (23:16-23:19), and the
   trim at ss -40 C 1.6 V read the same to 0.01 mV as with the clock from 15 us for the nominal
   point and samples 1 and 2 (23:16-23:22; samples 3-5 were stopped unrun).
+- Tried and dropped: listing signoff/ldo.toml's benches longest first, so that start, step,
+  dropout and vin_step would not be left to the end. The CI of d3d436f showed that signoff
+  starts the runs in the order of the rows of the locked limits (regulation, then the trim
+  rows), not of the benches; the list is back in its old order.
 
 vin_step: rows refused in CI
 ----------------------------
