@@ -49,7 +49,7 @@ README repeats every row after them.
      - high
      - cascoded output mirrors (D1); the model takes g to GND and to VIN from block runs
      - ``psrr``, ``output_error``; ``model_psrr``
-     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea), 50.90 dB in the CI of 2f290f3; ``output_error`` met, worst 0.68 % (fast_hot, 125 C, 1.6 V; CI of 2f290f3, extracted ea); ``model_psrr`` not built (signoff/pending)
+     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea), 50.90 dB in the CIs of 2f290f3 and d3d436f; ``output_error`` met, worst 0.64 % (fast_hot, 125 C, 1.6 V; CI of d3d436f, extracted ea); ``model_psrr`` not built (signoff/pending)
    * - D4
      - weak-inversion pair with Cc 10-20 pF: PM 20-45 deg, loop gain near 0 dB up to fclk
      - high
@@ -85,7 +85,7 @@ README repeats every row after them.
      - medium
      - short chopped transients from a frozen start, time step capped at 5 ns, reltol 1e-3, no caching
      - CI's time (README)
-     - see E6 (CI of 2f290f3: 68 min)
+     - see E6 (CI of d3d436f: 54 min)
    * - D10
      - with the chopper running, switched paths add ~1.9 uS at GATE and a line path: PSRR ~34 dB while .ac prints 44-48 dB
      - medium
@@ -97,37 +97,37 @@ README repeats every row after them.
      - high
      - the input chopper's NMOS halves driven from a clamped rail (VCL, about 1.7 V) by P1N/P2N from lvlshift
      - ``ea_offset`` of the drawn block at every corner with 5 samples; the D1 record at every corner
-     - ``ea_offset`` met: tt +0.13 to +0.42 mV, slow_cold -0.14 to +0.46 mV, fast_hot +0.77 to +1.07 mV, 5 samples each (``offset``, 13:00-13:15, extracted, commit 4fee7ac; 2.8); the D1 record met at every corner (D1)
+     - ``ea_offset`` met: tt +0.13 to +0.42 mV, slow_cold -0.13 to +0.46 mV, fast_hot +0.77 to +1.07 mV, 5 samples each (CI of d3d436f, extracted; 2.8); the D1 record met at every corner (D1)
    * - E2
      - ss, -40 C, VIN 1.5 V, 0.1 to 10 mA in 1 us: undershoot 224.9 mV
      - high
      - fast GATE sink in gatectl below 1.130 V, in proportion to the error, armed only after start-up
      - ``undershoot`` at every corner; ``iq``
-     - met: undershoot 121.6 / 117.8 / 122.6 mV (tt / slow_cold / fast_hot, ``step`` on 636a14a, 11:53-12:32, extracted ea); ``iq`` 139.2 uA (tt, 12:58-13:01)
+     - met: undershoot 121.9 / 119.8 / 124.1 mV (tt / slow_cold / fast_hot), ``iq`` 138.9 uA (tt), in the CI of d3d436f (extracted ea)
    * - E3
      - 1 us start ramp: VOUT 2.064 V (tt), 2.324 V (fast_hot); 1.8 to 3.6 V in 1 us while regulating: 2.363 V
      - high
      - GATE clamp in gatectl above about 1.45 V, in proportion to the excess, with a VOUT shunt
      - the project's rows ``vin_step_max`` and ``vin_step_min`` at every corner; the D8 record
-     - met: ``vin_step_max`` 1.5557 / 1.5841 / 1.5240 V (tt / slow_cold / fast_hot, ``vin_step`` on 636a14a, 11:53-12:41, extracted ea); the clock-running run at tt agreed within 15 mV (12:41-13:11)
+     - met: ``vin_step_max`` 1.580 / 1.589 / 1.554 V and ``vin_step_min`` 1.045 / 1.022 / 1.063 V (tt / slow_cold / fast_hot, CI of d3d436f, extracted ea); a clock-running run at tt on 636a14a agreed with the held one within 15 mV (12:41-13:11)
    * - E4
      - slow_cold: the held-phase operating points of ``stab``, ``psrr`` (3.6 V) and ``noise`` failed; each run waited 5 minutes
      - high
      - each held phase starts from a settled transient (wrnodev read back as .nodeset), two ngspice runs in one command bench
      - ``phase_margin``, ``psrr``, ``noise`` at slow_cold; the D2 record
-     - met: every figure printed at slow_cold: PM 74.0 deg, PSRR 53.97 / 54.23 dB (1.8 / 3.6 V), noise 27.4 uVrms (estimate) (12:53-13:15, extracted ea)
+     - met: every figure printed at slow_cold: PM 74.8 deg, PSRR 53.65 / 54.04 dB (1.8 / 3.6 V), noise 27.5 uVrms (estimate) (CI of d3d436f, extracted ea)
    * - E5
      - trim runs shared one calibration file between commands
      - medium
      - each trim command runs its own calibration
      - ``benches/trim_bench.py`` and its unit tests; CI's time table
-     - each trim command calibrates itself (benches/trim_bench.py, tests/test_trim_bench.py); the 38 trim commands ran and met in the CI of 2f290f3 (output_error worst 0.68 %)
+     - each trim command calibrates itself (benches/trim_bench.py, tests/test_trim_bench.py); the 38 trim commands ran and met in the CI of d3d436f (output_error worst 0.64 %, output_error_mismatch worst 0.40 %)
    * - E6
      - 52 min of CI before extraction, the analog configuration and the faults
      - medium
-     - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches
+     - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches; shorter frozen starts where the settle record (2.9) shows them settled; trim readings of 5 periods in clock bursts, on KLU; the two sign-offs side by side
      - the README's CI time table, at most 60 min
-     - missed: the CI of 2f290f3 took 68 min against the 60 aimed at, most of it the 38 trim commands (README)
+     - met: the clean-clone CI of d3d436f took 54 min (README); 2f290f3 had taken 68 min and 59c32ca 61 min. The shorter trim readings moved mismatch samples by up to 0.7 mV (0.06 %) (doc/design_notes.rst)
    * - E7
      - how long the running chopper takes to recover from a load step was never measured
      - medium
@@ -145,7 +145,7 @@ README repeats every row after them.
      - high
      - the GATE sink of E2 with a VOUT boost, acting below about 94 % of VOUT
      - ``vin_step_min`` (VOUT >= 1.0 V) at every corner
-     - met: ``vin_step_min`` 1.0526 / 1.0332 / 1.0716 V (tt / slow_cold / fast_hot, 11:53-12:41, extracted ea)
+     - met: ``vin_step_min`` 1.045 / 1.022 / 1.063 V (tt / slow_cold / fast_hot, CI of d3d436f, extracted ea)
    * - E10
      - VFB tied to VOUT while VREF keeps 11.9 kohm: up to 3 mV of differential offset
      - high
@@ -175,7 +175,7 @@ README repeats every row after them.
      - high
      - the rule SEL_N[k+16] selects the tap of trim k, stated in the decoder and the divider; rows ``trim_codes`` and ``trim_steps_min``; the trim with VREF 3 % high and low
      - ``codes`` at tt; ``make record-trim-vref``
-     - ``codes`` at tt: no value in the clean-clone CI of 2f290f3 (its first operating point failed, with the extracted ea; listed in signoff/pending); on the schematic ea it had met, 0.085 % worst and 0.242 % least step (2026-12-22 23:19); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); its mismatch samples not run (signoff/pending)
+     - ``codes`` at tt: met in the clean-clone CI of d3d436f, 0.084 % worst and 0.243 % least step (extracted ea; it now starts from VIN = 0, since its first operating point with VIN up had failed in the CI of 2f290f3); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); its mismatch samples not run (signoff/pending)
 
 2. Records outside CI
 ---------------------

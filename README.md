@@ -52,17 +52,19 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as extracted from its
 layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
-and signoff/ea.toml runs so. "CI" is the clean-clone `.ci/run` of commit 59c32ca (2026-12-23,
-22:13-23:15): signoff/ea.toml ended SIGNOFF PASS and signoff/ldo.toml SIGNOFF OPEN, every
-built row met and only the rows of parts not built yet open (signoff/pending).
+and signoff/ea.toml runs so. "CI" is the clean-clone `.ci/run` of commit d3d436f (2026-12-23
+23:27 to 2026-12-24 00:21): signoff/ea.toml ended SIGNOFF PASS and signoff/ldo.toml SIGNOFF
+OPEN, every built row met and only the rows of parts not built yet open (signoff/pending). The
+commits after it add ruled banners (the netlists and the decoder's SPICE were compared and are
+the same) and put signoff/ldo.toml's benches back in their earlier order.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
 | regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2008 V | 1.2008 V | 1.2016 V | CI, extracted |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.65 % | CI, extracted |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.64 % | CI, extracted |
 | output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.01-0.40 % | | | CI, extracted |
 | untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.65 % | CI, extracted |
-| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | +0.13 to +0.42 mV | -0.14 to +0.46 mV | +0.77 to +1.07 mV | CI, extracted |
+| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | +0.13 to +0.42 mV | -0.13 to +0.46 mV | +0.77 to +1.07 mV | CI, extracted |
 | dropout at 10 mA | <= 250 mV | | 118.8 mV | | CI, extracted |
 | phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.6 deg | 74.8 deg | 69.0 deg | CI, extracted |
 | psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.04 dB | 50.90 / 53.97 dB | CI, extracted |
@@ -96,9 +98,30 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## CI time (D9)
 
-Measured on this machine (8 cores) in the CI run of 2f290f3: the unit tests and the builds take
-under a minute; signoff/ea.toml took 17 min (DRC 5 s, LVS and extraction 1 s each, `offset` at
-three corners with 5 samples 255 s, the two planted faults 487 s, all runs side by side).
-signoff/ldo.toml took 51 min, its rows 3325 s side by side; each of the 38 trim commands
-(output_error 18, output_error_mismatch 20) is its own calibration and one point run of about
-8 min, and they are most of it. The whole run took 68 min, over the 60 minutes aimed at.
+The clean-clone CI of d3d436f took 54 min on this machine (8 cores): the unit tests and the
+builds under a minute, then the two sign-offs side by side, signoff/ldo.toml on all cores (47
+min) and signoff/ea.toml on three (53 min). The table gives each bench's runs as they ran
+there, eleven ngspice runs sharing eight cores while both sign-offs ran. A run's time is
+taken from its folder (first file written to last); the sum is over its runs.
+
+| configuration | bench | runs | sum of run times | longest run |
+|---|---|---|---|---|
+| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 201 min | 6.5 min |
+| ldo | start | 3 | 43 min | 14.7 min |
+| ldo | step | 3 | 33 min | 12.0 min |
+| ldo | vin_step | 3 | 20 min | 6.9 min |
+| ldo | reg | 3 | 15 min | 5.1 min |
+| ldo | dropout | 1 | 13 min | 12.8 min |
+| ldo | psrr | 6 | 11 min | 2.0 min |
+| ldo | stab | 3 | 9 min | 3.0 min |
+| ldo | iq | 1 | 5 min | 5.0 min |
+| ldo | noise | 3 | 4 min | 1.6 min |
+| ldo | codes | 1 | 3 min | 2.7 min |
+| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 47 min | 3.7 min |
+| ea | offset under the planted mirror fault | 15 | 74 min | 5.8 min |
+| ea | DRC, LVS, extraction, the planted layout fault | | under 1 min | |
+
+The planted mirror fault's 15 runs took 38 min from first to last, with at most two at a time,
+and end the CI. The run of 59c32ca, with the same trim and the sign-offs one after the other,
+took 61 min, and that of 2f290f3, before the trim transients were shortened, 68 min
+(doc/design_notes.rst, CI time).
