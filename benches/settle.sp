@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * settle.sp   settling of the frozen start and of the chopped reading (record, D9)
 * ------------------------------------------------------------------------------
-* The trim bench (benches/trim_bench.py) starts the clock 15 us (calibration) or 20 us (point)
+* The trim bench (benches/trim_bench.py) starts the clock 12 us (calibration) or 10 us (point)
 * after VIN begins to ramp from 0 and reads 5 whole periods from 0.75 us after the clock starts;
 * until 2026-12-23 it waited 30 us and read 10 periods from 1 us. This deck shows the margin of
 * the shorter windows, at no load, 1 mA and 10 mA (three transients, after alterparam):

@@ -79,8 +79,8 @@ save v(vout)
 * 27.5 us, has 20). Between the bursts CLK stays low (chopper frozen in phase 2) while the code
 * or the load changes and the loop settles: code 0 at 0 mA, the trimmed code at 0 mA (code
 * changed at 11.1 us, 2.9 us frozen), the trimmed code at 10 mA (load edge 15.5-16.5 us, 6 us
-* of settling as in step), code 0 at 10 mA (code changed at 23.6 us, 2.9 us frozen). 0 mA comes first, since after a step down
-* only the bleed and the divider discharge VOUT.
+* of settling as in step), code 0 at 10 mA (code changed at 23.6 us, 2.9 us frozen). 0 mA comes
+* first, since after a step down only the bleed and the divider discharge VOUT.
 tran 1n 27.5u 0 5n
 meas tran v00 avg v(vout) from=10.75u to=11u
 meas tran vk0 avg v(vout) from=14.75u to=15u
