@@ -1,0 +1,121 @@
+// ----------------------------------------------------------------------------------------------
+// ldo_model.sv          real-number model of the averaged loop
+// ----------------------------------------------------------------------------------------------
+// The chopped error amplifier averaged over whole periods, the pass device linearised about
+// its operating point, and the divider as a tap ratio. Every parameter comes from block
+// simulations of the cells (benches/model_bench.py) and has no usable default: an unset one
+// stops the simulation.
+//
+//   error amplifier   i_gate = GM (beta VOUT - VREF) - G_GND VGATE + G_VIN (VIN - VGATE)
+//   GATE node         i_gate = (CC + CGD) d(VGATE - VOUT)/dt + CGS d(VGATE - VIN)/dt
+//   pass device       i_pass = GM_P (VIN - VGATE - VSG0) + GDS_P (VIN - VOUT)
+//   VOUT node         CL dVOUT/dt = i_pass + (CC + CGD) d(VGATE - VOUT)/dt - i_load
+//                                   - I_BLEED - G_DIV VOUT
+//   divider           beta = BETA0 - k BETA_STEP, sel_n[k + 16] low selects code k
+//
+// The two nodes are integrated by backward Euler every TSTEP_NS, which stays stable with a
+// step far longer than the loop's own time constants (about 0.3 us), so a 10 Hz run needs no
+// nanosecond steps. The GATE resistor of the compensation and the pass device's drain
+// capacitance to VIN are left out: their poles and zeros lie above 1 MHz.
+`timescale 1ns / 1ps
+
+module ldo_model #(
+    // error amplifier
+    parameter real GM        = 0.0,  // S
+    parameter real G_GND     = 0.0,  // S, GATE to ground
+    parameter real G_VIN     = 0.0,  // S, GATE to VIN
+    parameter real CC        = 0.0,  // F, Miller capacitance GATE to VOUT
+    // pass device at the load's operating point
+    parameter real GM_P      = 0.0,  // S
+    parameter real GDS_P     = 0.0,  // S
+    parameter real CGS       = 0.0,  // F, gate to source and bulk (VIN)
+    parameter real CGD       = 0.0,  // F
+    parameter real VSG0      = 0.0,  // V
+    // VOUT node
+    parameter real CL        = 0.0,  // F
+    parameter real I_BLEED   = 0.0,  // A, bias bleed and the other loads on VOUT
+    parameter real G_DIV     = 0.0,  // S, divider, VSNS to ground
+    // divider
+    parameter real BETA0     = 0.0,  // VFB / VOUT at code 0
+    parameter real BETA_STEP = 0.0,  // VFB / VOUT per code
+    // integration step
+    parameter real TSTEP_NS  = 0.0
+) (
+    input  real         vin,
+    input  real         vref,
+    input  real         i_load,
+    input  logic [31:0] sel_n,
+    output real         vout,
+    output real         vgate,
+    output real         beta,
+    output logic        tap_ok    // exactly one tap selected
+);
+
+  // --- parameter check ------------------------------------------------------------------------
+  initial begin
+    if (!(GM > 0 && G_GND > 0 && G_VIN >= 0 && CC > 0 && GM_P > 0 && GDS_P > 0 && CGS >= 0
+          && CGD >= 0 && CL > 0 && I_BLEED >= 0 && G_DIV >= 0 && BETA0 > 0 && BETA_STEP > 0
+          && TSTEP_NS > 0))
+      $fatal(1, "ldo_model: a parameter is unset or out of range");
+  end
+
+  // --- divider tap ----------------------------------------------------------------------------
+  always_comb begin
+    int taps;
+    int k;
+    taps = 0;
+    k = 0;
+    for (int i = 0; i < 32; i++)
+      if (sel_n[i] === 1'b0) begin
+        taps++;
+        k = i - 16;
+      end
+    tap_ok = (taps == 1);
+    beta = tap_ok ? BETA0 - k * BETA_STEP : 0.0;
+  end
+
+  // --- loop -----------------------------------------------------------------------------------
+  real c_miller;
+  real vin_last;
+
+  // Solves a11 vg + a12 vo = b1, a21 vg + a22 vo = b2 (Cramer)
+  task automatic solve_nodes(input real a11, input real a12, input real b1, input real a21,
+                      input real a22, input real b2);
+    real det;
+    det = a11 * a22 - a12 * a21;
+    if (det == 0.0) $fatal(1, "ldo_model: singular loop equations");
+    vgate = (b1 * a22 - a12 * b2) / det;
+    vout  = (a11 * b2 - a21 * b1) / det;
+  endtask
+
+  // Backward Euler: rate = 1 / dt; rate 0 gives the DC operating point
+  task automatic advance(input real rate);
+    real vg_old, vo_old;
+    vg_old = vgate;
+    vo_old = vout;
+    solve_nodes(rate * (c_miller + CGS) + G_GND + G_VIN,
+          -rate * c_miller - GM * beta,
+          rate * c_miller * (vg_old - vo_old) + rate * CGS * (vg_old - vin_last + vin)
+            - GM * vref + G_VIN * vin,
+          GM_P - rate * c_miller,
+          rate * (CL + c_miller) + GDS_P + G_DIV,
+          rate * CL * vo_old - rate * c_miller * (vg_old - vo_old)
+            + GM_P * (vin - VSG0) + GDS_P * vin - i_load - I_BLEED);
+    vin_last = vin;
+  endtask
+
+  initial begin
+    c_miller = CC + CGD;
+    vout = 0.0;
+    vgate = 0.0;
+    // the DC operating point at the first step, from the inputs set by then, then the
+    // transient
+    #(TSTEP_NS);
+    vin_last = vin;
+    advance(0.0);
+    forever begin
+      #(TSTEP_NS);
+      advance(1.0 / (TSTEP_NS * 1e-9));
+    end
+  end
+endmodule
