@@ -263,6 +263,7 @@ def fit_blocks(found, ea, n, phase, vdd, vnom, vgate, i_pass, beta0, step, g_div
     vsg = vdd - vgate
     vsg0 = vsg - (i_pass - gds_p * (vdd - vnom)) / gm_p
     return {"GM": gm, "G_GND": g_gnd, "G_VIN": g_vin, "CC": positive(found, "cc", "ccomp"),
+            "VIN0": vdd, "VGATE0": vgate,
             "GM_P": gm_p, "GDS_P": gds_p, "CGS": cgs, "CGD": cgd, "VSG0": vsg0,
             "CL": positive(found, "cl", "load"), "I_BLEED": irest[phase], "G_DIV": g_div,
             "BETA0": beta0, "BETA_STEP": step}

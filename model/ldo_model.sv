@@ -6,14 +6,18 @@
 // simulations of the cells (benches/model_bench.py) and has no usable default: an unset one
 // stops the simulation.
 //
-//   error amplifier   i_gate = GM (beta VOUT - VREF) - G_GND VGATE + G_VIN (VIN - VGATE)
+//   error amplifier   i_gate = GM (beta VOUT - VREF) - G_GND (VGATE - VGATE0)
+//                              + G_VIN ((VIN - VGATE) - (VIN0 - VGATE0))
 //   GATE node         i_gate = (CC + CGD) d(VGATE - VOUT)/dt + CGS d(VGATE - VIN)/dt
 //   pass device       i_pass = GM_P (VIN - VGATE - VSG0) + GDS_P (VIN - VOUT)
 //   VOUT node         CL dVOUT/dt = i_pass + (CC + CGD) d(VGATE - VOUT)/dt - i_load
 //                                   - I_BLEED - G_DIV VOUT
 //   divider           beta = BETA0 - k BETA_STEP, sel_n[k + 16] low selects code k
 //
-// The two nodes are integrated by backward Euler every TSTEP_NS, which stays stable with a
+// The amplifier's conductances are taken about the block runs' operating point (VIN0, VGATE0),
+// where its averaged output current is zero with VFB = VREF: the chopper removes the offset,
+// and conductances taken about ground would add a static error of a few mV that the
+// transistors do not have. The two nodes are integrated by backward Euler every TSTEP_NS, which stays stable with a
 // step far longer than the loop's own time constants (about 0.3 us), so a 10 Hz run needs no
 // nanosecond steps. The GATE resistor of the compensation and the pass device's drain
 // capacitance to VIN are left out: their poles and zeros lie above 1 MHz.
@@ -25,6 +29,8 @@ module ldo_model #(
     parameter real G_GND     = 0.0,  // S, GATE to ground
     parameter real G_VIN     = 0.0,  // S, GATE to VIN
     parameter real CC        = 0.0,  // F, Miller capacitance GATE to VOUT
+    parameter real VIN0      = 0.0,  // V, VIN and GATE of the block runs
+    parameter real VGATE0    = 0.0,  // V
     // pass device at the load's operating point
     parameter real GM_P      = 0.0,  // S
     parameter real GDS_P     = 0.0,  // S
@@ -53,14 +59,14 @@ module ldo_model #(
 
   // --- parameter check ------------------------------------------------------------------------
   initial begin
-    if (!(GM > 0 && G_GND > 0 && G_VIN >= 0 && CC > 0 && GM_P > 0 && GDS_P > 0 && CGS >= 0
-          && CGD >= 0 && CL > 0 && I_BLEED >= 0 && G_DIV >= 0 && BETA0 > 0 && BETA_STEP > 0
-          && TSTEP_NS > 0))
+    if (!(GM > 0 && G_GND > 0 && G_VIN >= 0 && CC > 0 && VIN0 > 0 && VGATE0 > 0 && GM_P > 0
+          && GDS_P > 0 && CGS >= 0 && CGD >= 0 && CL > 0 && I_BLEED >= 0 && G_DIV >= 0
+          && BETA0 > 0 && BETA_STEP > 0 && TSTEP_NS > 0))
       $fatal(1, "ldo_model: a parameter is unset or out of range");
   end
 
   // --- divider tap ----------------------------------------------------------------------------
-  always_comb begin
+  always @* begin
     int taps;
     int k;
     taps = 0;
@@ -96,7 +102,7 @@ module ldo_model #(
     solve_nodes(rate * (c_miller + CGS) + G_GND + G_VIN,
           -rate * c_miller - GM * beta,
           rate * c_miller * (vg_old - vo_old) + rate * CGS * (vg_old - vin_last + vin)
-            - GM * vref + G_VIN * vin,
+            - GM * vref + G_VIN * vin + G_GND * VGATE0 - G_VIN * (VIN0 - VGATE0),
           GM_P - rate * c_miller,
           rate * (CL + c_miller) + GDS_P + G_DIV,
           rate * CL * vo_old - rate * c_miller * (vg_old - vo_old)

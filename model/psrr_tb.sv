@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module psrr_tb;
-  parameter real GM = 0.0, G_GND = 0.0, G_VIN = 0.0, CC = 0.0;
+  parameter real GM = 0.0, G_GND = 0.0, G_VIN = 0.0, CC = 0.0, VIN0 = 0.0, VGATE0 = 0.0;
   parameter real GM_P = 0.0, GDS_P = 0.0, CGS = 0.0, CGD = 0.0, VSG0 = 0.0;
   parameter real CL = 0.0, I_BLEED = 0.0, G_DIV = 0.0, BETA0 = 0.0, BETA_STEP = 0.0;
 
@@ -29,9 +29,10 @@ module psrr_tb;
   logic [31:0] sel_n = ~(32'b1 << 16);  // code 0
 
   ldo_model #(
-      .GM(GM), .G_GND(G_GND), .G_VIN(G_VIN), .CC(CC), .GM_P(GM_P), .GDS_P(GDS_P), .CGS(CGS),
-      .CGD(CGD), .VSG0(VSG0), .CL(CL), .I_BLEED(I_BLEED), .G_DIV(G_DIV), .BETA0(BETA0),
-      .BETA_STEP(BETA_STEP), .TSTEP_NS(TSTEP_NS)
+      .GM(GM), .G_GND(G_GND), .G_VIN(G_VIN), .CC(CC), .VIN0(VIN0), .VGATE0(VGATE0),
+      .GM_P(GM_P), .GDS_P(GDS_P), .CGS(CGS), .CGD(CGD), .VSG0(VSG0), .CL(CL),
+      .I_BLEED(I_BLEED), .G_DIV(G_DIV), .BETA0(BETA0), .BETA_STEP(BETA_STEP),
+      .TSTEP_NS(TSTEP_NS)
   ) dut (
       .vin(vin), .vref(VREF), .i_load(ILOAD), .sel_n(sel_n), .vout(vout), .vgate(vgate),
       .beta(beta), .tap_ok(tap_ok)
