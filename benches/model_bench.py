@@ -192,12 +192,21 @@ def pass_ac_deck(vnom, vdd, vgates):
 
 # One deck for each phase and load: three copies of the amplifier's block, each with AC 1 on one
 # source. Twelve copies in one deck needed gmin stepping for 56 s an operating point; three took
-# 3-5 s.
+# 3-5 s. VFB is first swept to where the amplifier's output current into the held GATE is zero,
+# as it is in the loop: at VFB = VREF the output current of a PMOS side in triode (no load, fast
+# and hot) moved the mirror currents, and the model missed the transistors' PSRR at 10 Hz by
+# 3.5 dB (VIN 1.8 V).
 EA_AC = """\
 .param vnom={vnom!r}
 {blocks}
 .control
 set num_threads=1
+dc vefb_fb {low!r} {high!r} 0.1m
+meas dc vfb0 when i(vefb_g)=0
+echo "vfb0 = $&vfb0"
+alter @vefb_fb[dc] = vfb0
+alter @vegate_fb[dc] = vfb0
+alter @vevin_fb[dc] = vfb0
 op
 echo "iea1 = $&v(xefb.iea1)"
 ac lin 1 10 10
@@ -205,6 +214,7 @@ ac lin 1 10 10
 .endc
 .end
 """
+VFB_SPAN = 40e-3
 
 
 def ea_ac_deck(vnom, vdd, vref, phase, vgate):
@@ -213,7 +223,8 @@ def ea_ac_deck(vnom, vdd, vref, phase, vgate):
         name = f"e{src}"
         blocks.append(ea_copy(name, phase, vgate, {"fb": "vfb"}.get(src, src), vdd, vref))
         ac_prints.append(f"let x = real(i(v{name}_g))\necho \"ea_{src} = $&x\"")
-    return EA_AC.format(vnom=vnom, blocks="\n".join(blocks), ac_prints="\n".join(ac_prints))
+    return EA_AC.format(vnom=vnom, blocks="\n".join(blocks), ac_prints="\n".join(ac_prints),
+                        low=vref - VFB_SPAN, high=vref + VFB_SPAN)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -243,17 +254,19 @@ def fit_divider(found, vnom, vref):
     return beta0, step, g_div, irest
 
 
-def fit_blocks(found, ea, n, phase, vdd, vnom, vgate, i_pass, beta0, step, g_div, irest):
+def fit_blocks(found, ea, n, phase, vdd, vref, vnom, vgate, i_pass, beta0, step, g_div, irest):
     """The model's parameters for load n and one phase, from the pass deck's figures (found)
     and the amplifier deck's (ea)."""
     if ea["iea1"] < 0.3:
         raise RuntimeError(f"bias off in the amplifier block (IEA1 {ea['iea1']:.3f} V)")
     gm = positive(ea, "ea_fb", "amplifier Gm")
+    vos = spice_run.need(ea, ["vfb0"], "amplifier")[0] - vref
     g_sum = -spice_run.need(ea, ["ea_gate"], "amplifier")[0]
     g_vin = spice_run.need(ea, ["ea_vin"], "amplifier")[0]
+    if not g_sum > 0:
+        raise RuntimeError(f"GATE's conductance {g_sum:g} S, expected above 0")
+    # either part may be negative (see model/ldo_model.sv)
     g_gnd = g_sum - g_vin
-    if not (g_gnd > 0 and g_vin >= 0):
-        raise RuntimeError(f"GATE conductances g_gnd {g_gnd:g}, g_vin {g_vin:g} S out of range")
     gm_p = positive(found, f"gm_p_{n}", "pass")
     gds_p = positive(found, f"gds_p_{n}", "pass")
     cgd = positive(found, f"cgd_p_{n}", "pass")
@@ -263,7 +276,7 @@ def fit_blocks(found, ea, n, phase, vdd, vnom, vgate, i_pass, beta0, step, g_div
     vsg = vdd - vgate
     vsg0 = vsg - (i_pass - gds_p * (vdd - vnom)) / gm_p
     return {"GM": gm, "G_GND": g_gnd, "G_VIN": g_vin, "CC": positive(found, "cc", "ccomp"),
-            "VIN0": vdd, "VGATE0": vgate,
+            "VOS": vos, "VIN0": vdd, "VGATE0": vgate,
             "GM_P": gm_p, "GDS_P": gds_p, "CGS": cgs, "CGD": cgd, "VSG0": vsg0,
             "CL": positive(found, "cl", "load"), "I_BLEED": irest[phase], "G_DIV": g_div,
             "BETA0": beta0, "BETA_STEP": step}
@@ -328,7 +341,7 @@ def ratio_at(t, vin, vout, freq):
         return 2 * math.hypot(c, s) / n
 
     a_in = amplitude(vin)
-    if not a_in > 0:
+    if not a_in > 1e-9 * max(abs(v) for v in vin):
         raise ValueError("no sine on VIN")
     return amplitude(vout) / a_in
 
@@ -391,7 +404,7 @@ def main():
         if abs(i_pass - targets[n]) > 0.01 * targets[n]:
             raise RuntimeError(f"pass current {i_pass:g} A at load {n}, target {targets[n]:g} A")
         for phase in PHASES:
-            params[(phase, load)] = fit_blocks(found, ea[(phase, load)], n, phase, vdd, vnom,
+            params[(phase, load)] = fit_blocks(found, ea[(phase, load)], n, phase, vdd, vref, vnom,
                                                vgates[n], i_pass, beta0, step, g_div, irest)
 
     # model
@@ -417,7 +430,7 @@ def main():
         print(f"case clk={'1' if c['phase'] == 1 else '0'} il={c['load']:g}: "
               f"model {m10:.3f} / {m1k:.3f} dB, transistors {c['tr_10']:.3f} / "
               f"{c['tr_1k']:.3f} dB at 10 Hz / 1 kHz; Gm {p['GM'] * 1e6:.3f} uS, g_gnd "
-              f"{p['G_GND'] * 1e9:.3f} nS, g_vin {p['G_VIN'] * 1e9:.3f} nS, Cc "
+              f"{p['G_GND'] * 1e9:.3f} nS, Vos {p['VOS'] * 1e3:.3f} mV, g_vin {p['G_VIN'] * 1e9:.3f} nS, Cc "
               f"{p['CC'] * 1e12:.3f} pF, gm_p {p['GM_P'] * 1e3:.4f} mS, gds_p "
               f"{p['GDS_P'] * 1e6:.3f} uS, Cgs {p['CGS'] * 1e12:.3f} pF, Cgd "
               f"{p['CGD'] * 1e12:.3f} pF, beta {p['BETA0']:.6f}")

@@ -3,10 +3,10 @@
 // ----------------------------------------------------------------------------------------------
 // The chopped error amplifier averaged over whole periods, the pass device linearised about
 // its operating point, and the divider as a tap ratio. Every parameter comes from block
-// simulations of the cells (benches/model_bench.py) and has no usable default: an unset one
-// stops the simulation.
+// simulations of the cells (benches/model_bench.py) and has no default: an unset one stops the
+// simulation.
 //
-//   error amplifier   i_gate = GM (beta VOUT - VREF) - G_GND (VGATE - VGATE0)
+//   error amplifier   i_gate = GM (beta VOUT - VREF - VOS) - G_GND (VGATE - VGATE0)
 //                              + G_VIN ((VIN - VGATE) - (VIN0 - VGATE0))
 //   GATE node         i_gate = (CC + CGD) d(VGATE - VOUT)/dt + CGS d(VGATE - VIN)/dt
 //   pass device       i_pass = GM_P (VIN - VGATE - VSG0) + GDS_P (VIN - VOUT)
@@ -14,36 +14,38 @@
 //                                   - I_BLEED - G_DIV VOUT
 //   divider           beta = BETA0 - k BETA_STEP, sel_n[k + 16] low selects code k
 //
-// The amplifier's conductances are taken about the block runs' operating point (VIN0, VGATE0),
-// where its averaged output current is zero with VFB = VREF: the chopper removes the offset,
-// and conductances taken about ground would add a static error of a few mV that the
-// transistors do not have. The two nodes are integrated by backward Euler every TSTEP_NS, which stays stable with a
+// The amplifier is linearised about the block runs' operating point (VIN0, VGATE0, VFB =
+// VREF + VOS), where its averaged output current is zero: VOS is the input that the output
+// stage needs at that GATE voltage, not an offset of the pair, which the chopper removes.
+// The two nodes are integrated by backward Euler every TSTEP_NS, which stays stable with a
 // step far longer than the loop's own time constants (about 0.3 us), so a 10 Hz run needs no
 // nanosecond steps. The GATE resistor of the compensation and the pass device's drain
 // capacitance to VIN are left out: their poles and zeros lie above 1 MHz.
 `timescale 1ns / 1ps
 
 module ldo_model #(
+    parameter real UNSET     = 1.0e300,
     // error amplifier
-    parameter real GM        = 0.0,  // S
-    parameter real G_GND     = 0.0,  // S, GATE to ground
-    parameter real G_VIN     = 0.0,  // S, GATE to VIN
-    parameter real CC        = 0.0,  // F, Miller capacitance GATE to VOUT
-    parameter real VIN0      = 0.0,  // V, VIN and GATE of the block runs
-    parameter real VGATE0    = 0.0,  // V
+    parameter real GM        = UNSET,  // S
+    parameter real G_GND     = UNSET,  // S, GATE to ground
+    parameter real G_VIN     = UNSET,  // S, GATE to VIN
+    parameter real CC        = UNSET,  // F, Miller capacitance GATE to VOUT
+    parameter real VOS       = UNSET,  // V, VFB - VREF at zero output current
+    parameter real VIN0      = UNSET,  // V, VIN and GATE of the block runs
+    parameter real VGATE0    = UNSET,  // V
     // pass device at the load's operating point
-    parameter real GM_P      = 0.0,  // S
-    parameter real GDS_P     = 0.0,  // S
-    parameter real CGS       = 0.0,  // F, gate to source and bulk (VIN)
-    parameter real CGD       = 0.0,  // F
-    parameter real VSG0      = 0.0,  // V
+    parameter real GM_P      = UNSET,  // S
+    parameter real GDS_P     = UNSET,  // S
+    parameter real CGS       = UNSET,  // F, gate to source and bulk (VIN)
+    parameter real CGD       = UNSET,  // F
+    parameter real VSG0      = UNSET,  // V
     // VOUT node
-    parameter real CL        = 0.0,  // F
-    parameter real I_BLEED   = 0.0,  // A, bias bleed and the other loads on VOUT
-    parameter real G_DIV     = 0.0,  // S, divider, VSNS to ground
+    parameter real CL        = UNSET,  // F
+    parameter real I_BLEED   = UNSET,  // A, bias bleed and the other loads on VOUT
+    parameter real G_DIV     = UNSET,  // S, divider, VSNS to ground
     // divider
-    parameter real BETA0     = 0.0,  // VFB / VOUT at code 0
-    parameter real BETA_STEP = 0.0,  // VFB / VOUT per code
+    parameter real BETA0     = UNSET,  // VFB / VOUT at code 0
+    parameter real BETA_STEP = UNSET,  // VFB / VOUT per code
     // integration step
     parameter real TSTEP_NS  = 0.0
 ) (
@@ -59,14 +61,22 @@ module ldo_model #(
 
   // --- parameter check ------------------------------------------------------------------------
   initial begin
-    if (!(GM > 0 && G_GND > 0 && G_VIN >= 0 && CC > 0 && VIN0 > 0 && VGATE0 > 0 && GM_P > 0
-          && GDS_P > 0 && CGS >= 0 && CGD >= 0 && CL > 0 && I_BLEED >= 0 && G_DIV >= 0
-          && BETA0 > 0 && BETA_STEP > 0 && TSTEP_NS > 0))
-      $fatal(1, "ldo_model: a parameter is unset or out of range");
+    if (GM == UNSET || G_GND == UNSET || G_VIN == UNSET || CC == UNSET || VOS == UNSET
+        || VIN0 == UNSET
+        || VGATE0 == UNSET || GM_P == UNSET || GDS_P == UNSET || CGS == UNSET || CGD == UNSET
+        || VSG0 == UNSET || CL == UNSET || I_BLEED == UNSET || G_DIV == UNSET || BETA0 == UNSET
+        || BETA_STEP == UNSET || TSTEP_NS == UNSET)
+      $fatal(1, "ldo_model: a parameter is unset");
+    // G_GND and G_VIN may have either sign: G_VIN also carries the bias currents' dependence on
+    // VIN, and with the PMOS side in triode (VIN 1.8 V, fast and hot) G_GND came out negative
+    if (!(GM > 0 && G_GND + G_VIN > 0 && CC > 0 && GM_P > 0 && GDS_P > 0 && CGS >= 0
+          && CGD >= 0 && CL > 0 && I_BLEED >= 0 && G_DIV >= 0 && BETA0 > 0 && BETA_STEP > 0
+          && TSTEP_NS > 0))
+      $fatal(1, "ldo_model: a parameter is out of range");
   end
 
   // --- divider tap ----------------------------------------------------------------------------
-  always @* begin
+  always_comb begin
     int taps;
     int k;
     taps = 0;
@@ -102,7 +112,7 @@ module ldo_model #(
     solve_nodes(rate * (c_miller + CGS) + G_GND + G_VIN,
           -rate * c_miller - GM * beta,
           rate * c_miller * (vg_old - vo_old) + rate * CGS * (vg_old - vin_last + vin)
-            - GM * vref + G_VIN * vin + G_GND * VGATE0 - G_VIN * (VIN0 - VGATE0),
+            - GM * (vref + VOS) + G_VIN * vin + G_GND * VGATE0 - G_VIN * (VIN0 - VGATE0),
           GM_P - rate * c_miller,
           rate * (CL + c_miller) + GDS_P + G_DIV,
           rate * CL * vo_old - rate * c_miller * (vg_old - vo_old)

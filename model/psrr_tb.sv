@@ -7,9 +7,12 @@
 `timescale 1ns / 1ps
 
 module psrr_tb;
-  parameter real GM = 0.0, G_GND = 0.0, G_VIN = 0.0, CC = 0.0, VIN0 = 0.0, VGATE0 = 0.0;
-  parameter real GM_P = 0.0, GDS_P = 0.0, CGS = 0.0, CGD = 0.0, VSG0 = 0.0;
-  parameter real CL = 0.0, I_BLEED = 0.0, G_DIV = 0.0, BETA0 = 0.0, BETA_STEP = 0.0;
+  localparam real UNSET = 1.0e300;
+  parameter real GM = UNSET, G_GND = UNSET, G_VIN = UNSET, CC = UNSET, VOS = UNSET;
+  parameter real VIN0 = UNSET;
+  parameter real VGATE0 = UNSET, GM_P = UNSET, GDS_P = UNSET, CGS = UNSET, CGD = UNSET;
+  parameter real VSG0 = UNSET, CL = UNSET, I_BLEED = UNSET, G_DIV = UNSET, BETA0 = UNSET;
+  parameter real BETA_STEP = UNSET;
 
   // operating point and stimulus
   parameter real VDD   = 0.0;   // V
@@ -29,7 +32,7 @@ module psrr_tb;
   logic [31:0] sel_n = ~(32'b1 << 16);  // code 0
 
   ldo_model #(
-      .GM(GM), .G_GND(G_GND), .G_VIN(G_VIN), .CC(CC), .VIN0(VIN0), .VGATE0(VGATE0),
+      .GM(GM), .G_GND(G_GND), .G_VIN(G_VIN), .CC(CC), .VOS(VOS), .VIN0(VIN0), .VGATE0(VGATE0),
       .GM_P(GM_P), .GDS_P(GDS_P), .CGS(CGS), .CGD(CGD), .VSG0(VSG0), .CL(CL),
       .I_BLEED(I_BLEED), .G_DIV(G_DIV), .BETA0(BETA0), .BETA_STEP(BETA_STEP),
       .TSTEP_NS(TSTEP_NS)
