@@ -7,7 +7,9 @@ ihp-sg13g2, from synthesis to detailed route (flow/config.mk, flow/trimdec.sdc),
 with one corner's Liberty at a time (flow/corner.tcl). Prints slack_slow_ns, slack_fast_ns
 (the worst of setup and hold at each corner) and route_violations as "name = number".
 
-The flow's own `make lvs` fails as installed, so it is not run.
+The flow's own `make lvs` is left out. As installed it runs no LVS on this platform (it writes
+"LVS not supported on this platform" and exits 0), and pointed at the platform's deck
+(KLAYOUT_LVS_FILE = lvs/sg13g2.lvs) it stops with "'source': No layout loaded".
 
 Run by signoff as the command bench 'flow': everything is written in $SIGNOFF_DIR (by hand,
 build/flow), and any failed step or unread figure exits non-zero.
