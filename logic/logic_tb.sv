@@ -22,8 +22,8 @@ module logic_tb;
   localparam real BETA_STEP = 1.0 / 461.0;
 
   // operating point
-  localparam real VREF  = 1.0;
-  localparam real VOUT0 = VREF / BETA0;
+  localparam real VREF   = 1.0;
+  localparam real VOUT0  = VREF / BETA0;
   localparam real I_PASS = I_BLEED + G_DIV * VOUT0;
 
   // VSG0 is solved from the model's pass device equation (0.8502 V), so that its DC VOUT at
