@@ -9,6 +9,7 @@ module logic_tb;
   localparam real G_GND     = 173.420e-9;
   localparam real G_VIN     = 17.755e-9;
   localparam real CC        = 40.005e-12;
+  localparam real VOS       = 0.0;
   localparam real VIN0      = 3.6;
   localparam real VGATE0    = 2.722;
   localparam real GM_P      = 1.4127e-3;
@@ -34,8 +35,8 @@ module logic_tb;
   localparam real TSTEP_NS  = 100.0;
   localparam real SETTLE_NS = 20000.0;
 
-  // VOUT must lie within 0.05 % of the tap formula. The loop's own static error is about
-  // 2e-5 %, and a neighbouring tap is 0.26 % away.
+  // VOUT must lie within 0.05 % of the tap formula. With VOS at 0 the loop's own static error
+  // is about 2e-5 %, and a neighbouring tap is 0.26 % away.
   localparam real TOLERANCE = 0.05e-2;
 
   logic [4:0] trim;
@@ -49,7 +50,7 @@ module logic_tb;
   );
 
   ldo_model #(
-      .GM(GM), .G_GND(G_GND), .G_VIN(G_VIN), .CC(CC), .VIN0(VIN0), .VGATE0(VGATE0),
+      .GM(GM), .G_GND(G_GND), .G_VIN(G_VIN), .CC(CC), .VOS(VOS), .VIN0(VIN0), .VGATE0(VGATE0),
       .GM_P(GM_P), .GDS_P(GDS_P), .CGS(CGS), .CGD(CGD), .VSG0(VSG0), .CL(CL),
       .I_BLEED(I_BLEED), .G_DIV(G_DIV), .BETA0(BETA0), .BETA_STEP(BETA_STEP),
       .TSTEP_NS(TSTEP_NS)
