@@ -372,40 +372,48 @@ def worst_error(pairs):
     return max(abs(m - t) for m, t in pairs)
 
 
+def block_fit(vdd, vref, loads=LOADS, phases=PHASES, head=None, prefix="model"):
+    """The model's parameters {(phase, load): {name: value}} from block runs at this corner,
+    VIN vdd and each load (A). head: the deck header (default this run's)."""
+    head = head if head is not None else spice_run.header()
+    begin = time.time()
+    vnom = vref * DIV_UNITS / 384
+    found = spice_run.figures(spice_run.run(f"{prefix}_div", div_deck(vnom, vdd, vref),
+                                            head=head))
+    beta0, step, g_div, irest = fit_divider(found, vnom, vref)
+    vnom = vref / beta0
+    i_min = irest[2] + g_div * vnom
+    targets = [load + i_min for load in loads]
+    found = spice_run.figures(spice_run.run(f"{prefix}_pass_dc",
+                                            pass_dc_deck(vnom, vdd, targets), head=head))
+    vgates = spice_run.need(found, [f"vgate_{n}" for n in range(len(loads))], "pass sweep")
+    found = spice_run.figures(spice_run.run(f"{prefix}_pass_ac",
+                                            pass_ac_deck(vnom, vdd, vgates), head=head))
+    ea = {}
+    for n, load in enumerate(loads):
+        for phase in phases:
+            name = f"{prefix}_ea_p{phase}_{load * 1e3:g}ma"
+            ea[(phase, load)] = spice_run.figures(spice_run.run(
+                name, ea_ac_deck(vnom, vdd, vref, phase, vgates[n]), head=head))
+    print(f"# blocks: {time.time() - begin:.1f} s; VOUT {vnom:.5f} V, I_min {i_min * 1e6:.2f} uA")
+    params = {}
+    for n, load in enumerate(loads):
+        i_pass = positive(found, f"ipass_{n}", "pass")
+        if abs(i_pass - targets[n]) > 0.01 * targets[n]:
+            raise RuntimeError(f"pass current {i_pass:g} A at load {n}, target {targets[n]:g} A")
+        for phase in phases:
+            params[(phase, load)] = fit_blocks(found, ea[(phase, load)], n, phase, vdd, vref,
+                                               vnom, vgates[n], i_pass, beta0, step, g_div,
+                                               irest)
+    return params
+
+
 def main():
     work = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
     head = spice_run.header()
-
-    # blocks
-    begin = time.time()
-    vnom = vref * DIV_UNITS / 384
-    found = spice_run.figures(spice_run.run("model_div", div_deck(vnom, vdd, vref), head=head))
-    beta0, step, g_div, irest = fit_divider(found, vnom, vref)
-    vnom = vref / beta0
-    i_min = irest[2] + g_div * vnom
-    targets = [load + i_min for load in LOADS]
-    found = spice_run.figures(spice_run.run("model_pass_dc", pass_dc_deck(vnom, vdd, targets),
-                                            head=head))
-    vgates = spice_run.need(found, [f"vgate_{n}" for n in range(len(LOADS))], "pass sweep")
-    found = spice_run.figures(spice_run.run("model_pass_ac", pass_ac_deck(vnom, vdd, vgates),
-                                            head=head))
-    ea = {}
-    for n, load in enumerate(LOADS):
-        for phase in PHASES:
-            name = f"model_ea_p{phase}_{load * 1e3:g}ma"
-            ea[(phase, load)] = spice_run.figures(spice_run.run(
-                name, ea_ac_deck(vnom, vdd, vref, phase, vgates[n]), head=head))
-    print(f"# blocks: {time.time() - begin:.1f} s; VOUT {vnom:.5f} V, I_min {i_min * 1e6:.2f} uA")
-    params = {}
-    for n, load in enumerate(LOADS):
-        i_pass = positive(found, f"ipass_{n}", "pass")
-        if abs(i_pass - targets[n]) > 0.01 * targets[n]:
-            raise RuntimeError(f"pass current {i_pass:g} A at load {n}, target {targets[n]:g} A")
-        for phase in PHASES:
-            params[(phase, load)] = fit_blocks(found, ea[(phase, load)], n, phase, vdd, vref, vnom,
-                                               vgates[n], i_pass, beta0, step, g_div, irest)
+    params = block_fit(vdd, vref, head=head)
 
     # model
     begin = time.time()
