@@ -14,6 +14,9 @@
 3. The transistors' psrr operating point (benches/held.py: settled transient, then .ac with the
    chopper held in each phase) at the same loads and frequencies.
 
+With the argument fit, only step 1 at 10 mA: the model's main parameters at full load, the worse
+of the two phases (g_gnd_ns, the amplifier's output conductance to ground, has a row).
+
 Figures from the model: psrr_db and psrr_10hz_db (the least over phases and loads). Their
 agreement with the transistors: psrr_error_db and psrr_10hz_error_db (the largest difference
 over the same cases). The transistors' own least PSRR is printed as psrr_transistors_db and
@@ -452,9 +455,31 @@ def main():
     print(f"psrr_10hz_transistors_db = {min(t for _, t in pairs[10.0]):.4f}")
 
 
+# GATE's conductance to ground at full load, where the NMOS cascode is saturated (at no load
+# GATE sits near VIN, and the cascode's drain voltage raises it up to 0.25 uS, fast and hot).
+# A bench of its own (model_bench.py fit): the block fit alone takes a tenth of the model bench.
+FIT_FIGURES = (("gm_us", "GM", 1e6, max), ("g_gnd_ns", "G_GND", 1e9, max),
+               ("g_vin_ns", "G_VIN", 1e9, max), ("vos_mv", "VOS", 1e3, max),
+               ("cc_pf", "CC", 1e12, max), ("gm_p_ms", "GM_P", 1e3, min),
+               ("gds_p_us", "GDS_P", 1e6, max))
+
+
+def fit():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    params = block_fit(vdd, vref, loads=(max(LOADS),))
+    for figure, name, scale, pick in FIT_FIGURES:
+        print(f"{figure} = {pick(p[name] for p in params.values()) * scale:.6g}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["fit"]:
+            fit()
+        elif sys.argv[1:]:
+            raise ValueError(f"usage: model_bench.py [fit], not {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except (RuntimeError, ValueError, KeyError, OSError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -629,3 +629,95 @@ codes: no operating point on the extracted ea
   0.0845 % worst (``trim_codes``, at most 0.15 %), 0.243 % least step (``trim_steps_min``, at
   least 0.2 %), VOUT 1.153 / 1.201 / 1.250 V at codes -16 / 0 / +15. Both rows left
   signoff/pending.
+
+model: the amplifier's block fit at VFB = VREF missed the transistors by 3.5 dB at 10 Hz
+---------------------------------------------------------------------------------------
+
+- Seen: ``signoff sim signoff/ldo.toml model --corner fast_hot --at vdd=1.8`` (2026-12-24
+  02:53-02:57, extracted ea): the model gave 55.79 dB at 10 Hz with no load, the transistors
+  52.32 dB (``psrr_10hz_error_db`` 3.47 dB, over its 3 dB row); at 1 kHz 53.13 against
+  50.90 dB. Every other point agreed within 0.9 dB.
+- Cause: the amplifier's block runs held VFB at VREF and GATE at the pass device's gate
+  voltage. With no load GATE sits 0.35 V below VIN at fast_hot, so the PMOS output side runs in
+  triode (its conductance to VIN came out at 6.8 uS) and the amplifier needs 2.8 mV at its
+  input to balance. At VFB = VREF its output current instead flowed into the GATE source and
+  moved the mirror currents; the loop in the transistors sat at the balance point (VOUT 3.4 mV
+  high at no load).
+- Fix: each amplifier deck first sweeps VFB to the point where the current into the held GATE
+  is zero and takes its small-signal runs there; the model carries that input as VOS, so its DC
+  VOUT also follows the transistors' static error. The same point then agreed within 0.05 dB
+  (52.36 against 52.32 dB at 10 Hz, 02:58-03:01), and tt and slow_cold within 0.05 dB.
+
+model: parts of the GATE conductance with a negative sign
+---------------------------------------------------------
+
+- Seen: the first fits refused slow_cold (conductance to VIN -0.66 to -0.97 nS) and fast_hot at
+  VIN 1.8 V (conductance to ground -280 nS) (02:45-02:52).
+- Cause: the conductance to VIN is the amplifier's output current against VIN with GATE held,
+  so it also carries the bias currents' dependence on VIN; with the PMOS side in triode the part
+  left to ground can come out negative. Neither is a fault of the circuit.
+- Fix: the fit and the model accept either sign for the two parts and require only their sum,
+  GATE's own conductance, to be positive.
+
+model: twelve amplifier copies in one deck needed gmin stepping
+----------------------------------------------------------------
+
+- Seen: the first block deck held every phase, load and excitation (twelve copies of the
+  amplifier with its bias, clock stage and level shifter) and took 175 s, 56 s of it in each
+  operating point's dynamic gmin stepping.
+- Fix: one deck for each phase and load with three copies (3-5 s an operating point); the block
+  fit takes about 35 s at tt.
+
+Planted fault 2: a lost output cascode stays above the 10 Hz PSRR row
+--------------------------------------------------------------------
+
+- Seen: with the gates of the output NMOS cascodes M7A/M7B on VIN (tests/faults/
+  ea_cascode_lost.patch), the transistors gave 54.16 dB at 10 Hz at tt, 3.6 V (59.89 dB
+  healthy; model bench 02:54-02:58) and 51.70 dB at fast_hot, 1.8 V (52.32 dB healthy;
+  03:17-03:33), all above the 50 dB of ``model_psrr_10hz``. The model followed within 0.9 dB
+  (53.33 and 51.70 dB).
+- Cause: GATE's conductance to ground at 10 mA rose from 45-82 nS to 0.33-0.41 uS, within the
+  0.1-0.9 uS estimated in review (E12), but the cascode's gate on VIN also gives the output
+  current a dependence on VIN of the opposite sign (-0.10 to -0.33 uS), and with no load the
+  healthy circuit already has 0.17-0.25 uS at 3.6 V from the cascode's high drain voltage. Two
+  other slips were tried on the amplifier's block deck: the mirror switches wired straight to
+  GATE (the cascode bypassed) lowered GATE's conductance, since the mirror left triode; the
+  cascode gates on IEA1 left the amplifier unable to balance within 40 mV (the block fit stops).
+- Fix: the fault is aimed at the figure that it moves, GATE's conductance to ground at 10 mA
+  from the model's block fit (bench ``model_fit``, row ``model_g_gnd``, at most 120 nS); the
+  10 Hz PSRR row stays as it is.
+
+flow: tool traps of the kit's OpenROAD flow on trimdec
+------------------------------------------------------
+
+Met while building flow/trimdec.py (``signoff sim signoff/ldo.toml flow``; 40-56 s a run on one
+thread):
+
+- ``extract_parasitics`` alone leaves the timer without wire loads (88 drivers unannotated);
+  they count only after ``write_spef`` and ``read_spef``. The script fails if any driver is
+  left unannotated.
+- Yosys's abc hung when TMPDIR was about 50 characters or longer with TERM unset (54 runs hung,
+  16 ran). The script gives TMPDIR as a path relative to the run folder.
+- The stock power grid needs a core at least 54 um wide (PDN-0185): the core is 60.48 um for 42
+  cells.
+- The platform's Liberty copies are an older revision than the kit's; the flow reads the kit's
+  files for the slow, fast and typical corners.
+- The router leaves an empty DRC report when routing is clean, so an empty report cannot be told
+  from a failed run; the script checks the report against the log's last count of violations
+  (DRT-0199).
+- ``check_setup`` only warns about unconstrained paths and the worst slack skips them; the
+  script stops when it reports any.
+- Fillers placed after routing, as the stock flow does, can break spacing rules; flow/fill.tcl
+  places them before detailed routing (no decap cells).
+- The flow's ``make lvs`` runs no LVS on this platform ("LVS not supported on this platform",
+  exit 0); pointed at the platform's deck it fails ("'source': No layout loaded"). It is not run.
+
+logic: the decoder's RTL hides an unknown TRIM
+----------------------------------------------
+
+- Seen: in the reset test (logic/reset_tb.sv) an unknown TRIM left every SEL_N of the RTL at 1
+  rather than X, while the gate-level netlist with the kit's cell models gave X.
+- Cause: ``sel_n[tap] = 0`` with an unknown ``tap`` writes nothing in simulation.
+- Fix: none in the RTL (the silicon is not affected); the reset test runs on the gate-level
+  netlist as well, which catches a missing pull-down (76 unknown outputs with the testbench's
+  pull-downs removed).
