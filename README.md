@@ -38,6 +38,9 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 | cells/*.sch | leaf cells (xschem): bias, ea, ccomp, pass, gatectl, lvlshift, clkin, fbdiv |
 | cells/ldo.spice | the top level (hand-written SPICE) |
 | rtl/trim_decoder.sv, synth/ | the trim decoder, synthesised by Yosys to sg13g2 cells (`make logic`) |
+| logic/ | the decoder's self-checking bench around the loop model and its Icarus reset test (bench `logic`) |
+| flow/ | the decoder through the kit's stock OpenROAD flow, timed at the slow and fast Liberty (bench `flow`, `make flow`) |
+| model/ | the real-number SystemVerilog model of the averaged loop and its PSRR testbench (benches `model`, `model_fit`) |
 | trim/trim.py | the one-point production trim: VOUT at code 0 in, code out |
 | layout/ea.tcl, layout/*.py | the drawn ea (Magic Tcl), the EXTBlock step and the layout plot (`make layout`, `make layout-plot`) |
 | benches/ | plain ngspice decks, and the command benches (trim, held-phase stab, psrr, noise, stress) |
@@ -46,7 +49,7 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 | records/records.toml | benches run outside CI (`make record-*`), results in doc/design_review.rst |
 | tests/ | unit tests of the project's own measurements; tests/faults/ the planted faults |
 | signoff/pending | every row and part not met or not built yet, with its reason |
-| doc/ | design notes (failures, cause, fix), the review table, block notes, the layout of ea |
+| doc/ | the datasheet (doc/datasheet.rst), design notes (failures, cause, fix), the review table, block notes, the plots and their generators |
 
 ## Results
 
@@ -87,7 +90,8 @@ stress) are open there and in signoff/pending.
 ## Use
 
 `signoff` is a tool the project needs (installed on the machine, with ngspice 45, xschem,
-Yosys and the ihp-sg13g2 kit under $PDK_ROOT). Only its last line SIGNOFF PASS is signed off;
+Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts at $FLOW_HOME and
+the ihp-sg13g2 kit under $PDK_ROOT). Only its last line SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make sim`: builds the netlists and the decoder and runs the whole regulator at tt, printing
@@ -95,6 +99,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `make check`: the unit tests, then `signoff run` on each configuration in signoff/. This is
   what CI (`.ci/run`) runs.
 - `make record-d1`, `record-d2`, `record-d10`, `record-e7`, `record-stress`, `record-crossings`, `record-trim-vref`, `record-settle`: the records outside CI (doc/design_review.rst).
+- `make plots`, `make record-model`, `make layout-plot`: the datasheet's curves (transistor level, model, layout), written to doc/ with the runs that made them.
+- `make flow`: the decoder through the OpenROAD flow on its own. The flow's `make lvs` is left out: as installed it runs no LVS on this platform, and pointed at the platform's deck it fails.
 
 ## CI time (D9)
 
