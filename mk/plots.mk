@@ -21,8 +21,9 @@ plots: netlists logic layout
 
 plots-runs: $(PLOT_RUNS:%=plots-run-%)
 
-# signoff prints the run's figures on its first line
-plots-run-%:
+# signoff prints the run's figures on its first line. A static pattern rule, because make
+# looks for no implicit rule for a phony target.
+$(PLOT_RUNS:%=plots-run-%): plots-run-%:
 	@echo "signoff sim records/records.toml $(basename $*) --corner $(subst .,,$(suffix $*))"
 	@signoff sim records/records.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 	  --out build/plots/$* >build/plots/$*.log 2>&1 || { cat build/plots/$*.log; exit 1; }
