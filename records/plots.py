@@ -30,7 +30,7 @@ CODE_READ = 0.5e-6
 DIVIDER_UNITS = 461
 DIVIDER_TAP0 = 384
 
-RUN_TITLE = re.compile(r"^\*\s*run at (\S+), (\S+) V, (\S+) C\s*$")
+RUN_TITLE = re.compile(r"^\*\s*run at (\w+), (\S+) V, (\S+) C(, .*)?$")
 
 
 # ==============================================================================================
@@ -111,11 +111,11 @@ def run_folder(runs, bench, corner):
 
 
 def run_point(folder):
-    """Corner, VIN and temperature of a run, from the title line of the deck signoff ran."""
+    """Process, VIN and temperature of a run, from the title line of the deck signoff ran."""
     with open(os.path.join(folder, "run.sp")) as f:
         m = RUN_TITLE.match(f.readline().strip())
     if not m:
-        raise ValueError(f"{folder}/run.sp: no '* run at CORNER, V, C' title line")
+        raise ValueError(f"{folder}/run.sp: no '* run at PROCESS, V, C' title line")
     return m.group(1), float(m.group(2)), float(m.group(3))
 
 
@@ -139,16 +139,15 @@ def read_source(path):
 def load(runs, bench, corner, files, names):
     folder = run_folder(runs, bench, corner)
     point = run_point(folder)
-    if point[0] != corner:
-        raise ValueError(f"{folder}: run at {point[0]}, not {corner}")
     waves = {f: read_wrdata(os.path.join(folder, f"{bench}_{f}.txt" if f else f"{bench}.txt"),
                             names) for f in files}
-    return {"point": point, "waves": waves, "time": run_time(folder)}
+    return {"corner": corner, "point": point, "waves": waves, "time": run_time(folder)}
 
 
-def label(point):
-    corner, vin, temp = point
-    return f"{corner} (VIN {vin:g} V, {temp:g} C)"
+def label(run, vin=True):
+    process, supply, temp = run["point"]
+    words = ([] if process == run["corner"] else [process]) + ([f"VIN {supply:g} V"] if vin else [])
+    return f"{run['corner']} ({', '.join(words + [f'{temp:g} C'])})"
 
 
 # ==============================================================================================
@@ -171,7 +170,12 @@ def pyplot():
 
 
 def save(fig, path):
-    fig.savefig(path, dpi=100, metadata={"Software": None}, pil_kwargs={"optimize": True})
+    """The figure as a PNG of 128 colours, a third of the size of matplotlib's own RGBA file."""
+    from PIL import Image
+    fig.canvas.draw()
+    image = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())).convert("RGB")
+    image = image.quantize(colors=128, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
+    image.save(path, optimize=True)
 
 
 def figure(plt, title, rows, columns, **grid):
@@ -191,7 +195,7 @@ def draw_step(plt, runs, path):
             t = (wave["time"] - edge) * 1e6
             keep = (t >= -1) & (t <= 3)
             axes[0, column].plot(t[keep], wave["v(vout)"][keep], color=COLORS[corner],
-                                 label=label(run["point"]))
+                                 label=label(run))
             axes[1, column].plot(t[keep], wave["@il[current]"][keep] * 1e3, color=COLORS[corner])
             axes[1, column].set_xlabel(f"time from the {window} (us)")
     axes[0, 0].set_ylabel("VOUT (V)")
@@ -210,16 +214,16 @@ def draw_vin_step(plt, runs, path):
         for column, (load_name, title) in enumerate((("noload", "no load"), ("10ma", "10 mA"))):
             wave = run["waves"][load_name]
             t = wave["time"] * 1e6
-            keep = t >= 8
+            keep = t >= 10
             axes[0, column].plot(t[keep], wave["v(vout)"][keep], color=COLORS[corner],
-                                 label=f"{corner} ({run['point'][2]:g} C)")
+                                 label=label(run, vin=False))
             axes[1, column].plot(t[keep], wave["v(vin)"][keep], color=COLORS[corner])
             axes[0, column].set_title(title)
             axes[1, column].set_xlabel("time (us)")
     axes[0, 0].set_ylabel("VOUT (V)")
     axes[1, 0].set_ylabel("VIN (V)")
-    axes[0, 0].set_xlim(8, 26)
-    axes[0, 0].legend(loc="upper left")
+    axes[0, 0].set_xlim(10, 26)
+    axes[0, 0].legend(loc="upper right")
     fig.tight_layout()
     save(fig, path)
     plt.close(fig)
@@ -236,7 +240,7 @@ def draw_start(plt, runs, path):
             axes[0, column].plot(t[keep], wave["v(vin)"][keep], color=COLORS[corner],
                                  linestyle="--", linewidth=0.7)
             axes[0, column].plot(t[keep], wave["v(vout)"][keep], color=COLORS[corner],
-                                 label=label(run["point"]))
+                                 label=label(run))
     for column, title in enumerate(("VIN ramp of 100 us", "VIN ramp of 1 us")):
         axes[0, column].set_title(title + " (VIN dashed, VOUT solid)")
         axes[0, column].set_xlabel("time (us)")
@@ -250,7 +254,7 @@ def draw_start(plt, runs, path):
 def draw_codes(plt, run, path):
     k, vout, formula, error = code_map(run["waves"][None])
     fig, axes = figure(plt, "Trim code map, VOUT at each code, chopper held, 1 mA\n"
-                       f"{label(run['point'])}; {EXTRACTED}", 2, 1, sharex=True,
+                       f"{label(run)}; {EXTRACTED}", 2, 1, sharex=True,
                        gridspec_kw={"height_ratios": [2.2, 1]})
     axes[0, 0].plot(k, formula, color="#808080", label="VREF x 461 / (384 - k)")
     axes[0, 0].plot(k, vout, "o", markersize=3, color=COLORS["tt"], label="VOUT, simulated")

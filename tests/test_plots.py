@@ -95,7 +95,7 @@ def test_code_map_short_run_fails():
 
 def test_run_point_and_source(tmp_path):
     shutil.copy(case("plots_run.sp"), tmp_path / "run.sp")
-    assert plots.run_point(str(tmp_path)) == ("slow_cold", 1.5, -40.0)
+    assert plots.run_point(str(tmp_path)) == ("ss", 1.5, -40.0)
     assert plots.read_source(case("plots_source.txt")) == ("9a4fb76c1d2e", ["records/plot_step.sp"])
 
 

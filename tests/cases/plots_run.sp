@@ -1,2 +1,2 @@
-* run at slow_cold, 1.5 V, -40 C
+* run at ss, 1.5 V, -40 C, res wcs, cap wcs, hbt wcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
