@@ -721,3 +721,19 @@ logic: the decoder's RTL hides an unknown TRIM
 - Fix: none in the RTL (the silicon is not affected); the reset test runs on the gate-level
   netlist as well, which catches a missing pull-down (76 unknown outputs with the testbench's
   pull-downs removed).
+
+Observations from the datasheet's curves (make plots, 2026-12-24 03:09-03:33)
+-----------------------------------------------------------------------------
+
+- ``trim_codes`` compares VOUT(k) with trim.py's straight line 1.2 V (1 + 0.0026 (k + 0.5)),
+  not with VREF x 461 / (384 - k): the line alone departs from the tap formula by 0.082 %, so
+  most of the 0.0845 % in CI is trim.py's model of the code map, and against the tap formula
+  the circuit's codes spread by 0.004 % (``plot_codes`` at tt). The row is kept as it is,
+  since the trim chooses its code by that line.
+- ``vin_step_min`` reads VOUT after the falling VIN edge only. With no load the rising edge also
+  pulls VOUT down, to 1.064 V at tt and 1.063 V at slow_cold about 1.7 us after the edge, and
+  with a 10 mA current load (the row uses 120 ohm) the falling edge at slow_cold reaches
+  1.013 V, against the row's 1.0 V.
+- Before VIN rises, the benches already drive VREF, which lifts VOUT to 0.15-0.30 V through the
+  amplifier's input and draws about 8.8 uA from the VREF source: a bench effect of applying VREF
+  first, seen at the start of ``plot_start``.
