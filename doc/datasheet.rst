@@ -175,8 +175,9 @@ One code moves VOUT by 0.250 % (k = -16) to 0.271 % (k = +15). The code map is t
 CLK is a 20 MHz square wave of 0 / 1.2 V, with about 50 % duty cycle; the CI benches drive it
 through 1 kOhm with 1 ns edges. The clock input stage runs on VOUT, so while VOUT starts the
 clock's high level must not rise more than 0.2 V above it (the benches' driver is limited so);
-TRIM has the same limit. The level shifter makes two non-overlapping phases on VIN with a dead
-time of 0.5-3 ns (doc/lvlshift.rst).
+TRIM has the same limit. The level shifter makes two non-overlapping phases on VIN. Their dead
+time is 0.63-2.7 ns at the three corners and 0.43-3.9 ns at the crossings of process, supply and
+temperature, and the phases never overlap (blk_lvlshift runs, doc/lvlshift.rst).
 
 With CLK held (either level) the chopper stays in one phase and the regulator keeps
 regulating, with the amplifier's offset no longer averaged out: stability and PSRR are given
