@@ -46,22 +46,23 @@ IL     vout 0  1m
 
 * ---- run --------------------------------------------------------------------
 * VIN ramps from 0 with CLK low (phase 2), the loop settles, the clock starts
-* at 20 us, and the averages take 40 whole periods from 23 us. Frozen, VOUT
+* at 20 us, and the averages take 20 whole periods from 22 us. Frozen, VOUT
 * settles within 30 uV in 10 us of the ramp at ss, -40 C, 1.6 V and 1 mA
 * (records/records.toml, bench settle); the clock started at 30 us until
-* 2026-12-23 (doc/design_notes.rst).
+* 2026-12-23. The chopped average took 40 periods from 23 us until 2026-12-24:
+* at tt the five samples moved by 0.02 mV at most (doc/design_notes.rst).
 
 .control
 set num_threads=1
 save v(vout) v(vfb) v(vref)
-tran 1n 25u 0 5n
+tran 1n 23u 0 5n
 
 * frozen (phase 2) just before the clock starts, then chopped
 meas tran vfb_frozen  avg v(vfb)  from=18u to=20u
 meas tran vref_frozen avg v(vref) from=18u to=20u
-meas tran vfb_avg     avg v(vfb)  from=23u to=25u
-meas tran vref_avg    avg v(vref) from=23u to=25u
-meas tran vout_avg    avg v(vout) from=23u to=25u
+meas tran vfb_avg     avg v(vfb)  from=22u to=23u
+meas tran vref_avg    avg v(vref) from=22u to=23u
+meas tran vout_avg    avg v(vout) from=22u to=23u
 let offset = (vfb_avg - vref_avg) * 1000
 let offset_frozen = (vfb_frozen - vref_frozen) * 1000
 echo "offset_mv = $&offset"

@@ -737,3 +737,18 @@ Observations from the datasheet's curves (make plots, 2026-12-24 03:09-03:33)
 - Before VIN rises, the benches already drive VREF, which lifts VOUT to 0.15-0.30 V through the
   amplifier's input and draws about 8.8 uA from the VREF source: a bench effect of applying VREF
   first, seen at the start of ``plot_start``.
+
+CI time: the offset bench's chopped average shortened (D9)
+----------------------------------------------------------
+
+- Seen: the clean-clone CI of 2c69510 (2026-12-24 03:44-04:45) took 60.6 min, both sign-offs
+  SIGNOFF PASS. signoff/ldo.toml ended at 57 min; signoff/ea.toml's planted mirror fault, 15
+  offset runs at most two at a time (2509 s), ended the CI.
+- Cause: every offset run simulated 5 us with the chopper running (about 50 s of CPU a
+  microsecond) to average 40 periods from 23 us.
+- Fix: the average takes 20 periods from 22 us and the transient ends at 23 us. One run of the
+  bench with both windows at tt (5 mismatch samples, 2026-12-24 04:46-04:52) gave 0.279 /
+  0.402 / 0.131 / 0.324 / 0.376 mV over 22-23 us against 0.276 / 0.419 / 0.127 / 0.313 /
+  0.396 mV over 23-25 us, at most 0.020 mV apart against the +-2 mV of ``ea_offset``. Under the
+  planted mirror fault the three samples that fail it lie 0.10-0.68 mV beyond 2 mV (CI of
+  2c69510).
