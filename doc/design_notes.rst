@@ -750,5 +750,5 @@ CI time: the offset bench's chopped average shortened (D9)
   bench with both windows at tt (5 mismatch samples, 2026-12-24 04:46-04:52) gave 0.279 /
   0.402 / 0.131 / 0.324 / 0.376 mV over 22-23 us against 0.276 / 0.419 / 0.127 / 0.313 /
   0.396 mV over 23-25 us, at most 0.020 mV apart against the +-2 mV of ``ea_offset``. Under the
-  planted mirror fault the three samples that fail it lie 0.10-0.68 mV beyond 2 mV (CI of
+  planted mirror fault the five samples that fail it lie 0.10-0.68 mV beyond 2 mV (CI of
   2c69510).
