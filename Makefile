@@ -55,7 +55,7 @@ clean:
 
 # Records outside CI (results go to doc/design_review.rst with the run that made them)
 .PHONY: record-d1 record-d2 record-d10 record-trim-vref record-stress record-crossings record-e7 \
-  record-settle
+  record-settle record-trim-vref-mismatch
 record-d1: netlists logic layout
 	for c in tt slow_cold fast_hot; do for v in 1.6 3.6; do \
 	  signoff sim records/records.toml d1 --corner $$c --at vdd=$$v || exit 1; done; done
@@ -76,6 +76,11 @@ record-settle: netlists logic layout
 
 record-trim-vref: netlists logic layout
 	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 -j 1
+
+# The same with five fixed-seed mismatch samples, every run on its own core
+record-trim-vref-mismatch: netlists logic layout
+	signoff sim records/records.toml trim --corner tt --at vref=0.97,1.03 --at temp=27 \
+	  --samples 5 --out build/signoff/records.trim_vref_mismatch
 
 # One folder a corner, so that two corners can run side by side (STRESS_CORNERS=fast_hot).
 # STRESS_AT=vdd=3.6 moves VIN: at tt the ramp to 3.3 V stops with the ea schematic

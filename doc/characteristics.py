@@ -65,14 +65,14 @@ def summary(points):
 
 
 def number(v):
-    return "" if v is None else f"{v:.4g}"
+    return "" if v is None else f"{v:.5g}"
 
 
 def span_text(span):
     if span is None:
         return ""
     low, high = span
-    return number(low) if low == high else f"{number(low)} to {number(high)}"
+    return number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
 
 
 def limit_text(row):

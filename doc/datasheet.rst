@@ -146,8 +146,78 @@ the Miller capacitance Cc and the 100 pF load close the loop; the divider gives 
 the loop's static error. The CI bench ``model`` takes every parameter from block simulations of
 the cells at the run's corner and VIN, then compares the model's PSRR with the transistors'
 held operating point at 1 kHz and at 10 Hz, where the PSRR is about beta Gm / g_gnd. In the
-runs of 2026-12-24 (02:45-03:33) the two agreed within 0.07 dB at 1 kHz and 0.13 dB at 10 Hz at
-every corner, 1.8 and 3.6 V.
+CI of 3d025f8 the two agreed within 0.07 dB at 1 kHz and 0.13 dB at 10 Hz at every corner, 1.8
+and 3.6 V (section 4).
+
+The bench ``model_fit`` prints the main parameters at 10 mA, the larger of the two held phases
+(the pass device's gm the smaller). The following table gives them from the same CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 12
+
+   * - Parameter (10 mA)
+     - tt 1.8 V
+     - tt 3.6 V
+     - slow_cold 1.8 V
+     - slow_cold 3.6 V
+     - fast_hot 1.8 V
+     - fast_hot 3.6 V
+   * - Gm (uS)
+     - 181.8
+     - 199.3
+     - 166.0
+     - 182.2
+     - 193.2
+     - 214.2
+   * - GATE to ground (nS)
+     - 51.0
+     - 65.6
+     - 44.9
+     - 50.7
+     - 52.0
+     - 82.0
+   * - GATE to VIN (nS)
+     - 3.1
+     - 3.6
+     - -1.4
+     - 1.6
+     - 34.5
+     - 14.9
+   * - VOS, input at balance (mV)
+     - 0.02
+     - 0.37
+     - -0.02
+     - 0.32
+     - 0.12
+     - 0.46
+   * - Cc (pF)
+     - 40.0
+     - 40.0
+     - 44.0
+     - 44.0
+     - 36.0
+     - 36.0
+   * - pass gm (mS)
+     - 53.4
+     - 54.7
+     - 57.7
+     - 58.9
+     - 46.8
+     - 48.2
+   * - pass gds (uS)
+     - 808
+     - 228
+     - 738
+     - 241
+     - 951
+     - 207
+
+The conductance to VIN also carries the bias currents' dependence on VIN, so it can be
+negative. With no load GATE sits near VIN, and at fast_hot the amplifier's PMOS side then runs
+in triode: VOS rises to about 3 mV and VOUT sits about 3 mV higher than at 2.5 mA (the load
+regulation curve of section 10).
+
 
 The model leaves out the compensation's zero resistor and the pass device's drain capacitance,
 whose effects lie above 1 MHz, and it is linear: it holds for small signals about the load at

@@ -676,7 +676,7 @@ Planted fault 2: a lost output cascode stays above the 10 Hz PSRR row
   healthy; model bench 02:54-02:58) and 51.70 dB at fast_hot, 1.8 V (52.32 dB healthy;
   03:17-03:33), all above the 50 dB of ``model_psrr_10hz``. The model followed within 0.9 dB
   (53.33 and 51.70 dB).
-- Cause: GATE's conductance to ground at 10 mA rose from 45-82 nS to 0.33-0.41 uS, within the
+- Cause: GATE's conductance to ground at 10 mA rose from 45-82 nS to 0.24-0.41 uS, within the
   0.1-0.9 uS estimated in review (E12), but the cascode's gate on VIN also gives the output
   current a dependence on VIN of the opposite sign (-0.10 to -0.33 uS), and with no load the
   healthy circuit already has 0.17-0.25 uS at 3.6 V from the cascode's high drain voltage. Two

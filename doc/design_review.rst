@@ -49,7 +49,7 @@ README repeats every row after them.
      - high
      - cascoded output mirrors (D1); the model takes g to GND and to VIN from block runs
      - ``psrr``, ``output_error``; ``model_psrr``
-     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea), 50.90 dB in the CIs of 2f290f3 and d3d436f; ``output_error`` met, worst 0.64 % (fast_hot, 125 C, 1.6 V; CI of d3d436f, extracted ea); ``model_psrr`` not built (signoff/pending)
+     - ``psrr`` met at every corner: worst 50.12 dB (fast_hot, 1.8 V; 13:08-13:09, extracted ea), 50.90 dB in the CIs of 2f290f3 and d3d436f; ``output_error`` met, worst 0.64 % (fast_hot, 125 C, 1.6 V; CI of d3d436f, extracted ea); ``model_psrr`` met, the model within 0.07 dB of the transistors at 1 kHz and 0.13 dB at 10 Hz at every corner, 1.8 and 3.6 V; GATE's conductance to ground at 10 mA 45-82 nS from the block fit (``model_g_gnd``), above the 20-50 nS estimated here at 3.6 V (CI of 3d025f8, model and extracted ea)
    * - D4
      - weak-inversion pair with Cc 10-20 pF: PM 20-45 deg, loop gain near 0 dB up to fclk
      - high
@@ -161,9 +161,9 @@ README repeats every row after them.
    * - E12
      - at 1 kHz the model's agreement cannot see g_gnd; a lost cascode may escape
      - medium
-     - the model bench also compares at 10 Hz; circuit fault 2 aimed at the model's 10 Hz PSRR
-     - ``model`` at every corner; fault 2
-     - not yet run: the model is not built (signoff/pending)
+     - the model bench also compares at 10 Hz; circuit fault 2 (the output NMOS cascodes' gates on VIN) is aimed at GATE's conductance to ground from the model's block fit, since the 10 Hz PSRR stayed above 50 dB under it (doc/design_notes.rst)
+     - ``model`` and ``model_fit`` at every corner, 1.8 and 3.6 V; fault 2 on ``model_g_gnd``
+     - met: ``model_psrr_10hz_error`` at most 0.13 dB, ``model_psrr_10hz`` at least 52.36 dB (fast_hot, 1.8 V); fault 2 caught, GATE's conductance 0.24-0.41 uS against the row's 120 nS (CI of 3d025f8)
    * - Case 1
      - a fast VIN rise while regulating overdrives VOUT (72 uA needed into GATE against 24 uA of slew)
      - high

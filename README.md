@@ -55,11 +55,12 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 
 Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as extracted from its
 layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
-and signoff/ea.toml runs so. "CI" is the clean-clone `.ci/run` of commit d3d436f (2026-12-23
-23:27 to 2026-12-24 00:21): signoff/ea.toml ended SIGNOFF PASS and signoff/ldo.toml SIGNOFF
-OPEN, every built row met and only the rows of parts not built yet open (signoff/pending). The
-commits after it add ruled banners (the netlists and the decoder's SPICE were compared and are
-the same) and put signoff/ldo.toml's benches back in their earlier order.
+and signoff/ea.toml runs so; "model" marks figures of the real-number loop model with
+parameters from block simulations at the same corner. "CI" is the clean-clone `.ci/run` of
+commit 3d025f8 (2026-12-24 04:48 to 05:46): signoff/ea.toml and signoff/ldo.toml both ended
+SIGNOFF PASS, every row met and all four planted faults caught. The commits after it change
+documents, the records' make targets and one comment in signoff/ldo.toml. The datasheet,
+doc/datasheet.rst, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
@@ -67,7 +68,7 @@ the same) and put signoff/ldo.toml's benches back in their earlier order.
 | output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.64 % | CI, extracted |
 | output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.01-0.40 % | | | CI, extracted |
 | untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.65 % | CI, extracted |
-| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | +0.13 to +0.42 mV | -0.13 to +0.46 mV | +0.77 to +1.07 mV | CI, extracted |
+| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | +0.13 to +0.40 mV | -0.09 to +0.52 mV | +0.77 to +1.07 mV | CI, extracted |
 | dropout at 10 mA | <= 250 mV | | 118.8 mV | | CI, extracted |
 | phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.6 deg | 74.8 deg | 69.0 deg | CI, extracted |
 | psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.04 dB | 50.90 / 53.97 dB | CI, extracted |
@@ -81,7 +82,14 @@ the same) and put signoff/ldo.toml's benches back in their earlier order.
 | vin_step_min (own row) | >= 1.0 V | 1.0446 V | 1.0225 V | 1.0633 V | CI, extracted |
 | trim_codes (own row): spread of VOUT(k) / formula(k), 32 codes | <= 0.15 % | 0.084 % | | | CI, extracted |
 | trim_steps_min (own row): least step between adjacent codes | >= 0.2 % | 0.243 % | | | CI, extracted |
-| model_psrr, logic_bench, logic_reset, flow_* | | not built | | | signoff/pending |
+| model_psrr: the model's PSRR at 1 kHz against the transistors', VIN 1.8 / 3.6 V | <= 3 dB | 0.022 / 0.013 dB | 0.020 / 0.014 dB | 0.042 / 0.067 dB | CI, model and extracted |
+| model_psrr_10hz_error (own row): the same at 10 Hz | <= 3 dB | 0.032 / 0.039 dB | 0.026 / 0.034 dB | 0.047 / 0.130 dB | CI, model and extracted |
+| model_psrr_10hz (own row): the model's PSRR at 10 Hz, VIN 1.8 / 3.6 V | >= 50 dB | 69.30 / 59.89 dB | 69.66 / 62.65 dB | 52.36 / 56.33 dB | CI, model |
+| model_g_gnd (own row): GATE's conductance to ground at 10 mA, VIN 1.8 / 3.6 V | <= 120 nS | 51.0 / 65.6 nS | 44.9 / 50.7 nS | 52.0 / 82.0 nS | CI, block fit |
+| logic_bench: failures of the decoder's bench around the model, 32 codes, RTL and gates | 0 | 0 | | | CI |
+| logic_reset: unknown outputs in the Icarus reset test, TRIM driven and undriven | 0 | 0 | | | CI |
+| flow_slack_slow, flow_slack_fast: worst slack, 5 % derate (hold binds) | >= 0 ns | 0.4313 / 0.1768 ns | | | CI, routed |
+| flow_route: violations after detailed routing | 0 | 0 | | | CI, routed |
 
 The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off, the trim bench's settling) and their runs
 are in doc/design_review.rst. D10 (the line step with the chopper running) and D8 (device
@@ -98,36 +106,40 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
   VOUT.
 - `make check`: the unit tests, then `signoff run` on each configuration in signoff/. This is
   what CI (`.ci/run`) runs.
-- `make record-d1`, `record-d2`, `record-d10`, `record-e7`, `record-stress`, `record-crossings`, `record-trim-vref`, `record-settle`: the records outside CI (doc/design_review.rst).
+- `make record-d1`, `record-d2`, `record-d10`, `record-e7`, `record-stress`, `record-crossings`, `record-trim-vref`, `record-trim-vref-mismatch`, `record-settle`: the records outside CI (doc/design_review.rst).
 - `make plots`, `make record-model`, `make layout-plot`: the datasheet's curves (transistor level, model, layout), written to doc/ with the runs that made them.
 - `make flow`: the decoder through the OpenROAD flow on its own. The flow's `make lvs` is left out: as installed it runs no LVS on this platform, and pointed at the platform's deck it fails.
 
 ## CI time (D9)
 
-The clean-clone CI of d3d436f took 54 min on this machine (8 cores): the unit tests and the
-builds under a minute, then the two sign-offs side by side, signoff/ldo.toml on all cores (47
-min) and signoff/ea.toml on three (53 min). The table gives each bench's runs as they ran
-there, eleven ngspice runs sharing eight cores while both sign-offs ran. A run's time is
-taken from its folder (first file written to last); the sum is over its runs.
+The clean-clone CI of 3d025f8 took 57 min on this machine (8 cores): the unit tests and the
+builds under a minute, then the two sign-offs side by side, signoff/ldo.toml on all cores (57
+min) and signoff/ea.toml on three (43 min). The table gives each bench's runs as they ran
+there, up to eleven ngspice runs sharing eight cores. A run's time is taken from its folder
+(first file written to last); the sum is over its runs.
 
 | configuration | bench | runs | sum of run times | longest run |
 |---|---|---|---|---|
-| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 201 min | 6.5 min |
-| ldo | start | 3 | 43 min | 14.7 min |
-| ldo | step | 3 | 33 min | 12.0 min |
-| ldo | vin_step | 3 | 20 min | 6.9 min |
-| ldo | reg | 3 | 15 min | 5.1 min |
-| ldo | dropout | 1 | 13 min | 12.8 min |
-| ldo | psrr | 6 | 11 min | 2.0 min |
-| ldo | stab | 3 | 9 min | 3.0 min |
-| ldo | iq | 1 | 5 min | 5.0 min |
-| ldo | noise | 3 | 4 min | 1.6 min |
-| ldo | codes | 1 | 3 min | 2.7 min |
-| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 47 min | 3.7 min |
-| ea | offset under the planted mirror fault | 15 | 74 min | 5.8 min |
+| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 238 min | 8.2 min |
+| ldo | start | 3 | 42 min | 14.3 min |
+| ldo | step | 3 | 30 min | 10.6 min |
+| ldo | model | 6 | 21 min | 4.0 min |
+| ldo | reg | 3 | 21 min | 7.2 min |
+| ldo | vin_step | 3 | 21 min | 7.1 min |
+| ldo | dropout | 1 | 13 min | 13.4 min |
+| ldo | psrr | 6 | 12 min | 2.1 min |
+| ldo | stab | 3 | 11 min | 3.8 min |
+| ldo | iq | 1 | 5 min | 5.1 min |
+| ldo | model_fit | 6 | 5 min | 1.0 min |
+| ldo | noise | 3 | 5 min | 1.5 min |
+| ldo | codes | 1 | 3 min | 2.8 min |
+| ldo | flow | 1 | 1 min | 0.9 min |
+| ldo | logic | 1 | under 1 min | |
+| ldo | model_fit under the planted cascode fault, logic under the planted sign-bit fault | 7 | 5 min | 1.0 min |
+| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 40 min | 3.5 min |
+| ea | offset under the planted mirror fault | 15 | 57 min | 4.5 min |
 | ea | DRC, LVS, extraction, the planted layout fault | | under 1 min | |
 
-The planted mirror fault's 15 runs took 38 min from first to last, with at most two at a time,
-and end the CI. The run of 59c32ca, with the same trim and the sign-offs one after the other,
-took 61 min, and that of 2f290f3, before the trim transients were shortened, 68 min
-(doc/design_notes.rst, CI time).
+The CI of 2c69510, with the offset bench still averaging 40 periods from 23 us, took 61 min,
+ended by signoff/ea.toml's planted mirror fault (doc/design_notes.rst, CI time). The 30 minutes
+aimed at are not reached: the trim rows' 38 chopped transients are most of the time.
