@@ -175,7 +175,7 @@ README repeats every row after them.
      - high
      - the rule SEL_N[k+16] selects the tap of trim k, stated in the decoder and the divider; rows ``trim_codes`` and ``trim_steps_min``; the trim with VREF 3 % high and low
      - ``codes`` at tt; ``make record-trim-vref``
-     - ``codes`` at tt: met in the clean-clone CI of d3d436f, 0.084 % worst and 0.243 % least step (extracted ea; it now starts from VIN = 0, since its first operating point with VIN up had failed in the CI of 2f290f3); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); its mismatch samples not run (signoff/pending)
+     - ``codes`` at tt: met in the clean-clone CI of d3d436f, 0.084 % worst and 0.243 % least step (extracted ea; it now starts from VIN = 0, since its first operating point with VIN up had failed in the CI of 2f290f3); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); with five mismatch samples each, 0.011-0.246 % (``make record-trim-vref-mismatch`` on 042711c, 2026-12-24 05:46-06:06, extracted ea; 2.4)
 
 2. Records outside CI
 ---------------------
@@ -456,7 +456,42 @@ trim brings every case within the 1 % row, as the following table shows.
 The target goes on to the row's mismatch samples (five a case, twenty commands of about six
 minutes each). They were stopped at 13:32: sample 2 at VREF 0.97 V and VIN 1.6 V gave code +12
 and 0.214 % (untrimmed 2.951 %), and sample 1 failed its calibration at 1.034 us in the VIN
-ramp (time step too small, as in the design notes). The other samples were not run.
+ramp (time step too small, as in the design notes). The other samples were not run then.
+
+``make record-trim-vref-mismatch`` at 042711c (2026-12-24 05:46-06:06, extracted ea) ran the four
+cases again with five fixed-seed mismatch samples each, all 24 commands to their end. Every
+sample trims to code +11 or +12 at VREF 0.97 V and -12 or -11 at 1.03 V, and the trimmed error
+stays within 0.011-0.246 % of 1.2 V (untrimmed 2.87-3.13 %); the four cases without mismatch
+gave 0.193-0.245 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF
+     - VIN
+     - Codes (5 samples)
+     - Untrimmed error
+     - Trimmed error
+   * - 0.97 V
+     - 1.6 V
+     - +11, +12
+     - 2.873-3.057 %
+     - 0.011-0.233 %
+   * - 1.03 V
+     - 1.6 V
+     - -12, -11
+     - 2.985-3.128 %
+     - 0.017-0.205 %
+   * - 0.97 V
+     - 3.6 V
+     - +11, +12
+     - 2.898-2.996 %
+     - 0.036-0.246 %
+   * - 1.03 V
+     - 3.6 V
+     - -12, -11
+     - 3.059-3.120 %
+     - 0.035-0.225 %
 
 2.5 D2: switch time constants at VIN 1.44 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
