@@ -59,7 +59,8 @@ and signoff/ea.toml runs so; "model" marks figures of the real-number loop model
 parameters from block simulations at the same corner. "CI" is the clean-clone `.ci/run` of
 commit 3d025f8 (2026-12-24 04:48 to 05:46): signoff/ea.toml and signoff/ldo.toml both ended
 SIGNOFF PASS, every row met and all four planted faults caught. The commits after it change
-documents, the records' make targets and one comment in signoff/ldo.toml. The datasheet,
+documents and the datasheet table's generator, the records' make targets, signoff/pending (a
+review finding closed by a record) and one comment in signoff/ldo.toml; CI was not run again. The datasheet,
 doc/datasheet.rst, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | slow_cold | fast_hot | run |
