@@ -83,8 +83,7 @@ record-trim-vref-mismatch: netlists logic layout
 	  --samples 5 --out build/signoff/records.trim_vref_mismatch
 
 # One folder a corner, so that two corners can run side by side (STRESS_CORNERS=fast_hot).
-# STRESS_AT=vdd=3.6 moves VIN: at tt the ramp to 3.3 V stops with the ea schematic
-# (doc/design_notes.rst).
+# STRESS_AT=vdd=3.6 moves VIN (at tt, the higher stress).
 STRESS_CORNERS ?= tt slow_cold fast_hot
 STRESS_AT ?=
 

@@ -43,7 +43,9 @@ RT3 t3_s t3 1k
 RT4 t4_s t4 1k
 xdut vin 0 vout vout vref clk t4 t3 t2 t1 t0 ldo
 XCL vout 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
-IL vout 0 1m
+* No current while VIN ramps: 1 mA with an edge over 5.1-6.1 us, 3 us after the ramp (as
+* benches/fixture.inc)
+IL vout 0 PWL(0 0 5.1u 0 6.1u 1m)
 .control
 set num_threads=1
 save v(vout)

@@ -6,7 +6,7 @@
 * failed at slow_cold on the extracted ea. VIN falls 5 mV/us, so that Cc needs only 0.2 uA from
 * the amplifier and VOUT tracks its DC value.
 .param vin0=0 vin1=1.8 tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=0 tck=10n il0=0.1m il1=10m tl1=8u tl2=1 k=0 tps=1 tpe=2
+.param cklo=0 ckhi=0 tck=1 il0=0.1m il1=10m tl1=8u tl2=1 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 * the fixture's VIN step (unused here, dls = 0) comes before its ramp, so tls goes below tv2

@@ -7,10 +7,13 @@
 *   vin0, vin1, tv0, tv1   VIN: vin0 until tv0, ramps to vin1 at tv1 (DC and .op see vin0)
 *   acvin, acinj           AC on VIN (psrr) / Middlebrook injection between VOUT and VSNS (stab)
 *   cklo, ckhi, tck        CLK levels in units of vclk: 0/1 runs the chopper from tck on (CLK low
-*                          before); 1/1 or 0/0 holds it
+*                          before); 1/1 or 0/0 holds it, with tck after the run's end: the
+*                          pulse source sets a time-step breakpoint at every edge, levels
+*                          equal or not, and a held run then stepped at about 2 ns
 *   tps, tpe               the clock paused (CLK low, chopper frozen in phase 2) from tps to tpe;
 *                          each inside a low half-period, so that no period is cut (1, 2: none)
-*   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2
+*   il0, il1, tl1, tl2     load: il0, 1 us edge to il1 at tl1, back to il0 at tl2 (tl1 at
+*                          least 1 us after the load has come on, below)
 *   k                      trim code -16..15 (two's complement on TRIM4..TRIM0)
 * Left at the defaults below unless a deck sets them after including this file (the last
 * .param of a name wins):
@@ -61,15 +64,24 @@ xdut vin 0 vout vsns vref clk t4 t3 t2 t1 t0 ldo
 * VSNS is tied to VOUT at the load; stab injects here
 VINJ vsns vout DC 0 AC {acinj}
 XCL vout 0 cap_cmim w=258.2e-6 l=258.2e-6 m=1
-IL vout 0 PWL(0 {il0} {tl1} {il0} {tl1 + 1u} {il1} {tl2} {il1} {tl2 + 1u} {il0})
+* No load current flows while VIN ramps: an ideal sink pulled VOUT to -0.70 V at VIN = 0 and
+* stopped the run in the ramp. The load stays at 0 until 3 us after the ramp (VOUT came within
+* 1 % of its level 1.9 us after it at ss, -40 C, 1.5 V), then takes il0 with a 1 us edge. A deck
+* whose VIN does not ramp (vin0 = vin1, a settled start) has il0 from t = 0.
+.param vramp={abs(vin1 - vin0) > 1n ? 1 : 0}
+.param tlo={vramp ? tv1 + 3u : 0.5u}
+IL vout 0 PWL(0 {(1 - vramp) * il0} {tlo} {(1 - vramp) * il0} {tlo + 1u} {il0} {tl1} {il0}
++ {tl1 + 1u} {il1} {tl2} {il1} {tl2 + 1u} {il0})
 * Starting guesses for the operating point (.nodeset; the solution is not forced). With CLK held
 * high the whole loop's operating point did not converge from gmin or source stepping (the bias
 * can fall into its zero-current state while the clock stage on VOUT is unpowered); these guesses,
 * taken from a converged tt solution and written relative to VIN, let Newton start near it.
 .param ph1 = {cklo > 0.5 ? 1 : 0}
 .nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.vfb)=1.0 v(xdut.gate)={vin0 - 0.7} v(xdut.bok)={vin0}
-.nodeset v(xdut.p1)={ph1 * vin0} v(xdut.p1b)={(1 - ph1) * vin0}
-.nodeset v(xdut.p2)={(1 - ph1) * vin0} v(xdut.p2b)={ph1 * vin0}
+.nodeset v(xdut.xlvl.p1)={ph1 * vin0} v(xdut.p1b)={(1 - ph1) * vin0}
+.nodeset v(xdut.xlvl.p2)={(1 - ph1) * vin0} v(xdut.p2b)={ph1 * vin0}
+.nodeset v(xdut.d1)={ph1 * vin0} v(xdut.d1b)={(1 - ph1) * vin0}
+.nodeset v(xdut.d2)={(1 - ph1) * vin0} v(xdut.d2b)={ph1 * vin0}
 .nodeset v(xdut.iea1)=0.64 v(xdut.iea2)=1.02
 .nodeset v(xdut.xbias.ng)=0.62 v(xdut.xbias.pg)={vin0 - 0.67} v(xdut.xbias.vb)=1.02
 .nodeset v(xdut.xbias.nd2)=0.39 v(xdut.xbias.nrs)=0.077 v(xdut.xbias.nbd)=0.71

@@ -53,7 +53,7 @@ DUT_NODES = ("xdut.", "vout", "vsns")
 
 START = """\
 .param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=0 tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
+.param cklo=0 ckhi=0 tck=1 il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .control
@@ -67,7 +67,7 @@ wrnodev {nodes}
 
 STEP = """\
 .param vin0={{vdd}} vin1={{vdd}} tv0=1 tv1=2 acvin=0 acinj=0
-.param cklo={clk} ckhi={clk} tck=10n il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
+.param cklo={clk} ckhi={clk} tck=1 il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {fixture}
 ILOAD vout 0 PWL(0 {load0} {edge} {load1})
@@ -141,7 +141,7 @@ def fixture_without_guesses():
 
 CASE = """\
 .param vin0={{vdd}} vin1={{vdd}} tv0=1 tv1=2 acvin={acvin} acinj={acinj}
-.param cklo={clk} ckhi={clk} tck=10n il0={load} il1={load} tl1=1 tl2=2 k=0 tps=1 tpe=2
+.param cklo={clk} ckhi={clk} tck=1 il0={load} il1={load} tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {fixture}
 {nodesets}
@@ -362,10 +362,11 @@ EA_VIN = 1.44
 WIRE_F = 5e-15
 SWITCHED = {"ina": ("INA", "g"), "inb": ("INB", "g"), "dc": ("DC", "d"), "dd": ("DD", "d"),
             "dma": ("DMA", "d"), "dmb": ("DMB", "d")}
-# The input chopper's NMOS halves are driven by P1N/P2N (on VCL), the other NMOS switches by P1/P2
-ON_GATE = {1: {"nmos": ("P1", "P1N"), "pmos": ("P1B",)},
-           2: {"nmos": ("P2", "P2N"), "pmos": ("P2B",)}}
-CLOCKS = ("P1", "P1B", "P2", "P2B", "P1N", "P2N")
+# The input chopper runs on the early phases (P1B/P2B, NMOS halves on P1N/P2N), the demodulator
+# and the NMOS mirror on the delayed ones (D1B/D2B, D1/D2)
+ON_GATE = {1: {"nmos": ("D1", "P1N"), "pmos": ("P1B", "D1B")},
+           2: {"nmos": ("D2", "P2N"), "pmos": ("P2B", "D2B")}}
+CLOCKS = ("P1B", "P2B", "P1N", "P2N", "D1", "D1B", "D2", "D2B")
 
 
 def switch_taus(text, phase, top="ldo", path="xdut"):

@@ -4,12 +4,15 @@
 # ----------------------------------------------------------------------------------------------
 """model: the real-number model of the averaged loop (model/ldo_model.sv) against the transistors.
 
-1. Block runs at this corner and VIN (three ngspice runs on the cells of $SIGNOFF_NETLIST):
+1. Block runs at this corner and VIN (ngspice runs on the cells of $SIGNOFF_NETLIST):
    the divider at codes 0, +15 and -16 (beta and its step, its conductance); the pass device's
    gate voltage at each load; then, at that gate voltage, the pass device's gm, gds, Cgs and
    Cgd, the compensation and load capacitances, and the amplifier (with its bias, clock stage,
-   level shifter and gatectl, the clock held in each phase): Gm from VFB, and the conductances
-   of GATE to ground and to VIN taken apart from a GATE run and a VIN run.
+   level shifter and gatectl, the clock held in each phase): the held Gm from VFB, and the
+   conductances of GATE to ground and to VIN taken apart from a GATE run and a VIN run. Then
+   the same block with the clock running, GATE held, VFB stepped by 4 mV about the held
+   phases' balance: the chopped Gm from the output current averaged over whole clock periods.
+   The model's Gm is the chopped one.
 2. The model in Icarus for each phase and load, with a sine on VIN at 10 Hz and 1 kHz.
 3. The transistors' psrr operating point (benches/held.py: settled transient, then .ac with the
    chopper held in each phase) at the same loads and frequencies.
@@ -17,11 +20,15 @@
 With the argument fit, only step 1 at 10 mA: the model's main parameters at full load, the worse
 of the two phases (g_gnd_ns, the amplifier's output conductance to ground, has a row).
 
+Both print gm_chopped_us, gm_held_us (the mean of the held phases) and their gm_ratio, at the
+load with the least ratio.
+
 Figures from the model: psrr_db and psrr_10hz_db (the least over phases and loads). Their
 agreement with the transistors: psrr_error_db and psrr_10hz_error_db (the largest difference
 over the same cases). The transistors' own least PSRR is printed as psrr_transistors_db and
 psrr_10hz_transistors_db.
 """
+import concurrent.futures
 import math
 import os
 import subprocess
@@ -50,10 +57,10 @@ DIV_UNITS = 461        # VOUT = VREF x 461 / (384 - k): beta step 1 / 461 per co
 EA_BLOCK = """\
 .subckt model_ea vin vout vref vfb gate clk
 xbias vin 0 vout iea1 iea2 bok bias
-xea vin 0 vref vfb gate iea1 iea2 bok p1 p1b p2 p2b p1n p2n ea
+xea vin 0 vref vfb gate iea1 iea2 bok p1b p2b p1n p2n d1 d1b d2 d2b ea
 xgc vin 0 vout vref iea1 bok gate gatectl
-xclk vout 0 clk ck ckb clkin
-xlvl vin vout 0 ck ckb p1 p1b p2 p2b p1n p2n lvlshift
+xclk vout 0 clk iea1 ck ckb ckd ckdb clkin
+xlvl vin vout 0 ck ckb ckd ckdb p1b p2b p1n p2n d1 d1b d2 d2b lvlshift
 .ends
 """
 
@@ -84,9 +91,12 @@ def ea_copy(name, phase, vgate, ac, vdd, vref):
     ]
     guesses = [f"v(x{name}.{g.split('=')[0]})={g.split('=')[1]}" for g in EA_GUESSES.split()]
     guesses += [f"v(x{name}.{node})={vdd - drop!r}" for node, drop in EA_GUESSES_VIN.items()]
+    # the early phases P1/P2 are inside the level shifter; the delayed D* follow them
     on, off = (vdd, 0.0) if phase == 1 else (0.0, vdd)
-    guesses += [f"v(x{name}.p1)={on!r}", f"v(x{name}.p1b)={off!r}",
-                f"v(x{name}.p2)={off!r}", f"v(x{name}.p2b)={on!r}"]
+    guesses += [f"v(x{name}.xlvl.p1)={on!r}", f"v(x{name}.p1b)={off!r}",
+                f"v(x{name}.xlvl.p2)={off!r}", f"v(x{name}.p2b)={on!r}",
+                f"v(x{name}.d1)={on!r}", f"v(x{name}.d1b)={off!r}",
+                f"v(x{name}.d2)={off!r}", f"v(x{name}.d2b)={on!r}"]
     lines += [".nodeset " + g for g in guesses]
     return "\n".join(lines) + "\n"
 
@@ -198,7 +208,8 @@ def pass_ac_deck(vnom, vdd, vgates):
 # 3-5 s. VFB is first swept to where the amplifier's output current into the held GATE is zero,
 # as it is in the loop: at VFB = VREF the output current of a PMOS side in triode (no load, fast
 # and hot) moved the mirror currents, and the model missed the transistors' PSRR at 10 Hz by
-# 3.5 dB (VIN 1.8 V).
+# 3.5 dB (VIN 1.8 V). IEA1 is read from the sweep at VFB0, since an op there repeated the gmin
+# stepping of the .ac's own operating point (a quarter of the deck's run time).
 EA_AC = """\
 .param vnom={vnom!r}
 {blocks}
@@ -207,11 +218,12 @@ set num_threads=1
 dc vefb_fb {low!r} {high!r} 0.1m
 meas dc vfb0 when i(vefb_g)=0
 echo "vfb0 = $&vfb0"
+let iea1 = 0
+meas dc iea1 find v(xefb.iea1) at=$&vfb0
+echo "iea1 = $&iea1"
 alter @vefb_fb[dc] = vfb0
 alter @vegate_fb[dc] = vfb0
 alter @vevin_fb[dc] = vfb0
-op
-echo "iea1 = $&v(xefb.iea1)"
 ac lin 1 10 10
 {ac_prints}
 .endc
@@ -228,6 +240,176 @@ def ea_ac_deck(vnom, vdd, vref, phase, vgate):
         ac_prints.append(f"let x = real(i(v{name}_g))\necho \"ea_{src} = $&x\"")
     return EA_AC.format(vnom=vnom, blocks="\n".join(blocks), ac_prints="\n".join(ac_prints),
                         low=vref - VFB_SPAN, high=vref + VFB_SPAN)
+
+
+# ------------------------------------------------------------------------------------------------
+# chopped Gm
+# ------------------------------------------------------------------------------------------------
+# The amplifier's block with the clock running, GATE and VOUT held, VFB from the divider at code
+# 0 with VSNS stepped down at the end of the first window. VIN ramps from 0 with CLK low: an
+# operating point straight at VIN failed with the extracted ea. The output current and VFB are
+# averaged over whole clock periods in a window before the step and one after it. At tt, 3.6 V,
+# 10 mA the current 6 periods after the step was within 0.05 % of its mean in the second
+# window. Keep the step capped at 0.2 ns, because at tt and 1.8 V a 0.5 ns cap put the chopped Gm
+# 1.0 % higher and a 1 ns cap 1.6 % higher.
+T_RAMP = 0.5e-6
+T_CLOCK = 1.005e-6
+T_WINDOW = 1.2e-6          # first window; the step at its end
+WINDOW_PERIODS = 10
+SETTLE_PERIODS = 14        # from the step to the second window (the divider's RC)
+GM_STEP = 2e-3             # VFB about balance, +-
+
+
+def gm_times(fclk):
+    """(step, first window, second window, stop) in s, each window (start, stop)."""
+    period = 1.0 / fclk
+    first = (T_WINDOW, T_WINDOW + WINDOW_PERIODS * period)
+    step = first[1]
+    start = step + SETTLE_PERIODS * period
+    second = (start, start + WINDOW_PERIODS * period)
+    return step, first, second, second[1]
+
+
+GM_TRAN = """\
+.param vnom={vnom!r}
+{block}
+Vcin vin 0 PWL(0 0 {ramp!r} {vdd!r})
+Vcout vout 0 DC {{vnom}}
+Vcref vrs 0 DC {vref!r}
+Rcref vrs vref 10
+Vcsns vsns 0 PWL(0 {vhigh!r} {step!r} {vhigh!r} {edge!r} {vlow!r})
+xcfb vsns 0 vout vfb 0 0 0 0 0 {sel} fbdiv
+Vcg gate 0 DC {vgate!r}
+Vcck cks 0 PULSE(0 {{vclk}} {tclk!r} 1n 1n {width!r} {period!r})
+Rcck cks clk 1k
+xc vin vout vref vfb gate clk model_ea
+.nodeset {guesses}
+.control
+set num_threads=1
+save i(vcg) v(vfb) v(xc.iea1)
+tran 0.1n {stop!r} 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata {data} i(vcg) v(vfb) v(xc.iea1)
+.endc
+.end
+"""
+GM_COLUMNS = ("time", "i(vcg)", "v(vfb)", "v(xc.iea1)")
+
+
+def gm_deck(vnom, vdd, vref, vgate, center, beta0, fclk, data):
+    """The chopped block stepped from center + GM_STEP to center - GM_STEP on VFB (through
+    the divider at code 0); its waveforms go to the file data."""
+    step, _, _, stop = gm_times(fclk)
+    period = 1.0 / fclk
+    # the bias and pair guesses only: the others are for VIN up, and VIN starts at 0 here
+    guesses = " ".join(f"v(xc.{g.split('=')[0]})={g.split('=')[1]}"
+                       for g in EA_GUESSES.split()[:8])
+    return GM_TRAN.format(vnom=vnom, block=EA_BLOCK, ramp=T_RAMP, vdd=vdd, vref=vref,
+                          vhigh=(center + GM_STEP) / beta0, vlow=(center - GM_STEP) / beta0,
+                          step=step, edge=step + 1e-9, sel=sel_pins(CODES["c0"], "vout"),
+                          vgate=vgate, tclk=T_CLOCK, width=period / 2 - 1e-9, period=period,
+                          guesses=guesses, stop=stop, data=data)
+
+
+def read_columns(path, names):
+    """The columns of an ngspice wrdata file (one time column, a header of vector names),
+    {name: list}. Other names, a short row, a word that is no number or a time that goes back
+    is an error."""
+    with open(path) as f:
+        header = f.readline().split()
+        if tuple(header) != tuple(names):
+            raise ValueError(f"{path}: columns {header}, expected {list(names)}")
+        columns = {name: [] for name in names}
+        for line in f:
+            words = line.split()
+            if len(words) != len(names):
+                raise ValueError(f"{path}: not {len(names)} numbers: {line.strip()!r}")
+            for name, word in zip(names, words):
+                columns[name].append(float(word))
+    t = columns[names[0]]
+    if len(t) < 2:
+        raise ValueError(f"{path}: {len(t)} rows")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise ValueError(f"{path}: time goes back")
+    return columns
+
+
+def window_mean(t, x, start, stop, period):
+    """The mean of x over start..stop, which must span a whole number of periods inside the
+    samples; x is taken as linear between samples."""
+    periods = (stop - start) / period
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"window of {periods:.6f} periods, not a whole number")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g}-{stop:g} s outside the samples {t[0]:g}-{t[-1]:g} s")
+
+    def at(time):
+        for i in range(1, len(t)):
+            if t[i] >= time:
+                if t[i] == t[i - 1]:
+                    return x[i]
+                return x[i - 1] + (x[i] - x[i - 1]) * (time - t[i - 1]) / (t[i] - t[i - 1])
+        raise ValueError(f"no sample at {time:g} s")
+
+    points = [(start, at(start))]
+    points += [(ti, xi) for ti, xi in zip(t, x) if start < ti < stop]
+    points.append((stop, at(stop)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def gm_from_steps(before, after):
+    """Gm from the (output current, VFB) means before and after the step; it must be above 0
+    (the output current falls with VFB)."""
+    dv = after[1] - before[1]
+    if not abs(dv) > 1e-6:
+        raise ValueError(f"VFB moved {dv * 1e3:g} mV between the windows")
+    gm = (after[0] - before[0]) / dv
+    if not gm > 0:
+        raise ValueError(f"chopped Gm {gm:g} S, expected above 0")
+    return gm
+
+
+def gm_ratio(chopped, held):
+    """Chopped over held Gm, both above 0."""
+    if not (chopped > 0 and held > 0):
+        raise ValueError(f"Gm chopped {chopped:g} S, held {held:g} S: both must be above 0")
+    return chopped / held
+
+
+def least_ratio(gains):
+    """The (load, chopped, held, ratio) of the least ratio over {load: (chopped, held)}."""
+    if not gains:
+        raise ValueError("no Gm to compare")
+    rows = [(load, c, h, gm_ratio(c, h)) for load, (c, h) in gains.items()]
+    return min(rows, key=lambda row: row[3])
+
+
+def chopped_gm(path, fclk):
+    """Gm of one chopped block run from its waveform file."""
+    columns = read_columns(path, GM_COLUMNS)
+    t = columns["time"]
+    _, first, second, _ = gm_times(fclk)
+    means = []
+    for start, stop in (first, second):
+        iea1 = window_mean(t, columns["v(xc.iea1)"], start, stop, 1.0 / fclk)
+        if iea1 < 0.3:
+            raise ValueError(f"bias off in the chopped block (IEA1 {iea1:.3f} V)")
+        means.append(tuple(window_mean(t, columns[name], start, stop, 1.0 / fclk)
+                           for name in ("i(vcg)", "v(vfb)")))
+    return gm_from_steps(*means)
+
+
+def run_chopped(decks, fclk, head, work):
+    """{key: chopped Gm} for decks {key: (name, deck text)}, two ngspice runs at a time."""
+    def one(key):
+        name, deck = decks[key]
+        spice_run.run(name, deck, head=head, work=work)
+        return key, chopped_gm(os.path.join(work, name + ".txt"), fclk)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(pool.map(one, decks))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -257,12 +439,15 @@ def fit_divider(found, vnom, vref):
     return beta0, step, g_div, irest
 
 
-def fit_blocks(found, ea, n, phase, vdd, vref, vnom, vgate, i_pass, beta0, step, g_div, irest):
-    """The model's parameters for load n and one phase, from the pass deck's figures (found)
-    and the amplifier deck's (ea)."""
+def fit_blocks(found, ea, gm, n, phase, vdd, vref, vnom, vgate, i_pass, beta0, step, g_div,
+               irest):
+    """The model's parameters for load n and one phase, from the pass deck's figures (found),
+    the held amplifier deck's (ea) and the chopped Gm (gm)."""
     if ea["iea1"] < 0.3:
         raise RuntimeError(f"bias off in the amplifier block (IEA1 {ea['iea1']:.3f} V)")
-    gm = positive(ea, "ea_fb", "amplifier Gm")
+    positive(ea, "ea_fb", "amplifier Gm")
+    if not gm > 0:
+        raise RuntimeError(f"chopped Gm {gm:g} S, expected above 0")
     vos = spice_run.need(ea, ["vfb0"], "amplifier")[0] - vref
     g_sum = -spice_run.need(ea, ["ea_gate"], "amplifier")[0]
     g_vin = spice_run.need(ea, ["ea_vin"], "amplifier")[0]
@@ -375,10 +560,14 @@ def worst_error(pairs):
     return max(abs(m - t) for m, t in pairs)
 
 
-def block_fit(vdd, vref, loads=LOADS, phases=PHASES, head=None, prefix="model"):
+def block_fit(vdd, vref, loads=LOADS, phases=PHASES, head=None, prefix="model", fclk=None):
     """The model's parameters {(phase, load): {name: value}} from block runs at this corner,
-    VIN vdd and each load (A). head: the deck header (default this run's)."""
+    VIN vdd and each load (A), and {load: (chopped Gm, held Gm)}, the held Gm the mean over
+    the phases. head: the deck header (default this run's); fclk: the clock (default this
+    run's)."""
     head = head if head is not None else spice_run.header()
+    fclk = fclk if fclk is not None else float(os.environ["SIGNOFF_FCLK"])
+    work = os.environ["SIGNOFF_DIR"]
     begin = time.time()
     vnom = vref * DIV_UNITS / 384
     found = spice_run.figures(spice_run.run(f"{prefix}_div", div_deck(vnom, vdd, vref),
@@ -399,16 +588,44 @@ def block_fit(vdd, vref, loads=LOADS, phases=PHASES, head=None, prefix="model"):
             ea[(phase, load)] = spice_run.figures(spice_run.run(
                 name, ea_ac_deck(vnom, vdd, vref, phase, vgates[n]), head=head))
     print(f"# blocks: {time.time() - begin:.1f} s; VOUT {vnom:.5f} V, I_min {i_min * 1e6:.2f} uA")
+
+    # chopped, stepped about the mean of the held phases' balance
+    begin = time.time()
+    decks, held_gm = {}, {}
+    for n, load in enumerate(loads):
+        cases = [ea[(phase, load)] for phase in phases]
+        center = sum(spice_run.need(c, ["vfb0"], "amplifier")[0] for c in cases) / len(cases)
+        held_gm[load] = sum(positive(c, "ea_fb", "amplifier Gm") for c in cases) / len(cases)
+        name = f"{prefix}_gm_{load * 1e3:g}ma"
+        decks[load] = (name, gm_deck(vnom, vdd, vref, vgates[n], center, beta0, fclk,
+                                     name + ".txt"))
+    try:
+        chopped = run_chopped(decks, fclk, head, work)
+    except ValueError as error:
+        raise RuntimeError(f"chopped Gm: {error}") from None
+    print(f"# chopped blocks: {time.time() - begin:.1f} s")
+
     params = {}
     for n, load in enumerate(loads):
         i_pass = positive(found, f"ipass_{n}", "pass")
         if abs(i_pass - targets[n]) > 0.01 * targets[n]:
             raise RuntimeError(f"pass current {i_pass:g} A at load {n}, target {targets[n]:g} A")
         for phase in phases:
-            params[(phase, load)] = fit_blocks(found, ea[(phase, load)], n, phase, vdd, vref,
-                                               vnom, vgates[n], i_pass, beta0, step, g_div,
-                                               irest)
-    return params
+            params[(phase, load)] = fit_blocks(found, ea[(phase, load)], chopped[load], n, phase,
+                                               vdd, vref, vnom, vgates[n], i_pass, beta0, step,
+                                               g_div, irest)
+    return params, {load: (chopped[load], held_gm[load]) for load in loads}
+
+
+def print_gains(gains):
+    """Chopped and held Gm at each load, and the figures of the load with the least ratio."""
+    for load, (chopped, held) in gains.items():
+        print(f"# Gm at {load * 1e3:g} mA: chopped {chopped * 1e6:.3f} uS, held "
+              f"{held * 1e6:.3f} uS, ratio {gm_ratio(chopped, held):.4f}")
+    _, chopped, held, ratio = least_ratio(gains)
+    print(f"gm_chopped_us = {chopped * 1e6:.4f}")
+    print(f"gm_held_us = {held * 1e6:.4f}")
+    print(f"gm_ratio = {ratio:.4f}")
 
 
 def main():
@@ -416,7 +633,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
     head = spice_run.header()
-    params = block_fit(vdd, vref, head=head)
+    params, gains = block_fit(vdd, vref, head=head)
 
     # model
     begin = time.time()
@@ -445,8 +662,9 @@ def main():
               f"{p['CC'] * 1e12:.3f} pF, gm_p {p['GM_P'] * 1e3:.4f} mS, gds_p "
               f"{p['GDS_P'] * 1e6:.3f} uS, Cgs {p['CGS'] * 1e12:.3f} pF, Cgd "
               f"{p['CGD'] * 1e12:.3f} pF, beta {p['BETA0']:.6f}")
-    print("# psrr_db and psrr_10hz_db come from the model; *_error_db compare it with the "
-          "transistors (extracted ea)")
+    print_gains(gains)
+    print("# psrr_db and psrr_10hz_db come from the model (chopped Gm); *_error_db compare it "
+          "with the transistors' held .ac (extracted ea)")
     print(f"psrr_db = {min(m for m, _ in pairs[1e3]):.4f}")
     print(f"psrr_10hz_db = {min(m for m, _ in pairs[10.0]):.4f}")
     print(f"psrr_error_db = {worst_error(pairs[1e3]):.4f}")
@@ -467,9 +685,10 @@ FIT_FIGURES = (("gm_us", "GM", 1e6, max), ("g_gnd_ns", "G_GND", 1e9, max),
 def fit():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    params = block_fit(vdd, vref, loads=(max(LOADS),))
+    params, gains = block_fit(vdd, vref, loads=(max(LOADS),))
     for figure, name, scale, pick in FIT_FIGURES:
         print(f"{figure} = {pick(p[name] for p in params.values()) * scale:.6g}")
+    print_gains(gains)
 
 
 if __name__ == "__main__":

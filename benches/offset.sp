@@ -28,11 +28,11 @@ RCLK   clk_s  clk   1k
 
 * ---- the loop ---------------------------------------------------------------
 xbias  vin 0 vout iea1 iea2 bok                         bias
-xea    vin 0 vref vfb gate iea1 iea2 bok p1 p1b p2 p2b p1n p2n  ea
+xea    vin 0 vref vfb gate iea1 iea2 bok p1b p2b p1n p2n d1 d1b d2 d2b  ea
 xcc    gate vout 0                                      ccomp
 xpass  vin gate vout                                    pass
-xclk   vout 0 clk ck ckb                                clkin
-xlvl   vin vout 0 ck ckb p1 p1b p2 p2b p1n p2n          lvlshift
+xclk   vout 0 clk iea1 ck ckb ckd ckdb                  clkin
+xlvl   vin vout 0 ck ckb ckd ckdb p1b p2b p1n p2n d1 d1b d2 d2b  lvlshift
 xgc    vin 0 vout vref iea1 bok gate                    gatectl
 xfb    vout 0 vout vfb 0 0 0 0 0
 +      vout vout vout vout vout vout vout vout vout vout vout vout vout vout vout
@@ -42,7 +42,9 @@ xfb    vout 0 vout vfb 0 0 0 0 0
 
 * ---- load -------------------------------------------------------------------
 XCL    vout 0  cap_cmim w=258.2e-6 l=258.2e-6 m=1
-IL     vout 0  1m
+* No current while VIN ramps: 1 mA with an edge over 5.1-6.1 us, 3 us after the ramp (as
+* benches/fixture.inc)
+IL     vout 0  PWL(0 0 5.1u 0 6.1u 1m)
 
 * ---- run --------------------------------------------------------------------
 * VIN ramps from 0 with CLK low (phase 2), the loop settles, the clock starts

@@ -9,7 +9,8 @@
 * the shorter windows, at no load, 1 mA and 10 mA (three transients, after alterparam):
 *   frozen_err_Tus_mv   VOUT averaged over the 0.5 us before T us, minus its average over
 *                       15.5-16 us (CLK low until 16 us; first transient, no load)
-*   frozen_1ma_err_Tus_mv  the same with 1 mA from the start (the calibration's load), CLK low
+*   frozen_1ma_err_Tus_mv  the same with the calibration's 1 mA, which comes on over 5.1-6.1 us
+*                       (benches/fixture.inc), CLK low
 *   chop_dev_0ma_mv     VOUT averaged over 16.75-17.0 us (5 periods from 0.75 us after the clock
 *                       starts at 16 us) minus its average over 17.0-17.5 us, no load
 *   chop_dev_10ma_mv    the same with 10 mA (load edge 12-13 us, frozen)
@@ -42,14 +43,14 @@ alterparam il0=1m
 alterparam il1=1m
 reset
 tran 1n 16u 0 5n
-meas tran vg5 avg v(vout) from=4.5u to=5u
+meas tran vg8 avg v(vout) from=7.5u to=8u
 meas tran vg10 avg v(vout) from=9.5u to=10u
 meas tran vg12 avg v(vout) from=11.5u to=12u
 meas tran vg16 avg v(vout) from=15.5u to=16u
-let g5 = (vg5 - vg16) * 1000
+let g8 = (vg8 - vg16) * 1000
 let g10 = (vg10 - vg16) * 1000
 let g12 = (vg12 - vg16) * 1000
-echo "frozen_1ma_err_5us_mv = $&g5"
+echo "frozen_1ma_err_8us_mv = $&g8"
 echo "frozen_1ma_err_10us_mv = $&g10"
 echo "frozen_1ma_err_12us_mv = $&g12"
 alterparam il0=0

@@ -7,16 +7,19 @@
 * 10 mA once the loop has settled. Also VOUT's least value after the release and the peak currents
 * of the GATE clamp and the GATE sink (device currents of MCLAMP and MSINK in gatectl).
 .param vin0=0 vin1={vdd} tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=43u k=0 tps=35.03u tpe=40.99u
+.param cklo=0 ckhi=1 tck=30u il0=0.1m il1=10m tl1=32u tl2=43u k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
+* the clock in two bursts: 101 periods from 30 us, 100 from 41 us (220 periods after 30 us)
+.param ncl=101 tb1=41u nb1=100
 .control
 set num_threads=1
 save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]
 * VIN from 0 (ramp 0.1-2.1 us), CLK held low until 30 us (as reg); step up at 32-33 us. The
-* clock pauses (CLK low, chopper frozen) from 35.03 to 40.99 us while the loop settles at 10 mA
-* (at slow_cold it was still 35 mV low 1-2 us after the edge), restarts at 41 us; ripple and
-* the 10 mA level over 42-43 us; step down at 43-44 us with the clock running.
+* clock stops (CLK low, chopper frozen) after the period that starts at 35 us while the loop
+* settles at 10 mA (at slow_cold it was still 35 mV low 1-2 us after the edge), restarts at
+* 41 us; ripple and the 10 mA level over 42-43 us; step down at 43-44 us with the clock running.
+* A burst, unlike a pause of the running source, leaves no time-step breakpoints in the stop.
 tran 1n 46u 0 5n
 meas tran v0 avg v(vout) from=31u to=32u
 meas tran vmin min v(vout) from=32u to=35u

@@ -6,11 +6,15 @@
 HV and the LV MOS devices apart, the largest |VGS|, |VGD| and |VDS| seen and the device that
 saw it, and every device over its rating.
 
-    python3 benches/stress.py step start vin_step
+    python3 benches/stress.py reg step start vin_step
+    python3 benches/stress.py --cells lvlshift blk_lvlshift
 
 A command bench of records/records.toml: it works in $SIGNOFF_DIR through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and exits non-zero when a run or a reading fails.
+$SIGNOFF_NETLIST. Each bench's circuit is the cells' netlist, the files that its deck includes and
+the deck itself. A run that failed or stopped early gives no reading: the command then prints no
+figure at all and exits non-zero.
 """
+import argparse
 import os
 import re
 import subprocess
@@ -22,14 +26,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # kit devices: terminals d g s b
 MOS = {"sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv", "sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv"}
+PASSIVE = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim"}
 RATING_V = {"hv": 3.6, "lv": 1.65}
 GROUNDS = {"0", "gnd!"}
 LABELS = ("vgs", "vgd", "vds")
+STOPPED = re.compile(r"(?mi)^\s*error\b|time ?step too small|simulation\(s\) aborted|"
+                     r"simulation interrupted|simulation aborted")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 
 
 # --- netlist -----------------------------------------------------------------------------------
 
-def logical_lines(text):
+def logical_lines(text, lower=True):
     """SPICE lines with '+' continuations joined, comments and blanks dropped, lower case."""
     out = []
     for raw in text.splitlines():
@@ -42,7 +51,7 @@ def logical_lines(text):
             out[-1] += " " + line[1:].strip()
         else:
             out.append(line.strip())
-    return [line.lower() for line in out]
+    return [line.lower() for line in out] if lower else out
 
 
 def parse(text):
@@ -73,12 +82,13 @@ def parse(text):
     return subckts, top
 
 
-def flatten(subckts, top):
+def flatten(subckts, top, cells=None):
     """Every kit MOS device below the top instances: (path, kind, d, g, s, b) with nodes as
-    ngspice names them (xdut.xea.gate; a port maps to its parent's node)."""
+    ngspice names them (xdut.xea.gate; a port maps to its parent's node). With cells, only the
+    devices inside an instance of one of those subcircuits."""
     devices = []
 
-    def walk(inst, nodes, prefix, mapping):
+    def walk(inst, prefix, mapping, inside):
         name, inst_nodes, model = inst
         path = prefix + name
         actual = [mapping.get(n, n if not prefix or n in GROUNDS else prefix + n)
@@ -86,20 +96,52 @@ def flatten(subckts, top):
         if model in MOS:
             if len(actual) != 4:
                 raise ValueError(f"{path}: a MOS device needs 4 nodes, has {len(actual)}")
-            devices.append((path, MOS[model], *actual))
+            if cells is None or inside:
+                devices.append((path, MOS[model], *actual))
+            return
+        if model in PASSIVE:
             return
         if model not in subckts:
-            return  # a kit resistor or capacitor
+            raise ValueError(f"{path}: no subcircuit {model} in the netlist")
         ports, body = subckts[model]
         if len(ports) != len(actual):
             raise ValueError(f"{path}: {len(actual)} nodes for {len(ports)} ports of {model}")
         inner = dict(zip(ports, actual))
         for child in body:
-            walk(child, None, path + ".", inner)
+            walk(child, path + ".", inner, inside or (cells is not None and model in cells))
 
     for inst in top:
-        walk(inst, None, "", {})
+        walk(inst, "", {}, False)
     return devices
+
+
+def deck_includes(body, root=None):
+    """The files that a deck's .include lines name ($ROOT is the project), outside .control."""
+    root = root or ROOT
+    paths, in_control = [], False
+    for line in logical_lines(body, lower=False):
+        words = line.split()
+        words[0] = words[0].lower()
+        if words[0] == ".control":
+            in_control = True
+        elif words[0] == ".endc":
+            in_control = False
+        elif not in_control and words[0] in (".include", ".inc"):
+            if len(words) != 2:
+                raise ValueError(f"include line not understood: {line}")
+            paths.append(words[1].strip("'\"").replace("$ROOT", root))
+    return paths
+
+
+def bench_devices(body, netlist, cells=None, root=None):
+    """The kit MOS devices of one bench: the cells' netlist, every file the deck includes and
+    the deck's own subcircuits and instances. A missing include fails."""
+    text = [netlist]
+    for path in deck_includes(body, root):
+        with open(path) as f:
+            text.append(f.read())
+    text.append(body)
+    return flatten(*parse("\n".join(text)), cells)
 
 
 # --- ngspice raw file --------------------------------------------------------------------------
@@ -114,8 +156,11 @@ def read_raw(path):
     flags = re.search(r"Flags:\s*(.*)", head)
     if not flags or "complex" in flags.group(1):
         raise ValueError(f"{path}: not a real plot")
-    nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
-    npoints = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+    nvars = re.search(r"No\. Variables:\s*(\d+)", head)
+    npoints = re.search(r"No\. Points:\s*(\d+)", head)
+    if not nvars or not npoints or "\nVariables:" not in head:
+        raise ValueError(f"{path}: header incomplete")
+    nvars, npoints = int(nvars.group(1)), int(npoints.group(1))
     names = re.findall(r"(?m)^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", head.split("\nVariables:")[1])
     if len(names) != nvars:
         raise ValueError(f"{path}: {len(names)} variable names for {nvars} variables")
@@ -127,7 +172,26 @@ def read_raw(path):
     for i, name in enumerate(names):
         m = re.fullmatch(r"v\((.*)\)", name.lower())
         out[m.group(1) if m else name.lower()] = table[:, i]
+    if "time" not in out or npoints == 0:
+        raise ValueError(f"{path}: no time points")
     return out
+
+
+def number(text):
+    """A SPICE number with its scale suffix (310n, 2.3u, 1meg)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                     text.lower())
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+
+
+def check_complete(wave, tstop, what):
+    """Fails unless the transient reached its stop time: a run that stopped keeps its waveforms
+    up to the stop, and they describe no real state."""
+    end = float(wave["time"][-1])
+    if end < tstop * (1 - 1e-6):
+        raise RuntimeError(f"{what} stopped at {end * 1e6:.4g} us of {tstop * 1e6:.4g} us")
 
 
 def device_peaks(devices, wave):
@@ -183,12 +247,33 @@ def over_rating(peaks):
     return sorted(out, key=lambda row: (-row[3], row[0], row[2]))
 
 
+def report(peaks, kinds):
+    """The printout of merged peaks: figures and comment lines, for each kind named."""
+    volts_only = {p: (v[0], *[x[0] for x in v[1:]]) for p, v in peaks.items()}
+    largest = worst(volts_only)
+    lines = []
+    for kind in kinds:
+        if kind not in largest:
+            raise RuntimeError(f"no {kind} device reading")
+        for i, label in enumerate(LABELS, start=1):
+            volts, path = largest[kind][label]
+            lines.append(f"{kind}_{label}_max_v = {volts:.4f}")
+            lines.append(f"# {kind} {label}: {path} ({peaks[path][i][1]}), "
+                         f"rating {RATING_V[kind]} V")
+        over = over_rating({p: v for p, v in volts_only.items() if v[0] == kind})
+        lines.append(f"{kind}_over_rating = {len({row[0] for row in over})}")
+        for path, _, label, volts in over:
+            tag = peaks[path][1 + LABELS.index(label)][1]
+            lines.append(f"# {kind} over {RATING_V[kind]} V: {path} {label} {volts:.4f} V ({tag})")
+    return lines
+
+
 # --- runs --------------------------------------------------------------------------------------
 
 def stress_deck(bench_text, work, tag):
     """The bench deck with every node (and its own device quantities) saved and each transient
-    written to its own raw file."""
-    out, count, kept = [], 0, set()
+    written to its own raw file; with the stop time of each transient."""
+    out, stops, kept = [], [], set()
     for line in bench_text.replace("$ROOT", ROOT).splitlines():
         if re.match(r"(?i)^\s*save\s", line):
             # device quantities (@...) are not in "all" and the bench's measures read them
@@ -198,71 +283,89 @@ def stress_deck(bench_text, work, tag):
             continue
         out.append(line)
         if re.match(r"(?i)^\s*tran\s", line):
-            out.append(f"write {os.path.join(work, f'{tag}_{count}.raw')}")
-            count += 1
-    if count == 0:
+            words = line.split()
+            if len(words) < 3:
+                raise ValueError(f"bench {tag}: transient without a stop time: {line}")
+            stops.append(number(words[2]))
+            out.append(f"write {os.path.join(work, f'{tag}_{len(stops) - 1}.raw')}")
+    if not stops:
         raise ValueError(f"bench {tag} runs no transient")
-    return "\n".join(out) + "\n", count
+    return "\n".join(out) + "\n", stops
 
 
-def run_bench(tag):
+def run_bench(tag, body):
+    """Runs one bench with every node saved: ([(raw file, stop time)], failure or None)."""
     work = os.environ["SIGNOFF_DIR"]
-    text = open(os.path.join(ROOT, "benches", tag + ".sp")).read()
-    body, count = stress_deck(text.split("\n", 1)[1], work, tag)
+    text, stops = stress_deck(body, work, tag)
     deck = os.path.join(work, tag + ".sp")
     head = open(os.environ["SIGNOFF_HEADER"]).read()
     with open(deck, "w") as f:
-        f.write(f"* stress: {tag}\n{head}.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+        f.write(f"* stress: {tag}\n{head}.include {os.environ['SIGNOFF_NETLIST']}\n{text}")
     log = os.path.join(work, tag + ".log")
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=f,
                             stderr=subprocess.STDOUT).returncode
-    logtext = open(log).read()
+    raws = [(os.path.join(work, f"{tag}_{i}.raw"), stop) for i, stop in enumerate(stops)]
+    stop = STOPPED.search(open(log).read())
     failed = None
-    if rc != 0 or re.search(r"(?mi)^error|simulation interrupted|timestep too small", logtext):
-        failed = f"ngspice failed on {deck} (see {log})"
-    raws = [os.path.join(work, f"{tag}_{i}.raw") for i in range(count)]
-    return [raw for raw in raws if os.path.exists(raw)], failed
+    if stop:
+        line = open(log).read()[stop.start():].splitlines()[0].strip()
+        failed = f"{tag}: ngspice stopped or failed, '{line}' (see {log})"
+    elif rc != 0:
+        failed = f"{tag}: ngspice exited with {rc} (see {log})"
+    elif not all(os.path.exists(raw) for raw, _ in raws):
+        failed = f"{tag}: {sum(not os.path.exists(r) for r, _ in raws)} of {len(raws)} " \
+                 "transients wrote no waveforms"
+    return raws, failed
 
 
-def main(benches):
-    if not benches:
-        raise ValueError("name at least one bench")
-    netlist = "".join(open(p).read() for p in (
-        os.environ["SIGNOFF_NETLIST"], os.path.join(ROOT, "cells", "ldo.spice"),
-        os.path.join(ROOT, "benches", "fixture.inc")))
-    subckts, top = parse(netlist)
-    devices = flatten(subckts, top)
-    if not any(kind == "hv" for _, kind, *_ in devices):
-        raise RuntimeError("no HV device found in the netlist")
+def bench_peaks(tag, raws, devices):
+    """The merged device peaks of one run's transients; a transient that ended before its stop
+    time fails."""
+    peaks = {}
+    for i, (raw, stop) in enumerate(raws):
+        wave = read_raw(raw)
+        check_complete(wave, stop, f"{tag} transient {i + 1} of {len(raws)}")
+        merge(peaks, device_peaks(devices, wave), tag)
+    return peaks
 
-    # largest reading of every device over every run, with the bench that gave it. A failed
-    # run still gives the part it simulated, so it is printed, and the command then fails.
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="stress.py")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--cells", help="only devices inside these subcircuits (commas)")
+    args = parser.parse_args(argv)
+    cells = set(args.cells.lower().split(",")) if args.cells else None
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+
+    # every run is completed before any reading is printed
     peaks, failures = {}, []
-    for tag in benches:
-        raws, failed = run_bench(tag)
-        if failed:
-            failures.append(failed)
-        for raw in raws:
-            merge(peaks, device_peaks(devices, read_raw(raw)), tag)
-            os.remove(raw)
-
-    volts_only = {p: (v[0], *[x[0] for x in v[1:]]) for p, v in peaks.items()}
-    largest = worst(volts_only)
-    for kind in ("hv", "lv"):
-        if kind not in largest:
-            raise RuntimeError(f"no {kind} device reading")
-        for i, label in enumerate(LABELS, start=1):
-            volts, path = largest[kind][label]
-            print(f"{kind}_{label}_max_v = {volts:.4f}")
-            print(f"# {kind} {label}: {path} ({peaks[path][i][1]}), rating {RATING_V[kind]} V")
-        over = over_rating({p: v for p, v in volts_only.items() if v[0] == kind})
-        print(f"{kind}_over_rating = {len({row[0] for row in over})}")
-        for path, _, label, volts in over:
-            tag = peaks[path][1 + LABELS.index(label)][1]
-            print(f"# {kind} over {RATING_V[kind]} V: {path} {label} {volts:.4f} V ({tag})")
+    for tag in args.benches:
+        body = open(os.path.join(ROOT, "benches", tag + ".sp")).read().split("\n", 1)[1]
+        devices = bench_devices(body, netlist, cells)
+        if not any(kind == "hv" for _, kind, *_ in devices):
+            raise RuntimeError(f"{tag}: no HV device found in the bench's circuit")
+        raws, failed = run_bench(tag, body)
+        try:
+            if failed:
+                failures.append(failed)
+            else:
+                for path, (kind, *volts) in bench_peaks(tag, raws, devices).items():
+                    merge(peaks, {path: (kind, *[v[0] for v in volts])}, tag)
+        except RuntimeError as exc:
+            failures.append(str(exc))
+        finally:
+            for raw, _ in raws:
+                if os.path.exists(raw):
+                    os.remove(raw)
     if failures:
-        raise RuntimeError("; ".join(failures))
+        raise RuntimeError("no reading printed: " + "; ".join(failures))
+
+    kinds = ["hv", "lv"]
+    if cells is not None and not any(v[0] == "lv" for v in peaks.values()):
+        kinds = ["hv"]
+        print(f"# no lv device inside {', '.join(sorted(cells))}")
+    print("\n".join(report(peaks, kinds)))
 
 
 if __name__ == "__main__":

@@ -6,8 +6,9 @@
 
 1. Calibration: 27 C, VIN 3.3 V, 1 mA, code 0, chopper running; VOUT averaged over whole
    chopping periods. Every run starts from VIN = 0 (VIN ramps in 2 us, CLK held low until
-   12 us), since the operating point at VIN does not converge everywhere. Each command runs its
-   own calibration: no run reads a figure that another run wrote.
+   12 us), since the operating point at VIN does not converge everywhere. The 1 mA comes on
+   over 5.1-6.1 us, 3 us after the ramp (benches/fixture.inc). Each command runs its own
+   calibration: no run reads a figure that another run wrote.
 2. trim/trim.py turns that one VOUT into a code.
 3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
    draw), one transient reads code 0 and the trimmed code at 0 mA and at 10 mA.

@@ -28,7 +28,9 @@ RVREF vref_s vref 10
 * The LV inputs swing 0 to vclk, but no higher than VOUT + 0.2 V while VOUT is low (as in
 * benches/fixture.inc).
 BHI hi 0 V = min({vclk}, v(vout) + 0.2)
-VCLKN clk_n 0 PULSE(0 {ckrun} 10u 1n 1n {0.5/fclk - 1n} {1/fclk})
+* Held, the source starts after the run: a pulse source sets time-step breakpoints at its
+* edges even when both its levels are 0
+VCLKN clk_n 0 PULSE(0 {ckrun} {ckrun ? 10u : 1} 1n 1n {0.5/fclk - 1n} {1/fclk})
 BCLK clk_s 0 V = v(clk_n) * v(hi)
 RCLK clk_s clk 1k
 RT4 0 t4 1k

@@ -10,7 +10,9 @@ ea.sch    chopped cascoded symmetric OTA
 T {ea: chopped, cascoded symmetric OTA (copy factor B = 4), a Gm-C stage whose output current
 integrates on Cc (ccomp) at GATE. It = 6 uA tail, 3 uA per input branch, 12 uA per output branch
 (slew B It / Cc = 24 uA / 40 pF = 0.6 V/us for the 0.1-10 mA step).
-Three choppers, all driven by P1/P1B (phase 1) and P2/P2B (phase 2):
+Three choppers: the input chopper on the early phases (P1B/P2B, P1N/P2N), the demodulator and the
+NMOS mirror on the delayed phases (D1B/D2B, D1/D2), which change a few ns later, when the signal has
+crossed the pair and the PMOS diodes (clkin's delay, F1):
  (a) input chopper S1..S4 (PMOS, n-well at the signal side, D2, D5) with NMOS halves N1..N4 for VFB
      below the PMOS threshold (start-up, deep undershoot): phase 1 INA=VFB, INB=VREFR;
  (b) demodulator SC1/SD1/SC2/SD2, PMOS at the copy drains near VIN: phase 1 M2C (branch A) -> M6A -> GATE;
@@ -26,12 +28,14 @@ C {opin.sym} -1100 -580 0 0 {name=p5 lab=GATE}
 C {iopin.sym} -1100 -550 0 0 {name=p6 lab=IEA1}
 C {iopin.sym} -1100 -520 0 0 {name=p7 lab=IEA2}
 C {ipin.sym} -1100 -490 0 0 {name=p8 lab=BOK}
-C {ipin.sym} -1100 -460 0 0 {name=p9 lab=P1}
-C {ipin.sym} -1100 -430 0 0 {name=p10 lab=P1B}
-C {ipin.sym} -1100 -400 0 0 {name=p11 lab=P2}
-C {ipin.sym} -1100 -370 0 0 {name=p12 lab=P2B}
-C {ipin.sym} -1100 -340 0 0 {name=p13 lab=P1N}
-C {ipin.sym} -1100 -310 0 0 {name=p14 lab=P2N}
+C {ipin.sym} -1100 -460 0 0 {name=p9 lab=P1B}
+C {ipin.sym} -1100 -430 0 0 {name=p10 lab=P2B}
+C {ipin.sym} -1100 -400 0 0 {name=p11 lab=P1N}
+C {ipin.sym} -1100 -370 0 0 {name=p12 lab=P2N}
+C {ipin.sym} -1100 -340 0 0 {name=p13 lab=D1}
+C {ipin.sym} -1100 -310 0 0 {name=p14 lab=D1B}
+C {ipin.sym} -1100 -280 0 0 {name=p15 lab=D2}
+C {ipin.sym} -1100 -250 0 0 {name=p16 lab=D2B}
 
 T {D5: series rppd on VREF equal to VFB's source resistance
 (tap Thevenin of fbdiv + switch Ron, 12.0 k at tt by blk_fbdiv):
@@ -99,26 +103,27 @@ C {lab_pin.sym} -20 200 0 0 {name=l36 lab=IEA1}
 C {lab_pin.sym} 20 230 0 0 {name=l37 lab=GND}
 C {lab_pin.sym} 20 200 0 0 {name=l38 lab=GND}
 
-T {PMOS mirror: diodes M2A/M2B W 4 / L 0.5 (3 uA), copies M2C/M2D W 16 / L 0.5 as 4 fingers
-of the same 4 um unit: copy factor B = 4 (12 uA). The diode nodes DA/DB carry the chopped
+T {PMOS mirror: diodes M2A/M2B W 4 / L 0.5 (3 uA), copies M2C/M2D W 16 / L 0.5, all of one 2 um unit
+(2 and 8 fingers): copy factor B = 4 (12 uA). Two diode fingers let each diode sit in both rows of
+the layout's common centroid (F6). The diode nodes DA/DB carry the chopped
 signal, so their pole gm/C (~45 uS / ~40 fF) must sit far above fclk: short L, small gates.
 Mismatch is chopped; output resistance comes from the cascodes M6.} -600 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 -400 0 0 {name=M2A l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -400 0 0 {name=M2A l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -430 0 0 {name=l39 lab=VIN}
 C {lab_pin.sym} -620 -400 0 0 {name=l40 lab=DA}
 C {lab_pin.sym} -580 -370 0 0 {name=l41 lab=DA}
 C {lab_pin.sym} -580 -400 0 0 {name=l42 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} -450 -400 0 0 {name=M2B l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -450 -400 0 0 {name=M2B l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -430 -430 0 0 {name=l43 lab=VIN}
 C {lab_pin.sym} -470 -400 0 0 {name=l44 lab=DB}
 C {lab_pin.sym} -430 -370 0 0 {name=l45 lab=DB}
 C {lab_pin.sym} -430 -400 0 0 {name=l46 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=M2C l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=M2C l=0.5u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -430 0 0 {name=l47 lab=VIN}
 C {lab_pin.sym} -320 -400 0 0 {name=l48 lab=DA}
 C {lab_pin.sym} -280 -370 0 0 {name=l49 lab=DC}
 C {lab_pin.sym} -280 -400 0 0 {name=l50 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 -400 0 0 {name=M2D l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 -400 0 0 {name=M2D l=0.5u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -430 0 0 {name=l51 lab=VIN}
 C {lab_pin.sym} -170 -400 0 0 {name=l52 lab=DB}
 C {lab_pin.sym} -130 -370 0 0 {name=l53 lab=DD}
@@ -129,22 +134,22 @@ VIN - 0.35 V, so Vsg >= 1.1 V at VIN 1.44 V; both destinations (SPA, SPB) sit at
 one potential. Phase 1: DC->SPA, DD->SPB; phase 2: DC->SPB, DD->SPA.} 0 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=SC1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l55 lab=DC}
-C {lab_pin.sym} -20 -400 0 0 {name=l56 lab=P1B}
+C {lab_pin.sym} -20 -400 0 0 {name=l56 lab=D1B}
 C {lab_pin.sym} 20 -370 0 0 {name=l57 lab=SPA}
 C {lab_pin.sym} 20 -400 0 0 {name=l58 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -400 0 0 {name=SD1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -430 0 0 {name=l59 lab=DD}
-C {lab_pin.sym} 130 -400 0 0 {name=l60 lab=P1B}
+C {lab_pin.sym} 130 -400 0 0 {name=l60 lab=D1B}
 C {lab_pin.sym} 170 -370 0 0 {name=l61 lab=SPB}
 C {lab_pin.sym} 170 -400 0 0 {name=l62 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=SC2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l63 lab=DC}
-C {lab_pin.sym} 280 -400 0 0 {name=l64 lab=P2B}
+C {lab_pin.sym} 280 -400 0 0 {name=l64 lab=D2B}
 C {lab_pin.sym} 320 -370 0 0 {name=l65 lab=SPB}
 C {lab_pin.sym} 320 -400 0 0 {name=l66 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 -400 0 0 {name=SD2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 -430 0 0 {name=l67 lab=DD}
-C {lab_pin.sym} 430 -400 0 0 {name=l68 lab=P2B}
+C {lab_pin.sym} 430 -400 0 0 {name=l68 lab=D2B}
 C {lab_pin.sym} 470 -370 0 0 {name=l69 lab=SPA}
 C {lab_pin.sym} 470 -400 0 0 {name=l70 lab=VIN}
 
@@ -191,22 +196,22 @@ at VIN 1.44 V); W 4 injected enough channel charge per edge to move VOUT by +0.4
 M4A/M4B W 16 / L 2, 12 uA; N1 is a slow (unchopped) node, so L 2 um costs no bandwidth.} 0 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=SA1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l95 lab=SNB}
-C {lab_pin.sym} -20 500 0 0 {name=l96 lab=P1}
+C {lab_pin.sym} -20 500 0 0 {name=l96 lab=D1}
 C {lab_pin.sym} 20 530 0 0 {name=l97 lab=DMA}
 C {lab_pin.sym} 20 500 0 0 {name=l98 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 500 0 0 {name=SB1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 470 0 0 {name=l99 lab=SNA}
-C {lab_pin.sym} 130 500 0 0 {name=l100 lab=P1}
+C {lab_pin.sym} 130 500 0 0 {name=l100 lab=D1}
 C {lab_pin.sym} 170 530 0 0 {name=l101 lab=DMB}
 C {lab_pin.sym} 170 500 0 0 {name=l102 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=SA2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 0 {name=l103 lab=SNA}
-C {lab_pin.sym} 280 500 0 0 {name=l104 lab=P2}
+C {lab_pin.sym} 280 500 0 0 {name=l104 lab=D2}
 C {lab_pin.sym} 320 530 0 0 {name=l105 lab=DMA}
 C {lab_pin.sym} 320 500 0 0 {name=l106 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 500 0 0 {name=SB2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 470 0 0 {name=l107 lab=SNB}
-C {lab_pin.sym} 430 500 0 0 {name=l108 lab=P2}
+C {lab_pin.sym} 430 500 0 0 {name=l108 lab=D2}
 C {lab_pin.sym} 470 530 0 0 {name=l109 lab=DMB}
 C {lab_pin.sym} 470 500 0 0 {name=l110 lab=GND}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 700 0 0 {name=M4A l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

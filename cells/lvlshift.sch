@@ -33,12 +33,16 @@ C {iopin.sym} -600 -270 0 0 {name=p2 lab=VOUT}
 C {iopin.sym} -600 -240 0 0 {name=p3 lab=GND}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=CK}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=CKB}
-C {opin.sym} -600 -150 0 0 {name=p6 lab=P1}
-C {opin.sym} -600 -120 0 0 {name=p7 lab=P1B}
-C {opin.sym} -600 -90 0 0 {name=p8 lab=P2}
+C {ipin.sym} -600 -150 0 0 {name=p6 lab=CKD}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=CKDB}
+C {opin.sym} -600 -90 0 0 {name=p7 lab=P1B}
 C {opin.sym} -600 -60 0 0 {name=p9 lab=P2B}
 C {opin.sym} -600 -30 0 0 {name=p10 lab=P1N}
 C {opin.sym} -600 0 0 0 {name=p11 lab=P2N}
+C {opin.sym} -600 30 0 0 {name=p12 lab=D1}
+C {opin.sym} -600 60 0 0 {name=p13 lab=D1B}
+C {opin.sym} -600 90 0 0 {name=p14 lab=D2}
+C {opin.sym} -600 120 0 0 {name=p15 lab=D2B}
 T {shifter pull-up, weak: 0.5/1 um so that
 MNA at VGS = VOUT wins at VIN 3.6 V} 100 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPA l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -54,19 +58,19 @@ C {lab_pin.sym} -20 300 0 0 {name=l6 lab=CK}
 C {lab_pin.sym} 20 330 0 0 {name=l7 lab=GND}
 C {lab_pin.sym} 20 300 0 0 {name=l8 lab=GND}
 T {charge-injection dummy on A: gate CKB,
-drain and source on A, 1.5/0.6 um. MNA
+drain and source on A, 2/0.6 um. MNA
 dumps part of its channel charge and its
 overlap kick into A when CK falls; CKB
 rising takes the same charge back. Keeps
 A above -0.1 V (-0.4 V without), so MPB
 sees VGS <= VIN} 100 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MDA l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MDA l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l139 lab=A}
 C {lab_pin.sym} -20 600 0 0 {name=l140 lab=CKB}
 C {lab_pin.sym} 20 630 0 0 {name=l141 lab=A}
 C {lab_pin.sym} 20 600 0 0 {name=l142 lab=GND}
 T {dummy on B, gate CK: as MDA} 600 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MDB l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MDB l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l143 lab=B}
 C {lab_pin.sym} 480 600 0 0 {name=l144 lab=CK}
 C {lab_pin.sym} 520 630 0 0 {name=l145 lab=B}
@@ -210,14 +214,16 @@ C {lab_pin.sym} 3520 270 0 0 {name=l81 lab=P1B}
 C {lab_pin.sym} 3480 300 0 0 {name=l82 lab=N1}
 C {lab_pin.sym} 3520 330 0 0 {name=l83 lab=GND}
 C {lab_pin.sym} 3520 300 0 0 {name=l84 lab=GND}
-T {P1 driver: the switch gates plus
-MPE1/MNE1; as MPD1B/MND1B} 4100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 0 0 0 {name=MPD1 l=0.5u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {P1 driver: only MPE1/MNE1 and the
+wire since the NMOS switches moved to the
+delayed phases, 0.6/0.3 um; CWP1
+(1.6 x 1.6 um) slows its edges into E1} 4100 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 0 0 0 {name=MPD1 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 0 {name=l85 lab=VIN}
 C {lab_pin.sym} 3980 0 0 0 {name=l86 lab=P1B}
 C {lab_pin.sym} 4020 30 0 0 {name=l87 lab=P1}
 C {lab_pin.sym} 4020 0 0 0 {name=l88 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4000 300 0 0 {name=MND1 l=0.6u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 300 0 0 {name=MND1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 270 0 0 {name=l89 lab=P1}
 C {lab_pin.sym} 3980 300 0 0 {name=l90 lab=P1B}
 C {lab_pin.sym} 4020 330 0 0 {name=l91 lab=GND}
@@ -234,12 +240,12 @@ C {lab_pin.sym} 4480 300 0 0 {name=l98 lab=N2}
 C {lab_pin.sym} 4520 330 0 0 {name=l99 lab=GND}
 C {lab_pin.sym} 4520 300 0 0 {name=l100 lab=GND}
 T {P2 driver, as MPD1/MND1} 5100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5000 0 0 0 {name=MPD2 l=0.5u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 0 0 0 {name=MPD2 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -30 0 0 {name=l101 lab=VIN}
 C {lab_pin.sym} 4980 0 0 0 {name=l102 lab=P2B}
 C {lab_pin.sym} 5020 30 0 0 {name=l103 lab=P2}
 C {lab_pin.sym} 5020 0 0 0 {name=l104 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 300 0 0 {name=MND2 l=0.6u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 300 0 0 {name=MND2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 270 0 0 {name=l105 lab=P2}
 C {lab_pin.sym} 4980 300 0 0 {name=l106 lab=P2B}
 C {lab_pin.sym} 5020 330 0 0 {name=l107 lab=GND}
@@ -263,16 +269,16 @@ C {lab_pin.sym} 1000 1630 0 0 {name=l118 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 1250 1600 0 0 {name=CWN2 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 1570 0 0 {name=l119 lab=N2}
 C {lab_pin.sym} 1250 1630 0 0 {name=l120 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CWP1 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CWP1 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=l121 lab=P1}
 C {lab_pin.sym} 1500 1630 0 0 {name=l122 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 1750 1600 0 0 {name=CWP1B model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1750 1600 0 0 {name=CWP1B model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1750 1570 0 0 {name=l123 lab=P1B}
 C {lab_pin.sym} 1750 1630 0 0 {name=l124 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CWP2 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1600 0 0 {name=CWP2 model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1570 0 0 {name=l125 lab=P2}
 C {lab_pin.sym} 2000 1630 0 0 {name=l126 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 2250 1600 0 0 {name=CWP2B model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2250 1600 0 0 {name=CWP2B model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2250 1570 0 0 {name=l127 lab=P2B}
 C {lab_pin.sym} 2250 1630 0 0 {name=l128 lab=GND}
 T {feedback delay of phase 1 into NOR2: E1 = not P1 (1.5/0.6 um, threshold near VIN/2),
@@ -320,10 +326,10 @@ C {lab_pin.sym} 4020 1470 0 0 {name=l175 lab=E2D}
 C {lab_pin.sym} 3980 1500 0 0 {name=l176 lab=E2}
 C {lab_pin.sym} 4020 1530 0 0 {name=l177 lab=GND}
 C {lab_pin.sym} 4020 1500 0 0 {name=l178 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CWE1D model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CWE1D model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 1570 0 0 {name=l179 lab=E1D}
 C {lab_pin.sym} 2500 1630 0 0 {name=l180 lab=GND}
-C {sg13g2_pr/cap_cmim.sym} 2750 1600 0 0 {name=CWE2D model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2750 1600 0 0 {name=CWE2D model=cap_cmim w=1.6u l=1.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2750 1570 0 0 {name=l181 lab=E2D}
 C {lab_pin.sym} 2750 1630 0 0 {name=l182 lab=GND}
 T {Clamped rail VCL for the input chopper's NMOS halves: about 1.7 V once VIN exceeds it,
@@ -353,9 +359,9 @@ T {reservoir: supplies the drivers' edges
 C {sg13g2_pr/cap_cmim.sym} 3300 600 0 0 {name=CCL model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 570 0 0 {name=l312 lab=VCL}
 C {lab_pin.sym} 3300 630 0 0 {name=l313 lab=GND}
-T {P1N = not P1B on VCL: the PMOS is off
+T {P1N = not P1B on VCL, 0.8/0.5 and 0.3/0.6 um (dead time <= 3 ns at VIN 1.5 V): the PMOS is off
 while P1B sits at VIN above VCL} 3700 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MPQ1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MPQ1 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 0 {name=l314 lab=VCL}
 C {lab_pin.sym} 3580 0 0 0 {name=l315 lab=P1B}
 C {lab_pin.sym} 3620 30 0 0 {name=l316 lab=P1N}
@@ -365,7 +371,7 @@ C {lab_pin.sym} 3620 170 0 0 {name=l318 lab=P1N}
 C {lab_pin.sym} 3580 200 0 0 {name=l319 lab=P1B}
 C {lab_pin.sym} 3620 230 0 0 {name=l320 lab=GND}
 C {lab_pin.sym} 3620 200 0 0 {name=l321 lab=GND}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 0 0 0 {name=MPQ2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 0 0 0 {name=MPQ2 l=0.5u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 -30 0 0 {name=l322 lab=VCL}
 C {lab_pin.sym} 3880 0 0 0 {name=l323 lab=P2B}
 C {lab_pin.sym} 3920 30 0 0 {name=l324 lab=P2N}
@@ -375,3 +381,111 @@ C {lab_pin.sym} 3920 170 0 0 {name=l326 lab=P2N}
 C {lab_pin.sym} 3880 200 0 0 {name=l327 lab=P2B}
 C {lab_pin.sym} 3920 230 0 0 {name=l328 lab=GND}
 C {lab_pin.sym} 3920 200 0 0 {name=l329 lab=GND}
+T {Delayed phases for the demodulator (D1B/D2B) and the NMOS mirror (D1/D2), from CKD/CKDB
+(clkin's delayed clock): a second cross-coupled shifter AD/BD with DEAD on BD like the first one,
+then two inverters a phase. A node pulled down by its input NMOS turns its phase off through
+fast edges; the other node rises through the weak PMOS and turns its phase on later, so each
+pair breaks before it makes without a latch.} 0 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPAD l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l330 lab=VIN}
+C {lab_pin.sym} -20 2400 0 0 {name=l331 lab=BD}
+C {lab_pin.sym} 20 2430 0 0 {name=l332 lab=AD}
+C {lab_pin.sym} 20 2400 0 0 {name=l333 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MNAD l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l334 lab=AD}
+C {lab_pin.sym} -20 2700 0 0 {name=l335 lab=CKD}
+C {lab_pin.sym} 20 2730 0 0 {name=l336 lab=GND}
+C {lab_pin.sym} 20 2700 0 0 {name=l337 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MPBD l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l338 lab=VIN}
+C {lab_pin.sym} 380 2400 0 0 {name=l339 lab=AD}
+C {lab_pin.sym} 420 2430 0 0 {name=l340 lab=BD}
+C {lab_pin.sym} 420 2400 0 0 {name=l341 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MNBD l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l342 lab=BD}
+C {lab_pin.sym} 380 2700 0 0 {name=l343 lab=CKDB}
+C {lab_pin.sym} 420 2730 0 0 {name=l344 lab=GND}
+C {lab_pin.sym} 420 2700 0 0 {name=l345 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MNRD l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 0 {name=l346 lab=BD}
+C {lab_pin.sym} 780 2700 0 0 {name=l347 lab=DEAD}
+C {lab_pin.sym} 820 2730 0 0 {name=l348 lab=GND}
+C {lab_pin.sym} 820 2700 0 0 {name=l349 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MPG1B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l350 lab=VIN}
+C {lab_pin.sym} 1180 2400 0 0 {name=l351 lab=BD}
+C {lab_pin.sym} 1220 2430 0 0 {name=l352 lab=D1B}
+C {lab_pin.sym} 1220 2400 0 0 {name=l353 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2700 0 0 {name=MNG1B l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l354 lab=D1B}
+C {lab_pin.sym} 1180 2700 0 0 {name=l355 lab=BD}
+C {lab_pin.sym} 1220 2730 0 0 {name=l356 lab=GND}
+C {lab_pin.sym} 1220 2700 0 0 {name=l357 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2400 0 0 {name=MPG1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l358 lab=VIN}
+C {lab_pin.sym} 1580 2400 0 0 {name=l359 lab=D1B}
+C {lab_pin.sym} 1620 2430 0 0 {name=l360 lab=D1}
+C {lab_pin.sym} 1620 2400 0 0 {name=l361 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2700 0 0 {name=MNG1 l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l362 lab=D1}
+C {lab_pin.sym} 1580 2700 0 0 {name=l363 lab=D1B}
+C {lab_pin.sym} 1620 2730 0 0 {name=l364 lab=GND}
+C {lab_pin.sym} 1620 2700 0 0 {name=l365 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2400 0 0 {name=MPG2B l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 0 {name=l366 lab=VIN}
+C {lab_pin.sym} 1980 2400 0 0 {name=l367 lab=AD}
+C {lab_pin.sym} 2020 2430 0 0 {name=l368 lab=D2B}
+C {lab_pin.sym} 2020 2400 0 0 {name=l369 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MNG2B l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2670 0 0 {name=l370 lab=D2B}
+C {lab_pin.sym} 1980 2700 0 0 {name=l371 lab=AD}
+C {lab_pin.sym} 2020 2730 0 0 {name=l372 lab=GND}
+C {lab_pin.sym} 2020 2700 0 0 {name=l373 lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2400 0 0 {name=MPG2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 0 {name=l374 lab=VIN}
+C {lab_pin.sym} 2380 2400 0 0 {name=l375 lab=D2B}
+C {lab_pin.sym} 2420 2430 0 0 {name=l376 lab=D2}
+C {lab_pin.sym} 2420 2400 0 0 {name=l377 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2700 0 0 {name=MNG2 l=0.6u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2670 0 0 {name=l378 lab=D2}
+C {lab_pin.sym} 2380 2700 0 0 {name=l379 lab=D2B}
+C {lab_pin.sym} 2420 2730 0 0 {name=l380 lab=GND}
+C {lab_pin.sym} 2420 2700 0 0 {name=l381 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=CWAD model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2970 0 0 {name=l382 lab=AD}
+C {lab_pin.sym} 0 3030 0 0 {name=l383 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 250 3000 0 0 {name=CWBD model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 250 2970 0 0 {name=l384 lab=BD}
+C {lab_pin.sym} 250 3030 0 0 {name=l385 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 500 3000 0 0 {name=CWD1 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2970 0 0 {name=l386 lab=D1}
+C {lab_pin.sym} 500 3030 0 0 {name=l387 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 750 3000 0 0 {name=CWD1B model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 750 2970 0 0 {name=l388 lab=D1B}
+C {lab_pin.sym} 750 3030 0 0 {name=l389 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1000 3000 0 0 {name=CWD2 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2970 0 0 {name=l390 lab=D2}
+C {lab_pin.sym} 1000 3030 0 0 {name=l391 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 1250 3000 0 0 {name=CWD2B model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 2970 0 0 {name=l392 lab=D2B}
+C {lab_pin.sym} 1250 3030 0 0 {name=l393 lab=GND}
+T {Against Miller kicks on clock edges at VIN 3.6 V: CX1/CX2 hold the NOR's series node (it fell
+to -0.3 V at slow_cold without them), CWE1D/CWE2D (1.6 x 1.6 um) slow the feedback
+inverters' edges, MDAD/MDBD do for the delayed shifter what MDA/MDB do for A and B. More
+capacitance here lowers the overshoot further but lengthens the dead time at VIN 1.5 V past 3 ns.} 0 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CX1 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3470 0 0 {name=l394 lab=X1}
+C {lab_pin.sym} 0 3530 0 0 {name=l395 lab=GND}
+C {sg13g2_pr/cap_cmim.sym} 250 3500 0 0 {name=CX2 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 250 3470 0 0 {name=l396 lab=X2}
+C {lab_pin.sym} 250 3530 0 0 {name=l397 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 3500 0 0 {name=MDAD l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3470 0 0 {name=l406 lab=AD}
+C {lab_pin.sym} 1580 3500 0 0 {name=l407 lab=CKDB}
+C {lab_pin.sym} 1620 3530 0 0 {name=l408 lab=AD}
+C {lab_pin.sym} 1620 3500 0 0 {name=l409 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3500 0 0 {name=MDBD l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3470 0 0 {name=l410 lab=BD}
+C {lab_pin.sym} 1980 3500 0 0 {name=l411 lab=CKD}
+C {lab_pin.sym} 2020 3530 0 0 {name=l412 lab=BD}
+C {lab_pin.sym} 2020 3500 0 0 {name=l413 lab=GND}

@@ -4,39 +4,22 @@
 `timescale 1ns / 1ps
 
 module logic_tb;
-  // Block fits of the model bench (benches/model_bench.py) at tt, VIN 3.6 V, 0 mA, phase 2
-  localparam real GM        = 199.684e-6;
-  localparam real G_GND     = 173.420e-9;
-  localparam real G_VIN     = 17.755e-9;
-  localparam real CC        = 40.005e-12;
-  localparam real VOS       = 0.0;
-  localparam real VIN0      = 3.6;
-  localparam real VGATE0    = 2.722;
-  localparam real GM_P      = 1.4127e-3;
-  localparam real GDS_P     = 4.892e-6;
-  localparam real CGS       = 2.454e-12;
-  localparam real CGD       = 0.417e-12;
-  localparam real CL        = 100e-12;
-  localparam real I_BLEED   = 50e-6;
-  localparam real G_DIV     = 0.8e-6;
-  localparam real BETA0     = 384.0 / 461.0;
-  localparam real BETA_STEP = 1.0 / 461.0;
-
-  // operating point
-  localparam real VREF   = 1.0;
-  localparam real VOUT0  = VREF / BETA0;
-  localparam real I_PASS = I_BLEED + G_DIV * VOUT0;
-
-  // VSG0 is solved from the model's pass device equation (0.8502 V), so that its DC VOUT at
-  // code 0 and VIN0 is exactly VREF / BETA0 with the 51 uA of I_PASS.
-  localparam real VSG0 = VIN0 - VGATE0 - (I_PASS - GDS_P * (VIN0 - VOUT0)) / GM_P;
+  // The model's parameters from the same run's block fit (logic/run.py sets them with
+  // iverilog -P); an unset one stops the model.
+  localparam real UNSET = 1.0e300;
+  parameter real GM = UNSET, G_GND = UNSET, G_VIN = UNSET, CC = UNSET, VOS = UNSET;
+  parameter real VIN0 = UNSET;
+  parameter real VGATE0 = UNSET, GM_P = UNSET, GDS_P = UNSET, CGS = UNSET, CGD = UNSET;
+  parameter real VSG0 = UNSET, CL = UNSET, I_BLEED = UNSET, G_DIV = UNSET, BETA0 = UNSET;
+  parameter real BETA_STEP = UNSET;
+  parameter real VREF = UNSET;
 
   // run
   localparam real TSTEP_NS  = 100.0;
   localparam real SETTLE_NS = 20000.0;
 
-  // VOUT must lie within 0.05 % of the tap formula. With VOS at 0 the loop's own static error
-  // is about 2e-5 %, and a neighbouring tap is 0.26 % away.
+  // VOUT must lie within 0.05 % of the tap formula, taken from VREF + VOS (the amplifier's
+  // input at zero output current). A neighbouring tap is 0.26 % away.
   localparam real TOLERANCE = 0.05e-2;
 
   logic [4:0] trim;
@@ -65,6 +48,7 @@ module logic_tb;
   real expected, error, error_max = 0.0;
 
   initial begin
+    if (VREF == UNSET) $fatal(1, "logic_tb: VREF is unset");
     trim = 5'd0;
     #(TSTEP_NS / 2);
 
@@ -77,7 +61,7 @@ module logic_tb;
         $display("code %0d: sel_n %b, expected bit %0d low", k, sel_n, k + 16);
       end
 
-      expected = VREF * 461.0 / (384.0 - k);
+      expected = (VREF + VOS) * 461.0 / (384.0 - k);
       error = (vout - expected) / expected;
       if (error < 0) error = -error;
       if (!(error <= TOLERANCE)) begin

@@ -6,7 +6,10 @@
 reset test (logic/reset_tb.sv), each in Icarus on rtl/trim_decoder.sv and on the gate-level
 netlist build/logic/trimdec.v (make logic) with the kit's cell models.
 
-Prints failures and unknown_outputs, each the sum over RTL and gates. Works in $SIGNOFF_DIR.
+The loop model's parameters come from the model bench's block fit in the same run
+(benches/model_bench.py, cells of $SIGNOFF_NETLIST at this run's corner and VIN, no load,
+phase 2, the chopped Gm). Prints failures and unknown_outputs, each the sum over RTL and gates.
+Works in $SIGNOFF_DIR.
 """
 import os
 import re
@@ -16,6 +19,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model_bench  # noqa: E402
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELL_MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
 
@@ -30,6 +35,10 @@ BENCHES = {
     "logic_tb": (os.path.join(HERE, "logic_tb.sv"), MODEL, "failures"),
     "reset_tb": (os.path.join(HERE, "reset_tb.sv"), [], "unknown_outputs"),
 }
+
+# the model's case: no load, phase 2
+FIT_LOAD = 0.0
+FIT_PHASE = 2
 
 
 def count(text, name):
@@ -59,15 +68,16 @@ def result(text, top, name):
     return count(text, name)
 
 
-def simulate(top, design, sources, work):
-    """Compile and run testbench top on the decoder's sources (design names them); its count.
-    A failed compile or run is an error."""
+def simulate(top, design, sources, work, params=None):
+    """Compile and run testbench top on the decoder's sources (design names them), with its
+    parameters (the model's, for logic_tb); its count. A failed compile or run is an error."""
     bench, others, name = BENCHES[top]
     vvp = os.path.join(work, f"{top}_{design}.vvp")
     log = os.path.join(work, f"{top}_{design}.log")
+    settings = [f"-P{top}.{key}={value!r}" for key, value in (params or {}).items()]
     # Icarus says "sorry: ifnone with an edge-sensitive path" of the kit's specify blocks and
     # leaves them out, which costs nothing: every delay in them is 0.
-    steps = [["iverilog", "-g2012", "-s", top, "-o", vvp, bench, *others, *sources],
+    steps = [["iverilog", "-g2012", "-s", top, "-o", vvp, *settings, bench, *others, *sources],
              ["vvp", "-n", vvp]]
     with open(log, "w") as out:
         for step in steps:
@@ -93,12 +103,24 @@ def main():
     if os.path.getmtime(NETLIST) < os.path.getmtime(RTL[0]):
         raise RuntimeError(f"{NETLIST} is older than the RTL (make logic)")
 
+    # the model's parameters
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_FCLK"):
+        if key not in os.environ:
+            raise RuntimeError(f"{key} is unset: the block fit needs the bench's cells")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    fits, _ = model_bench.block_fit(vdd, vref, loads=(FIT_LOAD,), prefix="logic")
+    model = dict(fits[(FIT_PHASE, FIT_LOAD)], VREF=vref)
+    print(f"# model at {os.environ.get('SIGNOFF_CORNER', '?')}, VIN {vdd:g} V, "
+          f"{FIT_LOAD * 1e3:g} mA, phase {FIT_PHASE}: "
+          + ", ".join(f"{key} {value:.6g}" for key, value in model.items()))
+
     designs = {"rtl": RTL, "gates": GATES}
     totals = {}
     for top, (_, _, name) in BENCHES.items():
         totals[name] = 0
         for design, sources in designs.items():
-            n = simulate(top, design, sources, work)
+            n = simulate(top, design, sources, work, model if top == "logic_tb" else None)
             print(f"# {top} on the {design}: {n} {name.replace('_', ' ')}")
             totals[name] += n
     for name, n in totals.items():
@@ -108,5 +130,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         sys.exit(f"logic: {error}")

@@ -224,8 +224,8 @@ def fit(vin, loads, temp, vref, prefix):
     """Block fits at VIN vin and each load (A), {load: parameters}; temp None keeps the
     corner's temperature."""
     head = spice_run.header(temp=temp, vdd=vin)
-    params = model_bench.block_fit(vin, vref, loads=loads, phases=(PHASE,), head=head,
-                                   prefix=prefix)
+    params, _ = model_bench.block_fit(vin, vref, loads=loads, phases=(PHASE,), head=head,
+                                      prefix=prefix)
     return {load: params[(PHASE, load)] for load in loads}
 
 

@@ -4,10 +4,10 @@
 * ------------------------------------------------------------------------------
 * Timing as benches/vin_step.sp: VIN 0 -> 1.5 V in 2 us, up to 3.6 V at 12 us and back at 20 us,
 * both edges 1 us, clock held low (chopper frozen in phase 2). The 10 mA case takes its load as
-* a current with a 1 us edge at 5 us, once VOUT is up, where vin_step has 120 ohm from the start.
+* a current with a 1 us edge at 7 us, once VOUT is up, where vin_step has 120 ohm from the start.
 * The edges are at 1.5 and 3.6 V at every corner; vdd (the corner's VIN) is not used.
 .param vin0=0 vin1=1.5 tv0=0.1u tv1=2.1u acvin=0 acinj=0
-.param cklo=0 ckhi=0 tck=10n il0=0 il1=0 tl1=5u tl2=1 k=0 tps=1 tpe=2
+.param cklo=0 ckhi=0 tck=10n il0=0 il1=0 tl1=7u tl2=1 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
 .param tls=12u dls=2.1 tle=1u tv2=20u tv3=21u vin2=-0.6

@@ -118,8 +118,10 @@ def block_figures():
 
 def test_fit_blocks_takes_conductances_apart():
     pass_found, ea = block_figures()
-    p = model_bench.fit_blocks(pass_found, ea, 0, 2, 3.6, 1.0, 1.2, 2.7, 60e-6, 0.83, 0.002,
-                               1e-6, {1: 50e-6, 2: 52e-6})
+    p = model_bench.fit_blocks(pass_found, ea, 1.5e-4, 0, 2, 3.6, 1.0, 1.2, 2.7, 60e-6, 0.83,
+                               0.002, 1e-6, {1: 50e-6, 2: 52e-6})
+    # the model's Gm is the chopped one, not the held deck's ea_fb
+    assert p["GM"] == 1.5e-4
     assert p["G_VIN"] == pytest.approx(1.8e-8)
     assert p["G_GND"] == pytest.approx(1.9e-7 - 1.8e-8)
     assert p["CGS"] == pytest.approx(2.5e-12)
@@ -132,18 +134,160 @@ def test_fit_blocks_takes_conductances_apart():
 def test_fit_blocks_keeps_a_negative_part():
     pass_found, ea = block_figures()
     ea["ea_vin"] = 6.8e-6
-    p = model_bench.fit_blocks(pass_found, ea, 0, 2, 1.8, 1.0, 1.2, 0.9, 60e-6, 0.83, 0.002,
-                               1e-6, {1: 50e-6, 2: 52e-6})
+    p = model_bench.fit_blocks(pass_found, ea, 1.5e-4, 0, 2, 1.8, 1.0, 1.2, 0.9, 60e-6, 0.83,
+                               0.002, 1e-6, {1: 50e-6, 2: 52e-6})
     assert p["G_GND"] == pytest.approx(1.9e-7 - 6.8e-6)
 
 
-@pytest.mark.parametrize("key,value", [("ea_gate", 1.9e-7), ("ea_fb", -2e-4), ("iea1", 0.0)])
+@pytest.mark.parametrize("key,value", [("ea_gate", 1.9e-7), ("ea_fb", -2e-4), ("iea1", 0.0),
+                                       ("gm", -1.5e-4)])
 def test_fit_blocks_rejects_wrong_signs(key, value):
     pass_found, ea = block_figures()
-    ea[key] = value
+    gm = 1.5e-4
+    if key == "gm":
+        gm = value
+    else:
+        ea[key] = value
     with pytest.raises(RuntimeError):
-        model_bench.fit_blocks(pass_found, ea, 0, 2, 3.6, 1.0, 1.2, 2.7, 60e-6, 0.83, 0.002,
-                               1e-6, {1: 50e-6, 2: 52e-6})
+        model_bench.fit_blocks(pass_found, ea, gm, 0, 2, 3.6, 1.0, 1.2, 2.7, 60e-6, 0.83,
+                               0.002, 1e-6, {1: 50e-6, 2: 52e-6})
+
+
+# --- chopped Gm ---------------------------------------------------------------------------------
+FCLK = 20e6
+PERIOD = 1 / FCLK
+
+
+def square(mean, swing, start, stop, edge=1e-9):
+    """A square wave of the clock's period with 1 ns edges about mean (+-swing), sampled at
+    every corner of its shape, over start..stop: (t, x). Its mean over whole periods is mean."""
+    t, x = [], []
+    n = 0
+    while n * PERIOD < stop:
+        base = n * PERIOD
+        for dt, level in ((0, -1), (edge, 1), (PERIOD / 2, 1), (PERIOD / 2 + edge, -1)):
+            if start <= base + dt <= stop:
+                t.append(base + dt)
+                x.append(mean + level * swing)
+        n += 1
+    if t[-1] < stop:
+        phase = stop % PERIOD
+        t.append(stop)
+        x.append(mean + (swing if edge <= phase <= PERIOD / 2 else -swing))
+    return t, x
+
+
+def test_window_mean_known_answer():
+    t, x = square(5e-6, 40e-6, 0.0, 2e-6)
+    for start in (0.1e-6, 0.3137e-6, 0.5e-6):
+        got = model_bench.window_mean(t, x, start, start + 10 * PERIOD, PERIOD)
+        assert got == pytest.approx(5e-6, abs=1e-12)
+
+
+def test_window_mean_refuses_a_cut_period():
+    t, x = square(5e-6, 40e-6, 0.0, 2e-6)
+    # 9.5 periods of this wave average to 7.1 uA, not 5 uA
+    with pytest.raises(ValueError):
+        model_bench.window_mean(t, x, 0.1e-6, 0.1e-6 + 9.5 * PERIOD, PERIOD)
+    with pytest.raises(ValueError):
+        model_bench.window_mean(t, x, 0.1e-6, 0.1e-6 + 0.5 * PERIOD, PERIOD)
+    # a window past the last sample (a run that stopped)
+    with pytest.raises(ValueError):
+        model_bench.window_mean(t, x, 1.8e-6, 1.8e-6 + 10 * PERIOD, PERIOD)
+
+
+def stepped_waves(gm, vfb_before=1.002, vfb_after=0.998, i_before=0.3e-6, swing=40e-6):
+    """(t, current, vfb, iea1) of a chopped block run at the windows of gm_times, the current
+    a square wave with its mean falling by gm times the VFB step."""
+    step, first, second, stop = model_bench.gm_times(FCLK)
+    i_after = i_before + gm * (vfb_after - vfb_before)
+    t, up = square(0.0, swing, 0.0, stop)
+    current = [(i_before if ti <= step else i_after) + u for ti, u in zip(t, up)]
+    vfb = [(vfb_before if ti <= step else vfb_after) - 0.1 * u for ti, u in zip(t, up)]
+    return t, current, vfb, [0.64] * len(t)
+
+
+def write_waves(path, columns, header=model_bench.GM_COLUMNS):
+    rows = ["  ".join(f"{v:.9e}" for v in row) for row in zip(*columns)]
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+    return str(path)
+
+
+def test_gm_from_two_steps(tmp_path):
+    # the step lies on a sample (the end of the first window)
+    t, current, vfb, iea1 = stepped_waves(146.7e-6)
+    path = write_waves(tmp_path / "gm.txt", (t, current, vfb, iea1))
+    assert model_bench.chopped_gm(path, FCLK) == pytest.approx(146.7e-6, rel=1e-6)
+
+
+def test_gm_sign_and_steps():
+    assert model_bench.gm_from_steps((0.3e-6, 1.002), (-0.3e-6, 0.998)) == pytest.approx(150e-6)
+    # the windows in the other order give the same Gm
+    assert model_bench.gm_from_steps((-0.3e-6, 0.998), (0.3e-6, 1.002)) == pytest.approx(150e-6)
+    # the current rising as VFB falls is a sign error
+    with pytest.raises(ValueError):
+        model_bench.gm_from_steps((-0.3e-6, 1.002), (0.3e-6, 0.998))
+    with pytest.raises(ValueError):
+        model_bench.gm_from_steps((0.3e-6, 1.0), (-0.3e-6, 1.0))
+
+
+def test_gm_ratio_both_orders():
+    assert model_bench.gm_ratio(146.7e-6, 199.3e-6) == pytest.approx(0.73608, rel=1e-4)
+    assert model_bench.gm_ratio(199.3e-6, 146.7e-6) == pytest.approx(1.35855, rel=1e-4)
+    with pytest.raises(ValueError):
+        model_bench.gm_ratio(146.7e-6, 0.0)
+    gains = {0.0: (120e-6, 200e-6), 10e-3: (150e-6, 190e-6)}
+    assert model_bench.least_ratio(gains) == (0.0, 120e-6, 200e-6, pytest.approx(0.6))
+    reverse = dict(reversed(list(gains.items())))
+    assert model_bench.least_ratio(reverse) == (0.0, 120e-6, 200e-6, pytest.approx(0.6))
+    with pytest.raises(ValueError):
+        model_bench.least_ratio({})
+
+
+def test_chopped_gm_refuses_bad_output(tmp_path):
+    t, current, vfb, iea1 = stepped_waves(146.7e-6)
+    with pytest.raises(OSError):
+        model_bench.chopped_gm(str(tmp_path / "none.txt"), FCLK)
+    with pytest.raises(ValueError):
+        model_bench.chopped_gm(write_waves(tmp_path / "names.txt", (t, current, vfb, iea1),
+                                           ("time", "i(vcg)", "v(vout)", "v(xc.iea1)")), FCLK)
+    garbled = tmp_path / "garbled.txt"
+    write_waves(garbled, (t, current, vfb, iea1))
+    lines = garbled.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    garbled.write_text("\n".join(lines))
+    with pytest.raises(ValueError):
+        model_bench.chopped_gm(str(garbled), FCLK)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:40] + [lines[41].rsplit(None, 1)[0]] + lines[42:]))
+    with pytest.raises(ValueError):
+        model_bench.chopped_gm(str(short), FCLK)
+    # a run that stopped before the second window
+    cut = [c[:len(t) // 2] for c in (t, current, vfb, iea1)]
+    with pytest.raises(ValueError):
+        model_bench.chopped_gm(write_waves(tmp_path / "cut.txt", cut), FCLK)
+    # the bias in its zero-current state
+    with pytest.raises(ValueError):
+        model_bench.chopped_gm(write_waves(tmp_path / "off.txt", (t, current, vfb,
+                                                                  [0.01] * len(t))), FCLK)
+
+
+def test_ea_deck_reads_iea1_from_the_sweep():
+    lines = model_bench.ea_ac_deck(1.2005, 3.6, 1.0, 1, 2.85).splitlines()
+    assert "op" not in lines
+    start = lines.index("let iea1 = 0")
+    assert lines[start + 1] == "meas dc iea1 find v(xefb.iea1) at=$&vfb0"
+    assert lines.index("meas dc vfb0 when i(vefb_g)=0") < start < lines.index("ac lin 1 10 10")
+
+
+def test_gm_deck_steps_about_the_center():
+    deck = model_bench.gm_deck(1.2005, 3.6, 1.0, 2.85, 1.001, 384 / 461, FCLK, "gm.txt")
+    step, first, second, stop = model_bench.gm_times(FCLK)
+    assert first == pytest.approx((1.2e-6, 1.7e-6)) and second == pytest.approx((2.4e-6, 2.9e-6))
+    high, low = (1.001 + 2e-3) / (384 / 461), (1.001 - 2e-3) / (384 / 461)
+    assert f"PWL(0 {high!r} {step!r} {high!r} {step + 1e-9!r} {low!r})" in deck
+    assert f"PULSE(0 {{vclk}} 1.005e-06 1n 1n {PERIOD / 2 - 1e-9!r} {PERIOD!r})" in deck
+    assert "wrdata gm.txt i(vcg) v(vfb) v(xc.iea1)" in deck
 
 
 # --- the model in Icarus against its equations solved by hand -----------------------------------
