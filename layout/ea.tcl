@@ -46,21 +46,21 @@ array set unit {
     M7A   {n 8.0 0.6 GATE  IEA2  SNA}
     M7B   {n 8.0 0.6 N1    IEA2  SNB}
     M9    {n 1.0 3.0 IEA2  IEA2  GND}
-    SA1   {n 1.0 0.6 SNB   P1    DMA}
-    SB1   {n 1.0 0.6 SNA   P1    DMB}
-    SA2   {n 1.0 0.6 SNA   P2    DMA}
-    SB2   {n 1.0 0.6 SNB   P2    DMB}
+    SA1   {n 1.0 0.6 SNB   D1    DMA}
+    SB1   {n 1.0 0.6 SNA   D1    DMB}
+    SA2   {n 1.0 0.6 SNA   D2    DMA}
+    SB2   {n 1.0 0.6 SNB   D2    DMB}
     M4A   {n 8.0 2.0 DMA   N1    GND}
     M4B   {n 8.0 2.0 DMB   N1    GND}
-    M2A   {p 4.0 0.5 DA    DA    VIN}
-    M2B   {p 4.0 0.5 DB    DB    VIN}
-    M2C   {p 4.0 0.5 DC    DA    VIN}
-    M2D   {p 4.0 0.5 DD    DB    VIN}
-    XP4   {p 4.0 0.5 VIN   VIN   VIN}
-    SC1   {p 2.0 0.5 SPA   P1B   DC}
-    SD1   {p 2.0 0.5 SPB   P1B   DD}
-    SC2   {p 2.0 0.5 SPB   P2B   DC}
-    SD2   {p 2.0 0.5 SPA   P2B   DD}
+    M2A   {p 2.0 0.5 DA    DA    VIN}
+    M2B   {p 2.0 0.5 DB    DB    VIN}
+    M2C   {p 2.0 0.5 DC    DA    VIN}
+    M2D   {p 2.0 0.5 DD    DB    VIN}
+    XP2   {p 2.0 0.5 VIN   VIN   VIN}
+    SC1   {p 2.0 0.5 SPA   D1B   DC}
+    SD1   {p 2.0 0.5 SPB   D1B   DD}
+    SC2   {p 2.0 0.5 SPB   D2B   DC}
+    SD2   {p 2.0 0.5 SPA   D2B   DD}
     M6A   {p 8.0 0.5 GATE  VCP   SPA}
     M6B   {p 8.0 0.5 N1    VCP   SPB}
     XP8   {p 8.0 0.5 VIN   VIN   VIN}
@@ -77,9 +77,13 @@ array set unit {
 # Floor plan: groups from the bottom up, each in its own guard ring
 # -----------------------------------------------------------------------------
 # Each group: name, ring net, well (psub or nwell), rows from the bottom up.
-# The input pair is a 2-D common centroid (rows BAAB over ABBA), the NMOS
-# mirror and the PMOS diodes with their 1:4 copies are common centroid, and
-# every chopper row is mirror-symmetric, so each side sees the same wiring.
+# The input pair is a 2-D common centroid (rows BAAB over ABBA) and the NMOS
+# mirror is common centroid. The PMOS diodes and their 1:4 copies share one
+# 2 um unit and one centroid: each diode has a unit in both rows, and the
+# second row is the first with A/B and C/D exchanged. Every chopper row is mirror-symmetric, so
+# each side sees the same wiring. The pair sits right under the PMOS mirror
+# to keep DA and DB short, and the VREF resistor between the two chopper
+# wells, so that the VFB and VREFR spines come out alike.
 
 set groups {
     {nmirror GND psub {
@@ -90,26 +94,75 @@ set groups {
     {nbias GND psub {
         {XN8 M5 M11 M5 M10 XN8}
         {XN8 M10 M5 M11 M5 XN8}}}
-    {pair GND psub {
-        {N1 N4 N3 N2}
-        {XN25 M1A M1B M1B M1A XN25}
-        {XN25 M1B M1A M1A M1B XN25}}}
-    {chopref VREFR nwell {
-        {S3 S2}}}
     {chopfb VFB nwell {
         {S1 S4}}}
     {vref GND psub {
         {RV}}}
+    {chopref VREFR nwell {
+        {S3 S2}}}
+    {pair GND psub {
+        {N1 N4 N3 N2}
+        {XN25 M1A M1B M1B M1A XN25}
+        {XN25 M1B M1A M1A M1B XN25}}}
     {pmirror VIN nwell {
         {SC1 SC2 SD2 SD1}
-        {XP4 M2C M2D M2A M2D M2C XP4}
-        {XP4 M2D M2C M2B M2C M2D XP4}}}
+        {XP2 M2C M2D M2C M2D M2A M2B M2D M2C M2D M2C XP2}
+        {XP2 M2D M2C M2D M2C M2B M2A M2C M2D M2C M2D XP2}}}
     {pcascode VIN nwell {
         {XP8 M6A M6B M6B M6A XP8 MSS}
         {XP8 M6B M6A M6A M6B XP8 M8}}}
 }
 
-set ports {VIN GND VREF VFB GATE IEA1 IEA2 BOK P1 P1B P2 P2B P1N P2N}
+set ports {VIN GND VREF VFB GATE IEA1 IEA2 BOK P1B P2B P1N P2N D1 D1B D2 D2B}
+
+# -----------------------------------------------------------------------------
+# Channel order: tracks from the bottom up where a row holds a pair
+# -----------------------------------------------------------------------------
+# Shield tracks (GND under the NMOS and the input chopper, VIN in the n-well
+# groups) separate the two members of a pair and the pair from its
+# neighbours. Where one member has to border the row itself or another net,
+# the second row of the common centroid gives that place to the other member.
+# Other channels keep the order in which their nets first appear in the row.
+
+set shields {GND VIN}
+set pairs {{INA INB} {DA DB} {DC DD} {SPA SPB} {SNA SNB} {VFB VREFR} {DMA DMB}}
+
+array set stacks {
+    nmirror,0,down  {GND DMA GND DMB GND}
+    nmirror,1,down  {GND SNA GND DMA GND DMB GND SNB GND}
+    ncascode,0,down {IEA2 GATE N1 GND SNA GND SNB GND}
+    pair,0,down     {GND INA GND INB GND VFB GND VREFR GND}
+    pair,1,down     {GND DA GND DB TAIL}
+    pair,1,up       {INA GND INB GND}
+    pair,2,down     {GND DB GND DA TAIL}
+    pair,2,up       {INB GND INA GND}
+    chopref,0,down  {GND INA GND INB GND VREFR}
+    chopfb,0,down   {GND INB GND INA GND VFB}
+    pmirror,0,down  {VIN SPA VIN SPB VIN DC VIN DD VIN}
+    pmirror,1,down  {VIN DC VIN DD VIN DA VIN DB}
+    pmirror,1,up    {DA VIN DB VIN}
+    pmirror,2,down  {VIN DD VIN DC VIN DB VIN DA}
+    pmirror,2,up    {DB VIN DA VIN}
+    pcascode,0,down {GATE N1 VIN SPA VIN SPB VIN}
+    pcascode,1,down {VCP N1 GATE VIN SPB VIN SPA VIN}
+}
+
+# -----------------------------------------------------------------------------
+# Spine order, from the rings outwards
+# -----------------------------------------------------------------------------
+# Each member of a pair lies between two GND shields, next to its partner's
+# shield, so both members see the same lines on either side. GATE and the
+# clocks lie beyond the last shield and VIN, and their tracks cross both
+# members of every pair alike.
+
+set spines {
+    GND  DA   GND  DB     GND  INA  GND  INB
+    GND  DC   GND  DD     GND  SPA  GND  SPB
+    GND  VFB  GND  VREFR  GND  SNA  GND  SNB
+    GND  DMA  GND  DMB    GND
+    VIN  N1   TAIL VCP    IEA1 IEA2 VREF GATE BOK
+    P1N  P2N  P1B  P2B    D1   D2   D1B  D2B
+}
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -185,6 +238,33 @@ proc uniq {items} {
     return $seen
 }
 
+# the other member of a pair, or nothing
+proc partner {net} {
+    global pairs
+    foreach pair $pairs {
+        lassign $pair first second
+        if {$net eq $first} {return $second}
+        if {$net eq $second} {return $first}
+    }
+    return ""
+}
+
+# a channel's tracks from the bottom up: its own order if it has one
+proc stackorder {gname r dir nets} {
+    global stacks shields
+    if {![info exists stacks($gname,$r,$dir)]} {return $nets}
+    set order $stacks($gname,$r,$dir)
+    foreach net $nets {
+        if {$net ni $order} {error "ea: $net missing from the $dir channel of $gname row $r"}
+    }
+    foreach net $order {
+        if {$net ni $nets && $net ni $shields} {
+            error "ea: $net has no terminal in the $dir channel of $gname row $r"
+        }
+    }
+    return $order
+}
+
 # -----------------------------------------------------------------------------
 # Rows: units, their channels and stubs
 # -----------------------------------------------------------------------------
@@ -199,8 +279,6 @@ proc rowwidth {row} {
     return $width
 }
 
-# spines: nets seen in two channels nearest the rings, then the ports
-set spinenets {}
 set ring_left 0.0
 
 set y 0.0
@@ -227,9 +305,9 @@ foreach group $groups {
             lappend downnets $drain $source
         }
         set downnets [uniq [lsearch -all -inline -not $downnets {}]]
-        set ytrack($r,down) {}
-        foreach net $downnets {
-            dict set ytrack($r,down) $net $y
+        set stack(down) {}
+        foreach net [stackorder $gname $r down $downnets] {
+            lappend stack(down) [list $net $y]
             set y [expr {$y + $pitch_track}]
         }
         set y [expr {$y - $pitch_track + $gap_row + 0.3}]
@@ -259,28 +337,44 @@ foreach group $groups {
         }
         set upnets [uniq $upnets]
         set y [expr {$top + $gap_row}]
-        set ytrack($r,up) {}
-        foreach net $upnets {
-            dict set ytrack($r,up) $net $y
+        set stack(up) {}
+        foreach net [stackorder $gname $r up $upnets] {
+            lappend stack(up) [list $net $y]
             set y [expr {$y + $pitch_track}]
         }
 
-        # stubs to the tracks
+        # stubs, each to the track of its net nearest the row
+        set rowxs {}
         foreach t $terminals {
             lassign $t net tx ty dir
-            if {$dir eq "down"} {
-                set yt [dict get $ytrack($r,down) $net]
-            } else {
-                set yt [dict get $ytrack($r,up) $net]
+            set tracklist $stack($dir)
+            if {$dir eq "down"} {set tracklist [lreverse $tracklist]}
+            set yt ""
+            foreach track $tracklist {
+                if {[lindex $track 0] eq $net} {set yt [lindex $track 1]; break}
             }
             rect metal2 [expr {$tx - $width_stub / 2.0}] $ty \
                         [expr {$tx + $width_stub / 2.0}] $yt
             lappend vias [list $tx $yt]
-            lappend span($gname,$r,$dir,$net) $tx
+            lappend span($yt) $tx
+            lappend rowxs $tx
         }
+
+        # The two members of a pair run as far as the longer of them, so both
+        # pass under the same stubs. A shield track has no stub and runs
+        # under the whole row.
         foreach dir {down up} {
-            dict for {net yt} $ytrack($r,$dir) {
-                set xs $span($gname,$r,$dir,$net)
+            foreach track $stack($dir) {
+                lassign $track net yt
+                if {![info exists span($yt)]} {
+                    set xs $rowxs
+                } else {
+                    set xs $span($yt)
+                    foreach other $stack($dir) {
+                        lassign $other othernet othery
+                        if {[partner $net] eq $othernet} {lappend xs {*}$span($othery)}
+                    }
+                }
                 lappend tracks [list $net $yt [tcl::mathfunc::min {*}$xs] \
                                     [tcl::mathfunc::max {*}$xs]]
             }
@@ -318,20 +412,33 @@ foreach ring $rings {
 }
 
 # -----------------------------------------------------------------------------
-# Spines: one metal4 line a net, left of the rings
+# Spines: metal4 lines left of the rings, in the order of $spines
 # -----------------------------------------------------------------------------
 
+# every net seen in two channels or more, and every port, needs its place
 foreach t $tracks {
     lappend channels([lindex $t 0]) [lindex $t 1]
 }
+set needed $ports
 foreach net [lsort [array names channels]] {
-    if {[llength $channels($net)] > 1 && $net ni $ports} {
-        lappend spinenets $net
+    if {[llength $channels($net)] > 1 && $net ni $needed} {
+        lappend needed $net
     }
 }
-lappend spinenets {*}$ports
+foreach net $needed {
+    if {$net ni $spines} {error "ea: net $net has no place in the spine order"}
+}
+foreach net [uniq $spines] {
+    if {$net ni $needed} {error "ea: spine $net has no tracks to join"}
+}
+
+# A net listed more than once (the GND shields) runs its tracks out to its
+# outermost line and drops a via3 on each of its lines.
 set x [expr {$ring_left - 1.5}]
-foreach net $spinenets {
+set lines {}
+foreach net $spines {
+    lappend lines [list $net $x]
+    lappend spinexs($net) $x
     set spinex($net) $x
     set x [expr {$x - $pitch_spine}]
 }
@@ -354,21 +461,39 @@ foreach t $tracks {
     rect metal3 $xmin [expr {$yt - $width_track / 2.0}] \
                 $xmax [expr {$yt + $width_track / 2.0}]
     if {[info exists spinex($net)]} {
-        via via3 $xmin $yt $width_track
+        foreach xs $spinexs($net) {via via3 $xs $yt $width_track}
     }
 }
 foreach v $vias {
     via via2 {*}$v $width_track
 }
 
-foreach net $spinenets {
-    set ys $spiney($net)
-    set x $spinex($net)
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+# A shield line also spans both its neighbours, so that each covers the
+# whole length of the signal lines beside it.
+proc extent {net} {
+    global spiney
+    return [list [tcl::mathfunc::min {*}$spiney($net)] \
+                 [tcl::mathfunc::max {*}$spiney($net)]]
+}
+
+set nline [llength $lines]
+for {set i 0} {$i < $nline} {incr i} {
+    lassign [lindex $lines $i] net x
+    lassign [extent $net] low high
+    if {[llength $spinexs($net)] > 1} {
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set other [lindex $lines $j 0]
+            if {$other eq "" || $other eq $net} continue
+            lassign [extent $other] otherlow otherhigh
+            set low [expr {min($low, $otherlow)}]
+            set high [expr {max($high, $otherhigh)}]
+        }
+    }
+    set y1 [expr {$low - 0.3}]
+    set y2 [expr {$high + 0.3}]
     rect metal4 [expr {$x - $width_spine / 2.0}] $y1 \
                 [expr {$x + $width_spine / 2.0}] $y2
-    if {$net in $ports} {
+    if {$net in $ports && $x == $spinex($net)} {
         box [expr {$x - $width_spine / 2.0}]um [expr {$y2 - 0.6}]um \
             [expr {$x + $width_spine / 2.0}]um ${y2}um
         label $net c metal4

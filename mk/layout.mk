@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------
-# layout.mk             layout of ea: Magic, EXTBlock, plot
+# layout.mk             layout of ea: Magic, EXTBlock, plot, coupling
 # ----------------------------------------------------------------------------------------------
 # The drawn amplifier: layout/ea.tcl -> Magic in batch -> build/layout/ea.gds, with EXTBlock
 # added on the VREF resistor (layout/extblock.py, KLayout's Python module). HOME may be empty.
@@ -24,3 +24,9 @@ layout-plot: doc/ea_layout.png
 
 doc/ea_layout.png: build/layout/ea.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# Coupling record of the matched pairs, from the netlist that signoff extracts
+.PHONY: record-coupling
+record-coupling: netlists layout
+	signoff extract signoff/ea.toml ea
+	$(PYTHON) layout/coupling.py build/extracted/ea.spice ea
