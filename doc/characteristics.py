@@ -20,7 +20,8 @@ CONFIGS = (("signoff/ldo.limits.toml", "signoff/ldo.toml"),
 
 # what each bench simulates
 NETLIST = {"model": "model", "model_fit": "block fit", "logic": "RTL and gates",
-           "flow": "routed gates", "offset": "extracted ea alone"}
+           "flow": "routed gates", "offset": "extracted ea alone",
+           "blk_lvlshift": "clkin and lvlshift", "lvlshift_stress": "clkin and lvlshift"}
 
 
 def rows(paths):

@@ -12,7 +12,10 @@ from a 1.5 to 3.6 V input over -40 to 125 C, with no external capacitor: the loa
 The error amplifier is a symmetric OTA with a mirror copy factor of 4, cascoded on both output
 mirrors and chopped at 20 MHz: the input pair is modulated, and the mirror currents are
 demodulated at the cascodes' sources onto the Miller capacitance at the pass gate, so the
-amplifier is a chopped Gm-C integrator. The offsets and flicker noise of the pair and of both
+amplifier is a chopped Gm-C integrator. The demodulator and the NMOS mirror's switches change
+phase a few ns after the input chopper (a delay in the 1.2 V domain that follows the bias
+current), once the signal has crossed the pair and the PMOS diodes; running, the amplifier keeps
+0.64-0.78 of its held-phase Gm (``model_fit``). The offsets and flicker noise of the pair and of both
 mirrors alternate in sign every half period and average out, so a trim taken at 27 C holds
 over temperature and input voltage. The loop's unity-gain frequency lies far below the
 chopping frequency, so the chopped offset appears at VOUT only as a small ripple.
@@ -33,8 +36,8 @@ areas and estimated wire loads.
       [bias] ─IEA1,IEA2,BOK─> [ea: chopped cascoded OTA] ─ GATE ─ [pass PMOS] ─┬─ VOUT
       start-up, bleed          VREF ─ rppd ─> input chopper │                   │
                                VFB ──────────>              ├─[ccomp: Rz+Cc]────┤
-                                   ^ P1 P1B P2 P2B P1N P2N  └─[gatectl]         │
-      [lvlshift, VIN] <── CK, CKB ── [clkin, on VOUT] <── CLK                    │
+                         ^ P1B P2B P1N P2N D1 D1B D2 D2B    └─[gatectl]         │
+      [lvlshift, VIN] <── CK, CKB, CKD, CKDB ── [clkin, on VOUT] <── CLK          │
    VSNS ─[fbdiv: 461 rppd units, 32 taps]─ VFB                                  │
                     ^ SEL_N[31:0]                                               │
    TRIM[4:0] ─> [trimdec: sg13g2 standard cells on VOUT] ────────────────────────┘
@@ -145,12 +148,91 @@ the Miller capacitance Cc and the 100 pF load close the loop; the divider gives 
 (384 - k) / 461. The amplifier is linearised at its balance point, so the model also carries
 the loop's static error. The CI bench ``model`` takes every parameter from block simulations of
 the cells at the run's corner and VIN, then compares the model's PSRR with the transistors'
-held operating point at 1 kHz and at 10 Hz, where the PSRR is about beta Gm / g_gnd. In the
-CI of 3d025f8 the two agreed within 0.07 dB at 1 kHz and 0.13 dB at 10 Hz at every corner, 1.8
-and 3.6 V (section 4).
+held operating point at 1 kHz and at 10 Hz, where the PSRR is about beta Gm / g_gnd.
+
+The model's Gm is that of the running chopper. The amplifier's block (with its bias, clock
+stage, level shifter and gatectl) runs with the clock on, GATE and VOUT held by sources at the
+load's operating point, and VFB fed from the divider at code 0 and stepped by 4 mV about the
+balance of the held phases. The Gm is the change of the output current, averaged over 10 whole
+clock periods before and after the step, divided by the change of VFB averaged the same way.
+GATE's conductances and the held Gm come from the .ac of the same block with the clock held in
+each phase. The model's curves therefore describe the running loop, while the transistors'
+held .ac sees the held Gm, so at 1 kHz the two differ by about 20 log of the Gm ratio.
+
+The following table gives the bench's figures from the clean-clone CI of 4b10990 (2026-12-25,
+ea extracted). Each PSRR is the least over 0 and 10 mA and both phases, the difference the
+largest, and the Gm is given at the load with the least ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt 1.8 V
+     - tt 3.6 V
+     - slow_cold 1.8 V
+     - slow_cold 3.6 V
+     - fast_hot 1.8 V
+     - fast_hot 3.6 V
+   * - Gm chopped (uS)
+     - 113.6
+     - 144.2
+     - 123.8
+     - 145.6
+     - 96.1
+     - 137.3
+   * - Gm held, mean of the phases (uS)
+     - 182.1
+     - 199.6
+     - 166.3
+     - 182.3
+     - 185.7
+     - 214.2
+   * - Gm ratio, chopped / held
+     - 0.624
+     - 0.722
+     - 0.745
+     - 0.798
+     - 0.518
+     - 0.641
+   * - PSRR at 1 kHz, model, running loop (dB)
+     - 51.10
+     - 51.89
+     - 51.11
+     - 52.09
+     - 45.41
+     - 50.12
+   * - PSRR at 1 kHz, transistors, held .ac (dB)
+     - 55.16
+     - 54.71
+     - 53.65
+     - 54.03
+     - 51.08
+     - 53.96
+   * - ``model_psrr``: difference at 1 kHz (dB)
+     - 4.08
+     - 2.82
+     - 2.54
+     - 1.94
+     - 5.67
+     - 3.85
+   * - PSRR at 10 Hz, model, running loop (dB)
+     - 65.25
+     - 57.06
+     - 67.18
+     - 60.71
+     - 46.88
+     - 52.54
+
+The design target for the ratio is 0.85 at every corner, which the amplifier does not meet
+yet. ``model_psrr`` (at most 3 dB) now carries the Gm ratio as well as the model's error. It is
+missed at tt, 1.8 V (4.08 dB) and at fast_hot (5.67 / 3.85 dB), as is the project's row on the
+same cases at 10 Hz, and ``model_psrr_10hz`` is missed at fast_hot, 1.8 V (46.88 dB against
+50 dB).
 
 The bench ``model_fit`` prints the main parameters at 10 mA, the larger of the two held phases
-(the pass device's gm the smaller). The following table gives them from the same CI.
+(the pass device's gm the smaller), and the chopped Gm that the model takes. The following
+table gives them from the clean-clone CI of 4b10990.
 
 .. list-table::
    :header-rows: 1
@@ -163,27 +245,34 @@ The bench ``model_fit`` prints the main parameters at 10 mA, the larger of the t
      - slow_cold 3.6 V
      - fast_hot 1.8 V
      - fast_hot 3.6 V
-   * - Gm (uS)
-     - 181.8
-     - 199.3
-     - 166.0
-     - 182.2
-     - 193.2
+   * - Gm, held (uS)
+     - 181.9
+     - 199.2
+     - 166.1
+     - 182.0
+     - 193.4
      - 214.2
+   * - Gm, chopped (uS)
+     - 113.5
+     - 143.9
+     - 123.7
+     - 145.3
+     - 105.6
+     - 137.3
    * - GATE to ground (nS)
-     - 51.0
+     - 50.8
      - 65.6
-     - 44.9
-     - 50.7
+     - 44.4
+     - 50.6
      - 52.0
-     - 82.0
+     - 82.1
    * - GATE to VIN (nS)
      - 3.1
      - 3.6
      - -1.4
-     - 1.6
-     - 34.5
-     - 14.9
+     - 1.5
+     - 34.3
+     - 14.8
    * - VOS, input at balance (mV)
      - 0.02
      - 0.37
@@ -218,6 +307,12 @@ negative. With no load GATE sits near VIN, and at fast_hot the amplifier's PMOS 
 in triode: VOS rises to about 3 mV and VOUT sits about 3 mV higher than at 2.5 mA (the load
 regulation curve of section 10).
 
+The row ``model_g_gnd`` (GATE's conductance to ground at 10 mA, at most 120 nS) was added to
+catch the second planted circuit fault, ``tests/faults/ea_cascode_lost.patch``, in which the
+gates of the output NMOS cascodes are strapped to VIN. It guards GATE's conductance to ground,
+which sets the PSRR at low frequency and the line error (beta Gm / g_gnd). Under the fault
+it read 243.5-414.0 nS at every corner and VIN in the clean-clone CI of 4b10990.
+
 
 The model leaves out the compensation's zero resistor and the pass device's drain capacitance,
 whose effects lie above 1 MHz, and it is linear: it holds for small signals about the load at
@@ -245,9 +340,12 @@ One code moves VOUT by 0.250 % (k = -16) to 0.271 % (k = +15). The code map is t
 CLK is a 20 MHz square wave of 0 / 1.2 V, with about 50 % duty cycle; the CI benches drive it
 through 1 kOhm with 1 ns edges. The clock input stage runs on VOUT, so while VOUT starts the
 clock's high level must not rise more than 0.2 V above it (the benches' driver is limited so);
-TRIM has the same limit. The level shifter makes two non-overlapping phases on VIN. Their dead
-time is 0.63-2.7 ns at the three corners and 0.43-3.9 ns at the crossings of process, supply and
-temperature, and the phases never overlap (blk_lvlshift runs, doc/lvlshift.rst).
+TRIM has the same limit. The level shifter makes two pairs of non-overlapping phases on VIN,
+early ones for the input chopper and delayed ones for the demodulator and the NMOS mirror. Their
+dead time is 0.63-2.76 ns at the three corners and no pair ever overlaps (rows
+``lvlshift_dead_min``, ``lvlshift_dead_max`` and ``lvlshift_overlap``; doc/lvlshift.rst). On the
+clock edges at VIN 3.6 V its HV devices see up to 3.71 V, over the 3.65 V of the project's stress
+rows, which stay open (doc/design_notes.rst).
 
 With CLK held (either level) the chopper stays in one phase and the regulator keeps
 regulating, with the amplifier's offset no longer averaged out: stability and PSRR are given
@@ -260,7 +358,9 @@ the chopper rests in phase 2 until VOUT is up.
 The decoder (``rtl/trim_decoder.sv``) is combinational: SEL_N[k + 16] is the one low output
 for code k. Its self-checking bench (``logic/logic_tb.sv``) drives the model of section 5 with the
 decoder's outputs for all 32 codes, on the RTL and on the synthesised gates with the kit's cell
-models, and checks the one-hot select and VOUT against VREF x 461 / (384 - k) within 0.05 %.
+models, and checks the one-hot select and VOUT against (VREF + VOS) x 461 / (384 - k) within
+0.05 %. The model's parameters come from the block fit of section 5 in the same run, at tt, no
+load and phase 2, with the chopped Gm.
 The reset test (``logic/reset_tb.sv``, Icarus) starts from time 0 with TRIM driven and undriven
 (pulled down) and counts any unknown output once the inputs settle. The flow script
 (``flow/trimdec.py``) takes the decoder through the kit's stock OpenROAD flow to detailed
@@ -309,7 +409,9 @@ from ``make layout-plot``.
 
 .. figure:: psrr_model.png
 
-   PSRR against frequency from the model of section 5 (``make record-model``).
+   PSRR against frequency from the model of section 5 (``make record-model``). These runs
+   predate the chopped Gm and show the held loop. At 1 kHz the running loop's PSRR is lower by
+   20 log of the Gm ratio of section 5 (1.9-5.7 dB in the CI of 4b10990).
 
 .. figure:: regulation_model.png
 

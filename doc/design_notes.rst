@@ -190,7 +190,7 @@ clkin, lvlshift (blk_lvlshift runs; block notes in doc/lvlshift.rst)
    (tt / slow_cold / fast_hot) with the plan's 40 fF. The present ea cell loads each phase with
    only 10-14 fF, and with that load the dead time fell to 0.42 ns (tt) and 0.44 ns (fast_hot).
    Cause: the dead time was three gate delays, two of them the drivers of the load, and the NOR's
-   series PMOS already conducts when its input has fallen only |Vtp| below VIN. A lighter load
+   series PMOS already conducts when its input has fallen only abs(Vtp) below VIN. A lighter load
    therefore shortened every part of it. Fix: the feedback now passes through two inverters
    (E1/E1D, E2/E2D). Their threshold is near VIN/2 and their load is fixed. The drivers went to
    4.5/1.8 um so that slow_cold with 40 fF stays under 3 ns, and the NOR pull-ups went to 3/0.5 um.
@@ -422,6 +422,26 @@ D10: the chopped line transfer is about 5 dB worse than the held .ac
 - Result, extracted ``offset`` after the fix: fast_hot +0.77 to +1.07 mV (13:00-13:06 run),
   slow_cold -0.14 to +0.46 mV (13:06-13:09 run).
 
+Benches: an ideal load drawn during the VIN ramp
+------------------------------------------------
+
+- Seen: ``reg``, ``d1`` and the trim calibration started 1 mA at t = 0, and ``step``,
+  ``dropout`` and ``e7`` 0.1 mA. At tt, 3.6 V on the schematic ea VOUT was -0.70 V at VIN = 0
+  and -0.14 V at VIN 1.58 V, and the run stopped at 0.978 us (time step too small). With the
+  same 1 mA switched on at 2.5 us it ran through (design review, F4).
+- Cause: an ideal sink takes its current whatever VOUT is. Before the regulator can supply it,
+  it pulls VOUT below ground through the output's junctions. ``codes``, ``offset`` and
+  ``plot_codes`` had a constant 1 mA of their own as well.
+- Fix: no current flows while VIN ramps. benches/fixture.inc holds the load at 0 until 3 us
+  after the ramp, then takes il0 with a 1 us edge (5.1-6.1 us for the usual ramp of
+  0.1-2.1 us). At ss, -40 C, 1.5 V VOUT came within 1 % of its level 1.9 us after the ramp
+  (2026-12-24 16:32), so the load meets a regulating output. A deck whose VIN does not ramp (the
+  settled starts of benches/held.py) keeps il0 from t = 0. ``codes``, ``offset`` and
+  ``plot_codes`` take their 1 mA the same way, ``plot_vin_step`` steps to 10 mA at 7 us
+  instead of 5 us, and ``settle`` reads its 1 mA case at 8 us instead of 5 us. Every
+  other measurement window starts at least 5.4 us after the load edge (``codes`` at 11.5 us).
+  ``vin_step`` keeps its 120 ohm from t = 0, since a resistor draws nothing at VOUT = 0.
+
 Records: time step too small in the VIN ramp (ea schematic)
 -----------------------------------------------------------
 
@@ -432,23 +452,73 @@ Records: time step too small in the VIN ramp (ea schematic)
   slow_cold the stress record's ``vin_step`` deck stopped the same way in two of its eight
   transients: the edges into 120 ohm at 1.989 us (VIN ramping to 1.5 V in 2 us) and the 3 us
   start ramp with no load at 2.746 us (12:49 run).
-- Cause: not found in the time available. Every case stops while VIN passes 1.3-1.55 V on its
-  first ramp, where VOUT first reaches regulation and the GATE controller's arming latch
-  flips, but no run has shown which node jumps.
+- Cause, first part: ``d1``, ``reg`` and the trim calibration drew 1 mA from t = 0, which the
+  regulator cannot supply while VIN ramps (previous note).
+- Seen after that fix: the ``vin_step`` ramp into 120 ohm at slow_cold on the schematic ea, run
+  alone with every node saved, still stopped at 1.995 us (VIN 1.42 V, 2026-12-24 16:35). The
+  3 us ramp with no load ran through alone.
+- Cause, second part: the bias starts as VIN passes 1.38-1.42 V at slow_cold. IEA1 rises from
+  0.09 to 0.77 V within 60 ns, M11 pulls VCP from 1.16 to 0.48 V, and the cascode M6B drives
+  its whole current into N1, the gate node of the chopped NMOS mirror M4A/M4B, while M7B,
+  which closes the mirror's diode, is still turning on with IEA2. N1 is the node that moves
+  fastest before the stop, and it accelerates: 0.4, 8 and 50 V/us over the last three steps
+  (0.27 to 0.57 V). The same deck ran through with 20 fF from N1 to GND (the extracted ea gives N1 19 fF to GND), with the extracted ea,
+  with reltol = 1e-4 and with a 1 ns step cap, and stopped again with 5 fF (16:39-16:55
+  runs). The stop is the simulator's, at reltol = 1e-3 and a 5 ns cap, on a fast edge of N1
+  that the schematic leaves without its wiring capacitance.
+- Seen later: with the load fixed, ``reg`` and ``d1`` at tt, 3.3 V on the schematic ea ran
+  through the ramp and stopped at 30.432 us, on the ninth falling CLK edge (16:49-16:53 runs).
+  The node that jumps is S3 in clkin's starved delay (0.01 to 0.23 V, its rate rising from 15
+  to 150 V/us over the last three steps), the output of the slow inverter MP3/MN3 whose input
+  S2 falls slowly from the starved stage. S3 has only the gates of MP4/MN4 on it. On the
+  extracted ea ``reg`` ran through at tt and slow_cold, but ``step`` at tt, 3.3 V stopped the
+  same way at 33.38 us in the stress record (17:10-17:35) and at 33.43 us with the fixture as
+  it was before the load change (17:41 run), both 7 ns after a falling CLK edge just after the
+  10 mA edge, with S3 again the node that jumps. The stop is not the load change's. Proposed
+  for clkin.sch, which is being reworked: a small capacitance on S3 as on S1 and S2, or a
+  shorter slow inverter. ``step`` at tt with 10 fF from S3 to GND added in the deck ran
+  through 34 us (18:00-18:09 run).
 - Seen too: the trim record's calibration (tt, VIN 3.3 V) in mismatch sample 1 stopped at
   1.034 us (13:21 run), and in the stress record the TRIM pull-downs' middle node in ``fbdiv``
   rose to 4.34 V at 1.199 us of the ``reg`` ramp (tt, VIN 3.6 V), which no real state allows.
-- Fix so far: the stress record at tt runs at VIN 3.6 V (``--at vdd=3.6``), which is also the
-  higher stress. The failing transients and the pull-down node are open.
+- Fix: none in the benches. The records and the sign-off simulate the extracted ea, on which
+  the ramp runs. Proposed for ea.sch: N1 carries its wiring capacitance (a 20 fF cap_cmim to
+  GND) so that runs of the schematic see the node as drawn. The 4.34 V on the TRIM pull-downs
+  came from a run that had stopped, and such readings are now refused (next note).
+
+Records: fbdiv's TRIM pull-down node above VIN in a run that completed
+----------------------------------------------------------------------
+
+- Seen: the stress record at slow_cold (16:34-17:20) ran every bench through and still read
+  3.48 V across the LV pull-downs MPDA/MPDB of ``fbdiv``. A ``vin_step`` run at slow_cold
+  with PD0 read in each transient (17:46-17:52) put it in the start ramps into 120 ohm, where
+  VOUT stays low: PD0 reached 3.48 V at 1.004 us of the 1 us ramp (VIN about 1.36 V), 2.33 V
+  in the 3 us ramp and 1.93 V in the 10 us ramp, and at most 1.05 V elsewhere.
+- Cause: PD sits between two long LV NMOS whose gates are on VOUT and whose bulk is at GND.
+  With VOUT low both are off and PD floats, held by little more than junction leakage and
+  rshunt, so the solver's current tolerance (abstol 1 pA) leaves its voltage loose by volts.
+  A node with no path to any supply cannot rise above VIN, so the reading is taken for the
+  simulator's, not the circuit's. A run with a smaller abstol, to confirm it, was not made.
+- Fix: none yet, so the record still lists these ten devices over their rating. A bench fix would read PD only where VOUT is up, and a circuit fix would give PD
+  a defined level with VOUT low.
 
 Records: the stress record lost every reading when one run stopped
 ------------------------------------------------------------------
 
 - Seen: the stress record at slow_cold (12:25-12:49 run) ran ``reg``, ``step`` and ``start``
   and then failed on ``vin_step``; the readings of the three good benches were dropped with it.
-- Fix: benches/stress.py keeps the waveforms that each run wrote, a stopped transient up to
-  where it stopped, prints the readings and then fails the command, naming the run that
-  stopped.
+- First fix: benches/stress.py kept the waveforms of a stopped transient up to where it
+  stopped, printed the readings and then failed the command. This was wrong: the 4.34 V on
+  fbdiv's TRIM pull-downs came from such a run (below), and a stopped run describes no real
+
+  fbdiv's TRIM pull-downs came from such a run (previous note), and a stopped run describes no real
+  state.
+- Fix: benches/stress.py runs every bench and prints no figure when any run failed, stopped
+  ("Timestep too small", "simulation(s) aborted") or wrote waveforms that end before the stop
+  time of their transient; the error names each such run. Each bench is parsed as its own
+  circuit (the cells' netlist, the files its deck includes and the deck itself), so a block
+  bench such as blk_lvlshift can be stressed alone (``stress_lvlshift`` in
+  records/records.toml, the HV devices inside lvlshift only).
 
      * - corner (run)
        - undershoot
@@ -631,7 +701,7 @@ codes: no operating point on the extracted ea
   signoff/pending.
 
 model: the amplifier's block fit at VFB = VREF missed the transistors by 3.5 dB at 10 Hz
----------------------------------------------------------------------------------------
+----------------------------------------------------------------------------------------
 
 - Seen: ``signoff sim signoff/ldo.toml model --corner fast_hot --at vdd=1.8`` (2026-12-24
   02:53-02:57, extracted ea): the model gave 55.79 dB at 10 Hz with no load, the transistors
@@ -669,7 +739,7 @@ model: twelve amplifier copies in one deck needed gmin stepping
   fit takes about 35 s at tt.
 
 Planted fault 2: a lost output cascode stays above the 10 Hz PSRR row
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 - Seen: with the gates of the output NMOS cascodes M7A/M7B on VIN (tests/faults/
   ea_cascode_lost.patch), the transistors gave 54.16 dB at 10 Hz at tt, 3.6 V (59.89 dB
@@ -752,3 +822,526 @@ CI time: the offset bench's chopped average shortened (D9)
   0.396 mV over 23-25 us, at most 0.020 mV apart against the +-2 mV of ``ea_offset``. Under the
   planted mirror fault the five samples that fail it lie 0.10-0.68 mV beyond 2 mV (CI of
   2c69510).
+
+ea: the running chopper delivered half the held Gm (F1)
+-------------------------------------------------------
+
+- Seen: the amplifier block (bias, extracted ea, gatectl, clkin, lvlshift and fbdiv at code 0,
+  GATE held at VIN - 0.75 V, VOUT held at 1.2005 V, VSNS stepped by -4.8 mV so that VFB moves
+  -4 mV, GATE current averaged over ten whole periods on each side) at tt, VIN 3.6 V gave
+  199.3 uS held in either phase and 112 uS chopped (0.56).
+- Cause: the demodulator and the NMOS mirror's switches changed phase on the input chopper's
+  edges, while the signal needs several ns to cross the pair and the PMOS diodes, so each half
+  period began with the copy current sent to the wrong side.
+- Fix: clkin delays CLK through two inverters whose pull-downs are starved by copies of the
+  amplifier's bias (IEA1, about IEA / 4, no static current), and lvlshift shifts the delayed
+  clock to its own phases D1/D1B/D2/D2B with a second cross-coupled shifter whose nodes turn a
+  phase off through the fast edge and on through the slow one, so each pair breaks before it
+  makes. The input chopper keeps the early phases. The delay follows IEA, so it is longer at
+  slow_cold and shorter at fast_hot.
+- Result (same block bench, extracted ea as drawn before F6, /tmp runs 2026-12-24
+  16:00-16:45 UTC):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner, VIN
+       - held (uS)
+       - chopped (uS)
+       - ratio
+       - delay of the delayed phases (ns)
+     * - tt, 3.6 V
+       - 199.3
+       - 148.7
+       - 0.746
+       - 2.4
+     * - slow_cold, 1.8 V
+       - 166.6
+       - 121.4
+       - 0.729
+       - 4.2
+     * - fast_hot, 1.8 V
+       - 192.9
+       - 124.7
+       - 0.647
+       - -0.1
+
+- The target of 0.85 is not met. Three attempts are recorded:
+
+  1. The delay swept with CS1/CS2 from 1.2 to 4.2 um at tt, 3.6 V: 0.727 at 1.3 ns, 0.746 at
+     3.7 ns, 0.725 at 4.5 ns, 0.69 at 5.3 ns, 0.59 at 7.2 ns. The optimum is broad and lies
+     near 0.75.
+  2. The delayed drivers at the early drivers' size (4.5 / 1.8 um): 0.733 at the same delay,
+     slower edges and 13 uA more from VIN.
+  3. The input side (runs of the block with ideal-delayed phases): input switches W 4 um, VCL
+     on three diodes, and 2 pF on VFB and VREFR each moved the ratio by at most 0.01.
+
+  A first-order signal path with time constant tau, demodulated at its zero crossing, keeps
+  1 - 2.77 tau / T of its Gm at a clock period T. The ratio of 0.75 at 50 ns puts tau near
+  4.5 ns (the input switch into the pair's gate and the PMOS diode node), and 0.85 needs
+  tau <= 2.7 ns: more diode current or smaller copies, which the quiescent budget does not
+  hold. At fast_hot and 1.8 V the early phases come late through the slower NOR latch at low
+  VIN, so the delayed phases gain almost nothing there. The ratio stays open in
+  signoff/pending (``chopped_gm_ratio``); the row that it sets, ``psrr_chopped``, is met
+  (48.0 dB at fast_hot, 1.8 V, against 44.4 dB before).
+
+lvlshift: Miller overshoot over the rating on clock edges (F2, F12)
+-------------------------------------------------------------------
+
+- Seen: at VIN 3.6 V, clocked, the feedback inverters' outputs E1D/E2D rose 105 mV over VIN
+  (3.705 V across MN2B). With the delayed shifter added, its nodes AD/BD fell to -0.31 V
+  (3.93 V across MPG1B) and at slow_cold the NOR's series node X1 to -0.30 V.
+- Cause: gate-drain capacitance couples a fast input edge into an output that has not yet
+  moved. AD/BD had no charge-injection dummies, unlike A and B.
+- Fix: dummies MDAD/MDBD on AD/BD; the P1/P2 drivers (0.6 / 0.3 um), the feedback inverters
+  (E1 0.6 / 0.3, E1D 1.5 / 0.6 um) and the NOR pull-ups (1 um) made smaller, so that their edges
+  are slower; the P1B/P2B drivers 2 / 0.8 um; edge capacitance on X1/X2, E1/E2, E1D/E2D,
+  P1/P2 and P1N/P2N; the dummies on A/B 2.5 um.
+- Result (lvlshift's block bench, clocked part, the largest abs(VGS), abs(VGD) or abs(VDS) of the
+  level shifter's HV devices at VIN 3.6 V, /tmp runs 2026-12-24 16:35-17:00 UTC): 3.660 V at
+  tt, 3.655 V at slow_cold, 3.664 V at fast_hot, against 3.65 V. Three attempts are recorded:
+
+  1. Dummies and smaller P1 and E drivers: 3.697 / 3.884 / 3.693 V (tt / slow_cold /
+     fast_hot), X1 still at -0.28 V at slow_cold.
+  2. NOR pull-ups 1.5 um and 2.5 um of MIM on X1/X2, then edge capacitance on E1D/E2D, P1B and
+     the dummies: 3.656 / 3.656 / 3.656 V, at 3 uA more from VIN (the chosen sizes give up
+     5 mV of it for the current).
+  3. The NOR's series PMOS swapped (E2D on the device at VIN): X1/X2 rose 0.19 V over VIN,
+     3.79 V.
+
+  The last 5-15 mV come from E1D/E2D, kicked by the NOR outputs through MP1B/MN1B, and from
+  P1B/P2B. What is left is the architecture's own fix, drivers on rails referred to their
+  switches (NMOS gates on 0..VCL, PMOS gates on a rail referred to VIN) and a cascoded shifter,
+  which was not built. The rows ``lvlshift_vgs``, ``lvlshift_vgd`` and ``lvlshift_vds`` stay in
+  signoff/pending with these figures.
+
+Model: the running loop's PSRR misses the model rows at fast_hot and 1.8 V (F5)
+-------------------------------------------------------------------------------
+
+- Seen: ``model`` with the chopped Gm (``signoff sim``, 2026-12-24 16:43-16:55, ea extracted)
+  at fast_hot and 1.8 V, no load: the model's PSRR is 47.49 dB at 1 kHz and 48.90 dB at 10 Hz
+  against 50.91 and 52.33 dB from the transistors' held .ac, so ``model_psrr`` (3.42 dB),
+  ``model_psrr_10hz_error`` (3.42 dB) and ``model_psrr_10hz`` (48.90 dB) are missed. Every
+  other corner and VIN holds them, with 2.12-2.53 dB at 1 kHz.
+- Cause: the model now takes the chopped amplifier's Gm, averaged over whole periods, while the
+  rows compare it with the held .ac, which sees the held Gm. Their ratio is 0.671 in that case
+  (0.746-0.783 elsewhere), so the model lies about 20 log 0.671 = -3.5 dB from the held
+  transistors at any frequency where the PSRR follows Gm. The rows thus compare the running
+  loop with the held one.
+- Fix: none in the model. The rows hold once the amplifier meets its target ratio of 0.85 (the
+  delayed demodulator phases of F1).
+
+ea layout: pair members coupled through their wiring (F6)
+---------------------------------------------------------
+
+- Seen: the extracted ea of commit fec17e3 (``signoff extract signoff/ea.toml ea``, read by
+  layout/coupling.py) had DA-DB 17.3 fF and INA-INB 11.2 fF, and couplings on one member only:
+  INB-N1 7.27 fF (INA 0.07 fF), VFB-GATE 7.27 fF (VREFR 0.02 fF), VREFR-VCP 9.23 fF (VFB 0.12 fF).
+  The diodes M2A and M2B were one unit each, in different rows.
+- Cause: the metal4 spines were sorted by name, so the members of a pair sat side by side and
+  their outer neighbours differed. The channels stacked DA next to DB and INA next to INB over
+  the whole run from the spines to the devices.
+- Fix, first try: the spines alone in an explicit order with GND lines round every member left
+  DA-DB at 12.2 fF, which came from the channels.
+- Fix, second try: a shield track on both sides of every member in every channel brought DA-DB
+  to 1.5 fF, but raised DA's wiring from 37.5 to 81 fF, a load of 82.5 fF for a differential
+  signal against 54.8 fF before, which costs more of the diode pole than the coupling did.
+- Fix: the pair moved directly under the PMOS mirror, the DA/DB and INA/INB spines nearest the
+  rings, only one shield where a member borders its own row (the other row of the centroid
+  exchanges the members), and both members' tracks ending at the same point. ``make
+  record-coupling`` on c04ce7a: DA-DB 1.70 fF, INA-INB 0.73 fF, the one-sided couplings gone,
+  DA's differential load 56.4 fF. The diodes and copies are now one 2 um unit (2 and 8
+  fingers) in a two-row common centroid.
+
+ea layout: ea_offset missed at fast_hot, and the redrawn wiring's share
+-----------------------------------------------------------------------
+
+- Seen: ``signoff sim signoff/ea.toml offset --corner fast_hot`` on c04ce7a (2026-12-24
+  16:53-17:00) gave +1.024 to +2.344 mV, two samples beyond 2 mV; on fec17e3, the previous
+  drawing with the same circuit, +0.402 to +2.098 mV (17:07-17:14), one sample beyond. Run
+  without mismatch (the bench's fast_hot deck in plain ngspice, nominal model sections), the
+  chopped offset was 1.209 mV on c04ce7a and 0.951 mV on fec17e3, both with a frozen offset
+  of 0.751 mV.
+- Cause: not taken apart. The miss is already there on fec17e3, after the delayed
+  demodulator phases; 4fee7ac gave +0.77 to +1.07 mV. Layout variants of c04ce7a, run the same
+  way without mismatch, did not follow the wiring capacitance. Empty tracks in place of the
+  shields beside DC/DD, SPA/SPB, SNA/SNB and DMA/DMB gave 1.103 mV (DC 33 fF against 39 fF),
+  the same with lighter input channels 1.370 mV (INA 41 fF against 46 fF), and a 1.0 um
+  spine pitch on top of that 1.470 mV (INA 32 fF, DA 43 fF). The old 4 um PMOS mirror units
+  alone gave 1.154 mV. Single runs like these cannot separate the causes.
+- Seen also: runs that stop at 20.9-21.0 us, just after the clock starts, with "Timestep too
+  small" at node vin: fec17e3 at tt, sample 4 (16:44-16:52), and c04ce7a with the planted
+  mirror fault applied at tt, sample 2 (17:34-17:42), whose other samples gave -0.229,
+  -0.750, +2.158 and +1.918 mV.
+- Open: the fast_hot residual and the stopped runs. None of the variants is kept.
+
+clkin: transients stop a few ns after a clock edge (time step too small)
+------------------------------------------------------------------------
+
+- Seen: with the starved delay in clkin, whole-regulator transients at tt stopped with 'time
+  step too small' (trouble at node vin) 0.2-1.4 us after the clock started: ``iq`` at 30.18 us,
+  ``step`` at 33.38 us, single mismatch samples of ``offset`` at 20-22 us. Saved waveforms up to
+  the stop (``iq``, ``offset``, 2026-12-24 17:50-18:20) show the same moment each time: S2
+  falling through about 0.55 V with T2 within 10 mV of it, and S3 switching.
+- Tried, each with its runs: the restoring inverter MP3/MN3 at L 0.13 um (``iq`` ran through
+  once); 10 fF on S3 (CS3; ``iq`` and ``step`` at tt ran through, one ``offset`` sample of five
+  still stopped); the starving device moved above the switch, so that its source sits at GND
+  (every ``iq``, ``step`` and ``offset`` run stopped); an rppd RC in place of the starved stages
+  (every run stopped as well, 18:30-18:49). reltol 1e-4 ran the stopped case through, at about
+  1.75 times the run time of every bench.
+- The clean-clone CI of 3041c51 (2026-12-24 18:49 onwards) then lost 16 of the trim bench's
+  transients the same way, 13 of them at -40 C. One of them (tt, -40 C, 3.6 V, point run, stop
+  at 10.06 us) was run alone three ways (19:40-19:46): as in CI it stopped at the same time;
+  with CKD/CKDB taken straight from Y (no delay, a diagnosis only) and with about 4 fF of MIM
+  on T1 and T2 it ran through.
+- Cause: T1/T2, the series node between each stage's switch and its starving device, has
+  almost no capacitance. While a stage pulls down, S and T fall together within 10 mV, and the
+  simulator cannot hold the pair at reltol 1e-3.
+- Fix: CT1/CT2 (1.6 x 1.6 um MIM) on T1/T2; CS3 and the L 0.13 um restoring inverter stay.
+
+Planted fault 1: the unswapped NMOS mirror stays inside ea_offset
+-----------------------------------------------------------------
+
+- Seen: in the clean-clone CIs of 4583e4d and 4b10990, signoff/ea.toml's fault
+  ``ea_mirror_unchopped`` (SA2/SB2 wired like SA1/SB1, so the mirror is never swapped) left
+  every item of ``ea_offset`` passing. In the CI of 4b10990 the 15 runs with the fault read
+  -1.73 to +1.58 mV, against -0.59 to +0.83 mV without it (the CI of 3041c51: -0.97 to
+  +1.82 mV over 14 runs). The CI of 2c69510, before the delayed phases, caught it with five
+  samples at 2.10-2.68 mV.
+- Cause: with the mirror never swapped its mismatch adds to the offset, scaled by the mirror's
+  gm over the pair's. In these five fixed draws that share stays under 2 mV at every corner.
+  The fault is visible (up to 1.9 mV more in a sample) but not beyond the row.
+- Open: the case stays in signoff/ea.toml and is listed in signoff/pending as a miss. The row's
+  limit and the mirror's sizes are left as they are.
+
+CI time: breakpoints of a held clock (D9)
+-----------------------------------------
+
+- Seen: the clean-clone CI of 4583e4d took 90 min. ``start`` at tt, with the clock held,
+  took 14 min a run. Its waveform at 10-14 us (VIN near 0.3 V, a plain ngspice run of the deck,
+  2026-12-24 22:10) had 450 time points a microsecond, evenly spread, while every node moved
+  smoothly.
+- Cause: the fixture held the clock by giving its pulse source equal levels (cklo = ckhi = 0)
+  from tck = 10 ns. The source still sets a time-step breakpoint at each of its edges, four
+  every 50 ns, so the steps stayed near 2 ns for the whole 170 us. ``dropout`` (160 us) did the
+  same, ``vin_step`` from 10 us in each of its edge runs, ``step`` in its pause, the held
+  benches' settle runs (benches/held.py) and ``psrr_chopped``'s held run.
+- Fix: a held clock starts after the run's end (tck = 1 s) in ``start``, ``dropout``,
+  ``vin_step``, the held benches and ``psrr_chopped``'s held run, and ``step`` runs two clock
+  bursts instead of a pause. Same-corner runs before
+  and after, with ``signoff sim`` and plain ngspice (2026-12-24 22:05-22:52, tt unless named):
+  ``dropout`` at slow_cold 118.639 mV both ways; ``vin_step`` highest / lowest VOUT 1.5796 /
+  1.0456 V at tt, 1.5894 / 1.0225 V at slow_cold and 1.5551 / 1.0635 V at fast_hot, within
+  1.1 mV of the CI of 3041c51; ``step`` undershoot 118.84 mV, overshoot 228.75 mV, ripple
+  0.706 mVpp with the bursts against 118.84 mV, 228.74 mV and 0.708 mVpp with the pause.
+- Without the breakpoints ``start``'s slow ramp stopped (time step too small at vin) where the
+  bias starts, near VIN 0.6-0.9 V: at reltol 1e-3 with a step cap of 20 ns (tt), 50 ns
+  (slow_cold) or 200 ns (tt, slow_cold), and at 1e-4 with 200 ns (fast_hot), the last point
+  with clkin's S2 and T2 falling together as IEA1 came up. The deck runs at reltol 1e-4 with a
+  50 ns cap, which ran through at every corner in about 3 min (three side by side with seven
+  other runs) against 14-21 min: VOUT 1.2005 / 1.2036 / 1.2011 V, bias current 0.693 /
+  1.371 / 0.950 uA and the fast ramp's highest VOUT 1.2005 / 1.5526 / 1.5791 V at slow_cold /
+  fast_hot / tt, within 0.4 mV of the CI of 3041c51.
+- The held benches' settle runs ramp VIN in 2 us with a 10 ns cap and ran through without
+  the breakpoints (``signoff sim``, 23:14-23:35): phase margin 70.52 / 74.66 / 68.89 deg at tt
+  / slow_cold / fast_hot, ``psrr`` 55.16 / 54.71, 53.65 / 54.03 and 51.08 / 53.96 dB (VIN
+  1.8 / 3.6 V) and noise 31.93 / 27.52 / 42.04 uVrms, each the same to its last printed digit
+  as in the CI of 3041c51; ``stab`` at tt took 2.4 min against 4 min. ``psrr_chopped``'s held run at tt, 1.8 V (plain ngspice) gave
+  55.3999 dB and tau 268.275 ns as before, from 2244 time points instead of 4680.
+- Measured, not used: the KLU solver on a chopped run of the whole regulator (3 us chopped,
+  tt) saved 4.5 % (278 s against 290 s, the same VOUT to 7 digits); removing clkin's starved
+  delay stages (diagnosis only) saved 24 % of the same run, with 21 % fewer time points.
+
+CI time: psrr_chopped stays at about 9 CPU-min a run
+----------------------------------------------------
+
+- Seen: one run of ``psrr_chopped`` at tt, 1.8 V (``signoff sim`` on 4583e4d, 2026-12-24
+  22:08-22:17) took 553 s of CPU. The chopped transient alone (7 us with the clock running),
+  run as the twin below, took 515 s, about 75 s a microsecond. The held run took the other
+  38 s and wrote every node (199 MB), because ``reset`` drops the save list.
+- Tried: a twin of the chopped run without the step, the same deck with ``dls`` = 0, run in
+  plain ngspice with the bench run's header and cells (tt, 1.8 V 22:09-22:18; fast_hot, 1.8 V
+  22:20-22:30; tt, 3.6 V 22:43-22:53). Its time points and VOUT equal those of the bench's
+  step run exactly up to the step, so the clock's start-up drift cancels in the difference.
+  The difference shows that the wait after the edge is set by the loop and not by the drift.
+  The table below gives the settled shift (the difference's mean over the last 0.25 us) and
+  the PSRR that follows if the run ends earlier. The bench ends 3 us after the edge.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - End after the edge
+       - tt, 1.8 V
+       - tt, 3.6 V
+       - fast_hot, 1.8 V
+     * - 1.5 us
+       - +514 uV, 39.47 dB
+       - +161 uV, 48.20 dB
+       - +481 uV, 40.01 dB
+     * - 2.0 us
+       - +117 uV, 48.84 dB
+       - +90 uV, 50.96 dB
+       - -26 uV, 50.83 dB
+     * - 2.5 us
+       - +24 uV, 50.97 dB
+       - +79 uV, 51.34 dB
+       - -173 uV, 46.95 dB
+     * - 3.0 us
+       - -1 uV, 51.07 dB
+       - +73 uV, 51.56 dB
+       - -199 uV, 46.18 dB
+
+- Cause: the 1 us edge leaves about 20 mV on VOUT, which the chopped loop removes with a time
+  constant of about 350 ns. At fast_hot a slower part of the order of 100 uV follows. At
+  fast_hot, 1.8 V the shift sets most of the figure (a = -4.0e-3 against
+  2 pi 1 kHz tau = 2.9e-3), and reading it within about 10 uV (0.3 dB) takes 3 us after the
+  edge. The step alone thus needs 4 us of chopped time. A twin that cancels the start-up drift
+  doubles that, and a single run needs the clock running long before the step, while 3 CPU-min
+  a run allows about 2.3 us with the clock running.
+- Tried also: exponentials fitted to the settling after the edge of runs that end 1.0-1.5 us
+  after it, one over the last 0.3 us or two with the level over the whole settling (the pairs
+  above, and pairs with a 0.5 us edge, the clock from 4 us and the step at 4.5 us,
+  22:30-22:42). Depending on the fitted window the shift scattered by up to 55 uV at tt and
+  165 uV at fast_hot. A twin that sits at the final VIN from the start would make the level
+  after the step exactly zero. It fails because the clock's start moves VOUT by +3.64 mV at
+  fast_hot, 1.8 V (-0.10 mV at tt), and by up to 170 uV differently at the two VINs.
+- Fix: the held run gives its save list again after ``reset``. The bench at tt, 1.8 V
+  (``signoff sim``, 22:42-22:53) then wrote 106 kB for the held run instead of 199 MB and
+  printed the same figures to the last digit. Its time hardly changed (48.5 against 50.7 s
+  from the chopped run's end to the held run's).
+- Tried and dropped: the clock from 4 us, after VOUT has settled from the ramp with CLK held,
+  still 3 us before the step (at 7 us) and 3 us after the edge (to 11 us), at the same chopped
+  cost. Started at 2.5 us the clock meets the ramp's own settling. The table below compares the bench's figure with the drift-cancelled one of the
+  pairs above (the bench's own 0.5 us windows), with the drift of VOUT in the 0.5 us before
+  the step.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, VIN
+       - Drift cancelled
+       - Clock from 2.5 us
+       - Clock from 4 us
+     * - tt, 1.8 V
+       - 51.07 dB
+       - 51.07 dB, -32 uV
+       - 51.06 dB, -3 uV
+     * - tt, 3.6 V
+       - 51.52 dB
+       - 50.56 dB, +160 uV
+       - 51.38 dB, +1 uV
+     * - fast_hot, 1.8 V
+       - 46.30 dB
+       - 45.92 dB, -38 uV
+       - 46.47 dB, +17 uV
+
+  The runs with the clock from 2.5 us are ``signoff sim`` 22:08-22:17 (tt, 1.8 V),
+  22:53-23:04 (tt, 3.6 V, with the save fix) and 22:19-22:29 (fast_hot). Those with the clock
+  from 4 us are ``signoff sim`` at tt, 1.8 V (23:13-23:22, 532 s of CPU against 553 s before)
+  and tt, 3.6 V (23:13-23:24), and the chopped run alone in plain ngspice at fast_hot
+  (23:04-23:11, 416 s of CPU). A plain run at tt, 3.6 V gave the bench's figure to the last
+  digit. The held figures moved by at most 0.03 dB, and the held run still takes about 50 s.
+  With the clock from 4 us, however, the run at slow_cold, 3.6 V stopped 0.48 us after the
+  clock started (time step too small at vin, ``signoff sim`` 00:08-00:17), as clkin's starved
+  stages still can (see above), while the clock from 2.5 us had run through at every corner in
+  the CI of 4583e4d. The bench keeps the clock from 2.5 us, whose figure reads up to 1 dB low.
+- Open: 3 CPU-min a run is not reached. The bench still costs about 9 CPU-min, set by the
+  chopped loop's settling after the edge.
+- Also seen: the same bench gave 47.81 dB (fast_hot, 1.8 V), 52.68 dB (tt, 1.8 V) and
+  52.26 dB (tt, 3.6 V) in the CI of 3041c51. The only circuit change since is b19c030 (clkin),
+  so the 1.6-1.9 dB lost at 1.8 V is open.
+
+CI time: block transients on step caps meant for the edges (D9)
+---------------------------------------------------------------
+
+- Seen: the clean-clone CI took 90 min against 60. ``blk_lvlshift`` ran its clocked part
+  (310 ns, five copies of the clock path) with a 10 ps step cap, 31000 steps, and its start-up
+  part (2.3 us) with a 1 ns cap. ``lvlshift_stress`` runs the same deck again with every node
+  saved. The chopped Gm deck of benches/model_bench.py, run in every ``model``, ``model_fit``
+  and ``logic`` run, caps the step at 0.2 ns over 2.9 us (15700 steps).
+- Cause: each cap was set for the clock edges, but it also holds the flat half periods and the
+  slow ramps, which are most of each run.
+- Tried on the clocked part alone (plain ngspice runs of the signoff decks, 2026-12-24
+  22:15-23:00). At reltol 1e-3 a 100 ps cap moved the dead times at tt by up to 20 ps and the
+  delay by 32 ps, and a 40 ps cap moved them by up to 10 ps. A 20 ps cap stayed within 2.3 ps,
+  but ``lvlshift_stress`` then read 5.1 mV less at tt and 3.9 mV less at fast_hot (``signoff
+  sim`` on 6f5774a, 22:59-23:04). The peak is the Miller kick on E1D/E2D, which lasts a few
+  tens of ps and falls between the points of a fixed grid. At slow_cold, reltol 1e-4 with the
+  10 ps cap gave the 10 ps figures of reltol 1e-3 to every printed digit, so those are the
+  reference. reltol 1e-4 with a 200 ps (100 ps) cap moved the slow_cold delay by 13 ps (25 ps).
+- Fix: the clocked part runs at reltol 1e-4 with a 50 ps cap, so the truncation error sets the
+  step on the edges. The option holds to the end of the run, so the start-up part now runs
+  first, at the header's reltol 1e-3, with a 5 ns cap.
+- Resolution: in the clocked part's waveforms at reltol 1e-4 and 50 ps the step at the phase
+  crossings was 27 ps (median) and 50 ps (largest) at fast_hot, and 50 ps at slow_cold. A
+  crossing interpolated linearly lies within 0.6 ps of a parabola through three points.
+- Fix: the held .ac decks of the amplifier (``model_ea_*``) ran an op at VFB0 only to print
+  IEA1, and it repeated the gmin stepping of the .ac's own operating point. IEA1 is now read
+  from the sweep at VFB0. The fast_hot, 1.8 V, phase 1 deck took 21 s against 28 s with the
+  same printed figures (plain runs, 23:23-23:24). The sweep's and the .ac's operating points
+  still need gmin stepping.
+- Not changed: the chopped Gm deck's 0.2 ns cap. Its Gm has not settled in the step. Plain runs
+  of the 10 mA deck (22:14-23:38, the 1 ns cap at tt from ``model_fit`` at 23:21) gave the
+  following deviations from a 0.1 ns cap.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - cap
+       - tt, 1.8 V
+       - tt, 3.6 V
+       - fast_hot, 1.8 V
+     * - 0.1 ns (reference)
+       - 114.75 uS
+       - 144.06 uS
+       - 105.77 uS
+     * - 0.2 ns (the bench)
+       - -1.05 %
+       - -0.13 %
+       - -0.18 %
+     * - 0.5 ns
+       - -0.08 %
+       - +0.38 %
+       - -0.04 %
+     * - 1 ns
+       - +0.57 %
+       - +0.87 %
+       - -0.08 %
+
+  A 0.5 ns cap lies within 0.4 % of the reference at all three points and takes about a
+  quarter off the deck (a plain run of 106 s at tt, 1.8 V, against 135 s in ``model_fit``),
+  but it moves the bench's gm_ratio at tt and 1.8 V from 0.624 to 0.630, more than the 0.5 %
+  by which a change of simulator settings may move it. The choice is left open.
+
+The table below compares runs of ``signoff sim signoff/ldo.toml BENCH --corner C`` on 4583e4d
+(before) and with the benches of ab4ba91 (``blk_lvlshift``, ``lvlshift_stress``) and 1db2640
+(``model_fit``) after, 2026-12-24, two at a time on a machine loaded 3-8 on its 8 cores. Every
+dead time moved by less than 5 ps and the delay, which has no row, by up to 10 ps. The currents
+ivin_ua and ivout_ua moved by less than 0.5 %, and the start-up figures phase2_from_vin_v and
+seq_phase2_from_vin_v by up to 7.4 mV, less than one 5 ns step of the VIN ramp. Every start-up
+flag and overlap is unchanged. The unchanged chopped Gm deck took 166 s and 130 s in the two
+``model_fit`` runs, so the load accounts for part of their difference. Their amplifier decks
+took 60 s and 42 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figure
+     - before
+     - after
+     - run time before / after
+   * - ``blk_lvlshift``, tt
+     - dead_min / dead_max / delay (ns), overlap
+     - 0.6316 / 0.8799 / 1.6909, 0
+     - 0.6312 / 0.8825 / 1.6987, 0
+     - 337 s (22:08) / 114 s (23:04)
+   * - ``blk_lvlshift``, slow_cold
+     - the same
+     - 2.1353 / 2.7603 / 3.6543, 0
+     - 2.1384 / 2.7641 / 3.6470, 0
+     - 342 s (22:20) / 89 s (23:06)
+   * - ``blk_lvlshift``, fast_hot
+     - the same
+     - 0.7032 / 0.9653 / 0.2863, 0
+     - 0.7028 / 0.9689 / 0.2964, 0
+     - 327 s (22:26) / 99 s (23:06)
+   * - ``lvlshift_stress``, tt, 3.6 V
+     - hv_vgs / hv_vgd / hv_vds (V)
+     - 3.7047 / 3.7021 / 3.7047
+     - 3.7023 / 3.6994 / 3.7023
+     - 437 s (22:31) / 109 s (23:03)
+   * - ``lvlshift_stress``, fast_hot
+     - the same
+     - 3.6998 / 3.6965 / 3.6998
+     - 3.6979 / 3.6948 / 3.6979
+     - 402 s (22:41) / 110 s (23:08)
+   * - ``model_fit``, fast_hot, 1.8 V
+     - gm_chopped_us, gm_ratio, g_gnd_ns
+     - 105.58, 0.5458, 52.033
+     - 105.58, 0.5458, 52.033
+     - 228 s (22:09) / 174 s (23:28)
+
+clkin: the series-node caps shortened the delay (F1)
+----------------------------------------------------
+
+- Seen: the delay from the early to the delayed phases (``blk_lvlshift``, delay_ns) was 4.30 /
+  6.00 / 1.88 ns at tt / slow_cold / fast_hot in the CI of 3041c51 and 1.69 / 3.65 / 0.29 ns on
+  4583e4d, after CT1/CT2 (``signoff sim``, 2026-12-24 22:08-22:15). ``model_fit``'s gm_ratio at
+  1.8 V fell from 0.778 to 0.624 at tt and from 0.662 to 0.546 at fast_hot, and
+  ``psrr_chopped`` at fast_hot, 1.8 V from 47.81 to 45.92 dB.
+- Cause: T idles at GND, held there by the starving device while the switch is open. When
+  the switch closes, S shares its charge with CT (3.8 fF against 6 fF on S), falls by about a
+  third of VOUT at once and starts its ramp close to the next stage's threshold. At fast_hot
+  the jump nearly reaches it.
+- Tried: CS1/CS2 enlarged, so that the jump is a smaller part of the swing. The sweep below
+  (``signoff sim`` of ``blk_lvlshift`` and ``model_fit``, 23:39-00:00; gm_ratio at VIN 1.8 /
+  3.6 V, a dash where the run was not made) gives the least ratio at 2.45 um: 0.649 at
+  fast_hot, 1.8 V, against 0.546 with 2.0 um and 0.662 before CT1/CT2.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - CS1, CS2
+       - delay tt / slow_cold / fast_hot
+       - gm_ratio tt
+       - gm_ratio slow_cold
+       - gm_ratio fast_hot
+     * - 2.0 um, no CT (CI of 3041c51)
+       - 4.30 / 6.00 / 1.88 ns
+       - 0.778 / 0.810
+       - 0.712 / 0.668
+       - 0.662 / 0.754
+     * - 2.0 um
+       - 1.69 / 3.65 / 0.29 ns
+       - 0.624 / -
+       - 0.745 / 0.799
+       - 0.546 / -
+     * - 2.3 um
+       - 3.18 / 6.05 / 0.84 ns
+       - 0.733 / 0.797
+       - 0.754 / 0.734
+       - 0.612 / 0.710
+     * - 2.45 um
+       - 4.09 / 7.40 / 1.21 ns
+       - 0.771 / 0.811
+       - 0.704 / 0.656
+       - 0.649 / 0.742
+     * - 2.6 um
+       - 5.11 / 8.75 / 1.63 ns
+       - 0.787 / 0.798
+       - 0.625 / 0.557
+       - 0.685 / 0.768
+     * - 3.0 um
+       - 8.15 / 12.52 / 2.91 ns
+       - \-
+       - \-
+       - 0.760 / 0.811
+
+- Dead times (0.63 / 2.14 / 0.70 ns least) and the absence of overlap did not move with CS.
+  With 2.45 um ``ea_offset`` at fast_hot read +0.69 to +1.24 mV (00:00), but ``psrr_chopped``
+  at slow_cold, 3.6 V stopped 0.11 us after the clock started (time step too small at vin,
+  00:00), with S1 and T1 falling together 14 mV apart, and so did the trim's point runs at tt
+  and slow_cold, -40 C, 3.6 V (00:00-00:08): the slower ramp keeps the pair in the state that
+  CT1/CT2 had made rare. CS1/CS2 stay at 2.0 um.
+- Open: the delay's charge sharing, and a delay that the ratio can use at every corner. The
+  ratio wants about 3-4 ns everywhere (slow_cold did best with 3.65 ns, fast_hot with 2.9 ns),
+  while the starved delay spreads 6:1. Both stay under ``f1_chopped_gm_ratio`` in
+  signoff/pending.
+
+CI time: 82 min in the CI of 4b10990 (D9)
+-----------------------------------------
+
+- Seen: the clean-clone CI of 4b10990 (2026-12-25 00:19-01:41) took 4945 s against the
+  60 min asked, against 90 min for 4583e4d. Both sign-offs ended SIGNOFF OPEN with every miss
+  listed. The runs add up to 733 min (README, CI time), of which the trim's 38 commands took
+  307 min (8.1 min each on average, 11.4 at most), the offset runs of signoff/ea.toml 134 min
+  (53 with the design and 81 under the planted mirror fault), ``psrr_chopped`` 55 min and
+  ``step`` 53 min.
+- Cause: chopped transients. The breakpoints of a held clock and the block benches' step caps
+  are gone (the notes above); what is left is a chopped microsecond of the whole regulator at
+  about 75 s of CPU, of which clkin's delay stages take about a quarter.
+- Open: ``d9_ci_time`` in signoff/pending. The levers left need records first: the trim's
+  burst readings (0.75 us after each burst starts) already lie up to 0.7 mV from longer
+  windows in mismatch samples, the offset bench's 2 us of settling moved by up to 0.42 mV when
+  cut to 1.5 us, and the line step needs 3 us after its edge.

@@ -7,6 +7,8 @@ Design review
 
 The plan was reviewed before the first circuit (findings D1 to D10), after it (E1 to E7) and
 once more after its second revision (E8 to E12), and a second review of the plan added two cases.
+The review after the specification was built ran the circuit with its chopper going (F1 to F14;
+F12 stands beside F2). F3, F7, F8, F10, F11 and F14 are planned and not yet built.
 Each finding was answered by a change to the plan and by the test or run named below. No limit
 was eased.
 
@@ -79,7 +81,7 @@ README repeats every row after them.
      - medium
      - rated lengths wherever VGS or VDS can exceed 1.65 V (pass L 0.5 um); the datasheet states the 9 % over 3.3 V
      - ``make record-stress``: largest abs(VGS), abs(VDS) per device over the transient benches, each corner
-     - open: lvlshift's switching devices reach 3.71 V against the HV 3.6 V at tt and fast_hot; fbdiv's TRIM pull-downs read 4.3-4.5 V, not explained (``make record-stress`` on 9610db8, 12:27-13:41, schematic ea; 2.3; signoff/pending)
+     - open: lvlshift's switching devices reach 3.99 V against the HV 3.6 V at fast_hot; fbdiv's TRIM pull-downs read 3.48-3.89 V from a floating node; tt stops in ``step`` on clkin's S3 (``make record-stress`` on fec17e3 with the benches of b741815, 16:34-18:09, extracted ea; 2.3; signoff/pending)
    * - D9
      - ~550 PSP devices chopped at 20 MHz: 240-440 CPU-min of trim runs
      - medium
@@ -176,6 +178,84 @@ README repeats every row after them.
      - the rule SEL_N[k+16] selects the tap of trim k, stated in the decoder and the divider; rows ``trim_codes`` and ``trim_steps_min``; the trim with VREF 3 % high and low
      - ``codes`` at tt; ``make record-trim-vref``
      - ``codes`` at tt: met in the clean-clone CI of d3d436f, 0.084 % worst and 0.243 % least step (extracted ea; it now starts from VIN = 0, since its first operating point with VIN up had failed in the CI of 2f290f3); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); with five mismatch samples each, 0.011-0.246 % (``make record-trim-vref-mismatch`` on 042711c, 2026-12-24 05:46-06:06, extracted ea; 2.4)
+   * - F1
+     - tt, VIN 3.6 V, extracted ea with its neighbours, GATE held, VFB stepped: chopped Gm 0.56 of held; the chopped line step 44.4 dB at fast_hot, 1.8 V
+     - high
+     - the demodulator and the NMOS mirror's switches on delayed phases (clkin's starved delay from IEA1, a second shifter in lvlshift); the input chopper on the early phases
+     - ``psrr_chopped`` (the project's row, >= 45 dB, every corner, 1.8 and 3.6 V, with tau chopped / held); ``model_fit`` prints the Gm ratio at every corner
+     - ``psrr_chopped`` met at every corner and VIN in the clean-clone CI of 4b10990: 45.92 dB least, at fast_hot, 1.8 V (51.07 / 50.56 dB at tt, 50.22 / 49.74 dB at slow_cold, 49.04 dB at fast_hot, 3.6 V), 3.6-5.2 dB under the same step held; Gm ratio 0.546-0.799 (``model_fit`` in the same CI, least at fast_hot, 1.8 V); the 4 fF on clkin's series nodes that ended the simulator's stops shortened the delay by charge sharing (1.70 / 3.65 / 0.30 ns at tt / slow_cold / fast_hot, against 4.30 / 6.00 / 1.88 ns before), and larger stage capacitors that restore it brought the stops back; the target of 0.85 is not met and stays in signoff/pending with its attempts (doc/design_notes.rst)
+   * - F2, F12
+     - tt, VIN 3.6 V, clocked: the feedback inverters' overshoot put 3.705 V across MN2B
+     - high
+     - dummies on the delayed shifter, smaller P1/P2 drivers, edge capacitance on X1/X2, E1D/E2D, P1B/P2B, the A/B dummies 2 um; drivers on rails referred to their switches not built
+     - ``lvlshift_vgs``, ``lvlshift_vgd``, ``lvlshift_vds`` (largest of lvlshift's HV devices on its block bench, VIN 3.6 V, every corner, 3.65 V); ``lvlshift_dead_min``, ``lvlshift_dead_max``, ``lvlshift_overlap``
+     - not met: 3.702 / 3.706 / 3.698 V at tt / slow_cold / fast_hot (``lvlshift_stress`` in the CI of 4b10990); 3.655 V was reached only with a dead time over 3 ns at VIN 1.5 V (doc/design_notes.rst), so the three rows stay in signoff/pending; dead time 0.63-2.76 ns, no overlap, at every corner (``blk_lvlshift``, same CI)
+   * - F4
+     - ``reg``, ``d1`` and the trim calibration drew 1 mA from t = 0; VOUT -0.70 V during the ramp and the run stopped
+     - medium
+     - the fixture's load held at 0 until 3 us after the ramp, then a 1 us edge; ``codes``, ``offset`` and ``plot_codes`` alike; stress.py refuses every reading of a run that stopped
+     - every deck and record; tests/test_stress.py
+     - met in the decks; the remaining stop on the schematic ea taken apart (N1 without wiring capacitance at the bias start, doc/design_notes.rst) and not mended, so ``ramp_abort_schematic_ea`` stays open; the stress record at every corner is not yet rerun on this circuit (``d8_over_rating``)
+   * - F5
+     - the model took Gm from the held .ac, so ``model_psrr`` compared held with held
+     - medium
+     - the model's Gm from the chopped block transient over whole periods; g_gnd and g_vin from the held .ac; the logic bench's parameters from the same run's block fit
+     - ``model``, ``model_fit`` at every corner; tests/test_model_bench.py, tests/test_logic_sim.py
+     - the running loop's PSRR lies 1.9-5.7 dB under the held .ac (``model`` in the CI of 4b10990); ``model_psrr`` and ``model_psrr_10hz_error`` are missed at tt, 1.8 V and at fast_hot, ``model_psrr_10hz`` at fast_hot, 1.8 V (46.88 dB), where the Gm ratio is lowest, and stay in signoff/pending; the cascode fault caught, 243.5-414.0 nS against 120 nS at every corner and VIN (same CI)
+   * - F6
+     - the PMOS diodes one unit each in different rows; spines sorted by name (DA-DB 17.3 fF, INA-INB 11.2 fF, INB-N1 7.3 fF, GATE-VFB 7.3 fF)
+     - medium
+     - diodes and copies of one 2 um unit in a two-row common centroid; spines in an explicit order with GND shields round every pair member
+     - ``make record-coupling`` (layout/coupling.py, tests/test_coupling.py); DRC, LVS, ``ea_offset``
+     - coupling between pair members 0.11-1.70 fF, one-sided couplings 0, clock nets within 0.09 fF of both members (doc/ea_layout.rst); DRC and LVS clean; ``ea_offset`` met in the clean-clone CI of 4b10990: tt -0.09 to +0.23 mV, slow_cold -0.59 to +0.02 mV, fast_hot +0.51 to +0.83 mV; with the demodulator's first delay (CS1/CS2 1.6 um) fast_hot had missed, 2 of 5 samples at 2.1-2.34 mV; the planted mirror fault is no longer caught (-1.73 to +1.58 mV, same CI; signoff/pending)
+   * - F3
+     - tt, VIN 3.6 V, 1 mA, VOUT shorted through 1 ohm: 497 mA, GATE at 0 V; on release VOUT 3.59 V
+     - high
+     - a sense PMOS in the pass array and a limit in gatectl, 20-45 mA into a short (planned)
+     - ``short`` (planned)
+     - not built, not yet run
+   * - F7
+     - the decks' measurement lines have no known-answer tests; the datasheet's blanket condition range; the plot test skips without matplotlib
+     - medium
+     - short tests on small circuits with known answers (planned)
+     - tests/ (planned)
+     - not yet run; tests/test_line_step.py and tests/test_model_bench.py check the line step and the chopped Gm on known signals; tests/test_plots.py still skips without matplotlib
+   * - F8
+     - ``step``, 10 to 0.1 mA release: 253-278 mV over 1.2 V
+     - medium
+     - the GATE clamp's onset lowered (planned)
+     - a row on ``overshoot_mv`` (planned)
+     - not built; the release reads 228.8 / 263.7 / 242.2 mV at tt / slow_cold / fast_hot (``step`` in the clean-clone CI of 4b10990, printed, not yet a row)
+   * - F9
+     - CI took 57-68 min against the 30 aimed at
+     - medium
+     - no time-step breakpoints from a held clock; step caps of the block benches only where the edges need them; fewer chopped microseconds where a record shows them settled (not yet)
+     - the README's CI time table
+     - not met: the clean-clone CI of 4b10990 took 82 min (90 min for 4583e4d); ``d9_ci_time`` in signoff/pending
+   * - F10
+     - tt, VIN 3.6 V, 1 ohm short: the armed GATE sink and the boost overpower a small limit
+     - high
+     - the limit resets the arming latch (planned)
+     - ``short`` (planned)
+     - not built, not yet run
+   * - F11
+     - slow_cold, VIN 1.5 V, VOUT 20-45 mV: a held sense drain cannot follow VOUT
+     - high
+     - sense drain on VOUT, current read on the source side (planned)
+     - sense ratio record (planned)
+     - not built, not yet run
+   * - F13
+     - tt, 3.3 V, no load: 138.9 uA leaves 11.1 uA for the delay and the current limit
+     - high
+     - the delay in the 1.2 V domain, starved from IEA1; F1 and F3 together within 9 uA of 138.9 uA
+     - ``iq``
+     - ``iq`` 146.6 uA with the delay (clean-clone CI of 4b10990): 7.7 uA of the 9 uA taken, 1.3 uA left for F3's limit against its 2 uA idle budget; the limit is not built
+   * - F14
+     - IEA spans 2.0:1 over corners, so a threshold copied from it cannot hold 20-45 mA
+     - high
+     - threshold from VREF over an rppd (planned)
+     - ``short`` at every corner (planned)
+     - not built, not yet run
 
 2. Records outside CI
 ---------------------
@@ -372,9 +452,10 @@ between the VIN ends is 0.030-0.131 %, against 0.27 % at tt before the E1 fix.
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``make record-stress`` runs ``reg``, ``step``, ``start`` and ``vin_step`` with every node saved
-and reads the largest |VGS|, |VGD| and |VDS| of each MOS device. The following table gives the
-runs at 9610db8 (stress.py of 9610db8 at tt and fast_hot, with the partial-run change at
-slow_cold).
+and reads the largest abs(VGS), abs(VGD) and abs(VDS) of each MOS device. A run that stopped gives no
+reading, and the record then prints none. The following table gives the runs on fec17e3 with
+the benches with no load current while VIN ramps (commit b741815), extracted ea, each corner at its
+own VIN (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -384,33 +465,31 @@ slow_cold).
      - HV devices over 3.6 V
      - LV largest (V)
      - LV devices over 1.65 V
-   * - tt, ``--at vdd=3.6`` (12:27-12:55)
-     - 3.713 (VGS xlvl.xmn2b, step)
-     - 49
-     - 4.344 (VDS xfb.xmpdb[0], reg)
+   * - slow_cold, 1.5 V (16:34-17:20)
+     - 3.618 (VDS xgatectl.xmpac, vin_step)
+     - 14
+     - 3.477 (VDS xfb.xmpdb[0], vin_step)
      - 10
-   * - fast_hot (12:54-13:18)
-     - 3.707 (VGD xlvl.xmn1b, step)
-     - 49
-     - 4.464 (VDS xfb.xmpdb[2], reg)
-     - 10
-   * - slow_cold (13:21-13:41), failed run
-     - 3.601 (xgatectl.xmpia, vin_step)
-     - 12
-     - 3.472 (VDS xfb.xmpdb[0], vin_step)
+   * - tt, 3.3 V (16:59-17:35)
+     - none: ``step`` stopped at 33.38 us
+     - 
+     - 
+     - 
+   * - fast_hot, 3.6 V (17:20-18:09)
+     - 3.991 (VGD xlvl.xmng1b, step)
+     - 66
+     - 3.893 (VDS xfb.xmpdb[2], vin_step)
      - 10
 
-The HV devices over 3.6 V are the level shifter's (every device of ``xlvl`` that switches,
-up to 3.71 V, 3 % over, from its clock edges at VIN 3.6 V) and, within 1 mV of VIN, devices
-of ``bias`` (xmni2, xmpi1, xmpi2) and ``gatectl`` (the arming latch xmpia, xmpib, xmnia, xmnib,
-xmr, xms2) that see the whole rail. The LV devices over 1.65 V are the ten TRIM pull-downs of
-``fbdiv`` (xmpda[0..4], xmpdb[0..4]). Their middle node PD rose to 4.34 V at 1.199 us in the
-VIN ramp of ``reg`` (tt, VIN 3.6 V, a run with only that node saved, 13:32-13:35). A node
-between two NMOS whose bulk is at ground and whose gates are on VOUT cannot hold 4.3 V, so
-this is taken for a simulator fault near the ramp point where other runs stop (see the
-design notes), but it is not explained and stays open. At slow_cold the ``vin_step`` run
-stopped in two transients, so its readings cover them only up to that point. tt at VIN 3.3 V
-does not run (design notes).
+At fast_hot the level shifter's switching devices reach 3.99 V (11 % over 3.6 V) on the clock
+edges of ``step``. Its own record on the block bench (``stress_lvlshift``, HV devices inside
+lvlshift only, tt, ``--at vdd=3.6``, 16:25-16:29) gives 3.914 V with 233 devices over
+3.6 V. The rest of the HV devices over 3.6 V are within 18 mV of it (``gatectl`` and ``bias``
+devices that see the whole rail while VIN steps to 3.6 V). The LV devices over 1.65 V are the
+ten TRIM pull-downs of ``fbdiv``, whose floating middle node the simulator leaves loose in the
+start ramps into 120 ohm (design notes). At tt ``step`` stops on a clkin node, S3, 7 ns after
+a falling CLK edge, both with these benches and with the fixture as it was before. 10 fF on S3
+lets it run (18:00-18:09), so the tt figures wait for the reworked clkin (design notes).
 
 2.4 Review case 2: trim with VREF 3 % off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -5,6 +5,77 @@ The figures come from ``signoff sim records/records.toml blk_lvlshift --corner .
 schematics with estimated wire loads). The bench was first run through signoff/ldo.toml, with the
 same figures. Nothing here is extracted.
 
+Early and delayed phases
+------------------------
+
+The demodulator and the NMOS mirror's switches change phase a few ns after the input chopper,
+when the signal has crossed the pair and the PMOS diodes. The table lists the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pins
+     - purpose
+   * - ``clkin``
+     - ``VOUT GND CLK IEA1 CK CKB CKD CKDB``
+     - CK/CKB as before; CKD/CKDB the same clock delayed
+   * - ``lvlshift``
+     - ``VIN VOUT GND CK CKB CKD CKDB P1B P2B P1N P2N D1 D1B D2 D2B``
+     - early phases P1B/P2B (input PMOS) and P1N/P2N (NMOS halves, VCL); delayed phases D1B/D2B
+       (demodulator) and D1/D2 (NMOS mirror)
+
+The delay is made in the 1.2 V domain by two inverters whose pull-downs are starved by HV NMOS
+copies of the amplifier's bias (IEA1, W/L 2 against M10's 8, about IEA / 4). The first stage
+delays the rising edge of CLK, the second the falling one, and neither draws static current.
+The delay therefore follows IEA over process and temperature: the delayed phases turn on 0.8 ns
+(fast_hot), 2.2 ns (tt) and 3.0 ns (slow_cold) after the early ones on the block bench with
+CS1/CS2 of 1.6 um (``blk_lvlshift`` through signoff/ldo.toml, 2026-12-24 17:25-17:35); the cell
+now carries 2 um, about 2 ns more at tt (block runs of the amplifier, 17:50). In lvlshift a second cross-coupled shifter (AD/BD,
+dummies MDAD/MDBD, DEAD on BD like B) drives one inverter for DnB and a second for Dn. The node
+pulled down by its input NMOS turns its phase off on the fast edge, and the other node rises
+through the weak PMOS and turns its phase on later, so each delayed pair breaks before it makes
+without a latch. With CLK held, both sets settle in the same phase, and with VOUT dead both
+default to phase 2.
+
+Against the Miller kicks of F2 the P1/P2 drivers (0.6 / 0.3 um, their only load is now E1/E2)
+and the edge capacitance on X1/X2, E1D/E2D and P1B/P2B were changed. The largest abs(VGS), abs(VGD)
+or abs(VDS) of the level shifter's HV devices at VIN 3.6 V stays 3.70-3.71 V against 3.65 V; with
+slower feedback edges it reached 3.655 V but the dead time at VIN 1.5 V grew past 3 ns
+(doc/design_notes.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``blk_lvlshift``, 17:25-17:35)
+     - tt (3.3 V)
+     - slow_cold (1.5 V)
+     - fast_hot (3.6 V)
+     - row
+   * - least dead time, every pair (ns)
+     - 0.632
+     - 2.135
+     - 0.703
+     - >= 0.3
+   * - largest dead time (ns)
+     - 0.880
+     - 2.760
+     - 0.965
+     - <= 3
+   * - overlap
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VIN current, 8 phase loads (uA)
+     - 29.1
+     - 9.2
+     - 32.9
+     -
+
+The sections below describe the first version of the cells, before the delayed phases; their
+device sizes and figures are those of that version.
+
 Cells and pins
 --------------
 
@@ -15,6 +86,7 @@ line up without a keeper. CK follows CLK, CKB is its complement, 0/VOUT. Minimum
 throughout; no device sees more than VOUT (1.34 V at most).
 
 ``lvlshift`` (sg13_hv only, supplied from VIN): ``VIN VOUT GND CK CKB P1 P1B P2 P2B``.
+
 - One cross-coupled shifter with input NMOS on CK (node A) and CKB (node B): A is CKB at 0/VIN,
   B is CK at 0/VIN. The plan asked for two shifters, one from CK and one from CKB. With both clock
   polarities available, one pair already shifts both of them: A falls fast when CLK rises and
@@ -143,6 +215,7 @@ about 0.5 uA is the DEAD detector. With the ea cell's own switch loads (15 fF co
 is about 23 uA. The bench takes about 70 s per corner on one thread.
 
 Runs outside the bench, once, with the same netlists:
+
 - 100 us ramps (the bench's start-up part with 100 us in place of 1 us): all of phase2_on_at_end,
   vout_ramp_phase2_throughout and seq_phase2_on_at_end are 1 and all both_on are 0, at tt,
   slow_cold and fast_hot. Phase 2 is defined from VIN = 0.52 / 0.68 / 0.26 V.
@@ -150,49 +223,49 @@ Runs outside the bench, once, with the same netlists:
   below 0.03 ns, ck_skew_ps up to 84 (slow_cold), every start-up figure unchanged.
 - Crossings (``--at``), 40 fF / 15 fF loads:
 
-.. list-table::
-   :header-rows: 1
+  .. list-table::
+     :header-rows: 1
 
-   * - case
-     - dead time 40 fF, min..max (ns)
-     - dead_min_15ff_ns
-     - ivin_ua
-     - start-up
-   * - ss, -40 C, VIN 3.6 V, vclk 1.08
-     - 0.751..0.762
-     - 0.581
-     - 38.0
-     - all pass
-   * - ss, -40 C, VIN 1.44 V, vclk 1.08
-     - 2.89..2.99
-     - 2.244
-     - 10.8
-     - all pass
-   * - ss, 125 C, VIN 1.44 V, vclk 1.08
-     - 3.88..3.91
-     - 2.933
-     - 11.2
-     - all pass
-   * - ff, 125 C, VIN 1.44 V, vclk 1.32
-     - 2.62..2.65
-     - 2.066
-     - 10.6
-     - all pass
-   * - ff, -40 C, VIN 3.6 V, vclk 1.32
-     - 0.537..0.541
-     - 0.430
-     - 31.6
-     - all pass
-   * - tt, 27 C, VIN 1.5 V
-     - 2.47..2.50
-     - 1.933
-     - 11.1
-     - all pass
-   * - tt, 27 C, VIN 3.6 V
-     - 0.746..0.748
-     - 0.584
-     - 33.0
-     - all pass
+     * - case
+       - dead time 40 fF, min..max (ns)
+       - dead_min_15ff_ns
+       - ivin_ua
+       - start-up
+     * - ss, -40 C, VIN 3.6 V, vclk 1.08
+       - 0.751..0.762
+       - 0.581
+       - 38.0
+       - all pass
+     * - ss, -40 C, VIN 1.44 V, vclk 1.08
+       - 2.89..2.99
+       - 2.244
+       - 10.8
+       - all pass
+     * - ss, 125 C, VIN 1.44 V, vclk 1.08
+       - 3.88..3.91
+       - 2.933
+       - 11.2
+       - all pass
+     * - ff, 125 C, VIN 1.44 V, vclk 1.32
+       - 2.62..2.65
+       - 2.066
+       - 10.6
+       - all pass
+     * - ff, -40 C, VIN 3.6 V, vclk 1.32
+       - 0.537..0.541
+       - 0.430
+       - 31.6
+       - all pass
+     * - tt, 27 C, VIN 1.5 V
+       - 2.47..2.50
+       - 1.933
+       - 11.1
+       - all pass
+     * - tt, 27 C, VIN 3.6 V
+       - 0.746..0.748
+       - 0.584
+       - 33.0
+       - all pass
 
 
   At two crossings the dead time leaves the 0.5-3 ns window. At ss, 125 C, 1.44 V with 40 fF it
@@ -235,7 +308,7 @@ Design failures met (cause and fix)
    (tt / slow_cold / fast_hot) with the plan's 40 fF. The present ea cell loads each phase with
    only 10-14 fF, and with that load the dead time fell to 0.42 ns (tt) and 0.44 ns (fast_hot).
    Cause: the dead time was three gate delays, two of them the drivers of the load, and the NOR's
-   series PMOS already conducts when its input has fallen only |Vtp| below VIN. A lighter load
+   series PMOS already conducts when its input has fallen only abs(Vtp) below VIN. A lighter load
    therefore shortened every part of it. Fix: the feedback now passes through two inverters
    (E1/E1D, E2/E2D). Their threshold is near VIN/2 and their load is fixed. The drivers went to
    4.5/1.8 um so that slow_cold with 40 fF stays under 3 ns, and the NOR pull-ups went to 3/0.5 um.

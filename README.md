@@ -21,9 +21,10 @@ load steps.
     beta multiplier           VREF ─ rppd ─> input chopper ─> pair   │                     │
     + start-up, BOK           VFB ────────>                          ├─[ccomp: Rz + 40 pF]─┤
     + bleed sink (VOUT)       demodulator at the mirror copies       │                     │
-                              chopped NMOS mirror                    │                     │
-                                    ^ P1 P1B P2 P2B P1N P2N       [gatectl: GATE sink and clamp] ─┤
-                   [lvlshift: 2 level shifters + NOR non-overlap, VIN] <─ CK, CKB ─ [clkin, LV, on VOUT] <─ CLK
+                              chopped NMOS mirror                    ├─[gatectl sink/clamp]┤
+                              ^ P1B P2B P1N P2N: input chopper                             │
+                              ^ D1 D1B D2 D2B: demodulator, mirror (delayed)               │
+   [lvlshift: NOR non-overlap + delayed shifter, VIN] <─ CK CKB CKD CKDB ─ [clkin, on VOUT; CKD starved from IEA1] <─ CLK
  VSNS ─[fbdiv: 461 rppd units, 32 taps, LV PMOS switches]─ VFB ─> ea
                          ^ SEL_N[31:0]
  TRIM[4:0] ─> [trimdec: rtl/trim_decoder.sv, sg13g2 standard cells on VOUT]
@@ -42,8 +43,8 @@ reads 0). SEL_N[k+16] low selects the tap of trim k: VOUT = VREF x 461 / (384 - 
 | flow/ | the decoder through the kit's stock OpenROAD flow, timed at the slow and fast Liberty (bench `flow`, `make flow`) |
 | model/ | the real-number SystemVerilog model of the averaged loop and its PSRR testbench (benches `model`, `model_fit`) |
 | trim/trim.py | the one-point production trim: VOUT at code 0 in, code out |
-| layout/ea.tcl, layout/*.py | the drawn ea (Magic Tcl), the EXTBlock step and the layout plot (`make layout`, `make layout-plot`) |
-| benches/ | plain ngspice decks, and the command benches (trim, held-phase stab, psrr, noise, stress) |
+| layout/ea.tcl, layout/*.py | the drawn ea (Magic Tcl), the EXTBlock step, the layout plot and the pair coupling record (`make layout`, `make layout-plot`, `make record-coupling`) |
+| benches/ | plain ngspice decks, and the command benches (trim, held-phase stab, psrr, noise, the chopped line step, the model's block fit, stress) |
 | signoff/ldo.toml | the whole regulator's sign-off; signoff/ldo.limits.toml is the locked copy |
 | signoff/ea.toml | the drawn ea's sign-off (DRC, LVS, extraction, ea_offset, two planted faults); signoff/ea.limits.toml is the locked copy |
 | records/records.toml | benches run outside CI (`make record-*`), results in doc/design_review.rst |
@@ -57,44 +58,69 @@ Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as e
 layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
 and signoff/ea.toml runs so; "model" marks figures of the real-number loop model with
 parameters from block simulations at the same corner. "CI" is the clean-clone `.ci/run` of
-commit 3d025f8 (2026-12-24 04:48 to 05:46): signoff/ea.toml and signoff/ldo.toml both ended
-SIGNOFF PASS, every row met and all four planted faults caught. The commits after it change
-documents and the datasheet table's generator, the records' make targets, signoff/pending (a
-review finding closed by a record) and one comment in signoff/ldo.toml; CI was not run again. The datasheet,
-doc/datasheet.rst, gives every row with its least, typical and greatest value.
+commit 4b10990 (2026-12-25 00:19 to 01:41). signoff/ldo.toml ended SIGNOFF OPEN: every row
+has a value at every corner, the rows model_psrr, model_psrr_10hz_error, model_psrr_10hz and
+lvlshift_vgs, lvlshift_vgd, lvlshift_vds are missed and listed in signoff/pending, and both of
+its planted faults are caught. signoff/ea.toml ended SIGNOFF OPEN: DRC, LVS and ea_offset are
+met and the planted layout fault is caught, but the planted mirror fault stays inside
+ea_offset and is listed in signoff/pending as a miss. The commits after it change documents
+only. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest
+value.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2008 V | 1.2008 V | 1.2016 V | CI, extracted |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.64 % | CI, extracted |
-| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.01-0.40 % | | | CI, extracted |
-| untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.06-0.30 % | 0.06-0.21 % | 0.05-0.65 % | CI, extracted |
-| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | +0.13 to +0.40 mV | -0.09 to +0.52 mV | +0.77 to +1.07 mV | CI, extracted |
-| dropout at 10 mA | <= 250 mV | | 118.8 mV | | CI, extracted |
-| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.6 deg | 74.8 deg | 69.0 deg | CI, extracted |
-| psrr at 1 kHz, VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.04 dB | 50.90 / 53.97 dB | CI, extracted |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 121.9 mV | 119.8 mV | 124.1 mV | CI, extracted |
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2006 V | 1.2005 V | 1.2012 V | CI, extracted |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.02-0.28 % | 0.02-0.17 % | 0.03-0.62 % | CI, extracted |
+| output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.01-0.31 % | | | CI, extracted |
+| untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.02-0.28 % | 0.02-0.17 % | 0.03-0.62 % | CI, extracted |
+| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | -0.09 to +0.23 mV | -0.59 to +0.02 mV | +0.51 to +0.83 mV | CI, extracted |
+| dropout at 10 mA | <= 250 mV | | 118.6 mV | | CI, extracted |
+| phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.5 deg | 74.7 deg | 68.9 deg | CI, extracted |
+| psrr at 1 kHz, held phases (.ac), VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.03 dB | 51.08 / 53.96 dB | CI, extracted |
+| psrr_chopped (own row): at 1 kHz from a 50 mV line step, chopper running, VIN 1.8 / 3.6 V | >= 45 dB | 51.07 / 50.56 dB | 50.22 / 49.74 dB | 45.92 / 49.04 dB | CI, extracted |
+| the same line step with the chopper held (printed) | | 55.40 / 54.83 dB | 53.80 / 54.10 dB | 50.52 / 54.26 dB | CI, extracted |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 118.8 mV | 115.5 mV | 123.2 mV | CI, extracted |
 | noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.9 uVrms | 27.5 uVrms | 42.0 uVrms | CI, extracted |
-| iq at no load | <= 150 uA | 138.9 uA | | | CI, extracted |
-| ripple at 10 mA (stretch) | <= 5 mVpp | 0.34 mVpp | 0.85 mVpp | 0.50 mVpp | CI, extracted |
+| iq at no load | <= 150 uA | 146.6 uA | | | CI, extracted |
+| ripple at 10 mA (stretch) | <= 5 mVpp | 0.71 mVpp | 1.01 mVpp | 1.02 mVpp | CI, extracted |
 | startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2011 V | 1.2005 V | 1.2036 V | CI, extracted |
 | bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI, extracted |
-| vin_step_max (own row) | <= 1.65 V | 1.5798 V | 1.5890 V | 1.5544 V | CI, extracted |
-| vin_step_min (own row) | >= 1.0 V | 1.0446 V | 1.0225 V | 1.0633 V | CI, extracted |
+| vin_step_max (own row) | <= 1.65 V | 1.5796 V | 1.5894 V | 1.5551 V | CI, extracted |
+| vin_step_min (own row) | >= 1.0 V | 1.0456 V | 1.0225 V | 1.0635 V | CI, extracted |
 | trim_codes (own row): spread of VOUT(k) / formula(k), 32 codes | <= 0.15 % | 0.084 % | | | CI, extracted |
 | trim_steps_min (own row): least step between adjacent codes | >= 0.2 % | 0.243 % | | | CI, extracted |
-| model_psrr: the model's PSRR at 1 kHz against the transistors', VIN 1.8 / 3.6 V | <= 3 dB | 0.022 / 0.013 dB | 0.020 / 0.014 dB | 0.042 / 0.067 dB | CI, model and extracted |
-| model_psrr_10hz_error (own row): the same at 10 Hz | <= 3 dB | 0.032 / 0.039 dB | 0.026 / 0.034 dB | 0.047 / 0.130 dB | CI, model and extracted |
-| model_psrr_10hz (own row): the model's PSRR at 10 Hz, VIN 1.8 / 3.6 V | >= 50 dB | 69.30 / 59.89 dB | 69.66 / 62.65 dB | 52.36 / 56.33 dB | CI, model |
-| model_g_gnd (own row): GATE's conductance to ground at 10 mA, VIN 1.8 / 3.6 V | <= 120 nS | 51.0 / 65.6 nS | 44.9 / 50.7 nS | 52.0 / 82.0 nS | CI, block fit |
+| gm_ratio (printed, no row): chopped / held Gm of the amplifier block at 10 mA, VIN 1.8 / 3.6 V | target >= 0.85 | 0.624 / 0.722 | 0.745 / 0.799 | 0.546 / 0.641 | CI, block fit |
+| model_psrr: the model's PSRR at 1 kHz (running) against the transistors' (held), VIN 1.8 / 3.6 V | <= 3 dB | 4.08 / 2.82 dB | 2.54 / 1.94 dB | 5.67 / 3.85 dB | CI, model and extracted |
+| model_psrr_10hz_error (own row): the same at 10 Hz | <= 3 dB | 4.10 / 2.86 dB | 2.56 / 1.99 dB | 5.68 / 3.91 dB | CI, model and extracted |
+| model_psrr_10hz (own row): the model's PSRR at 10 Hz, VIN 1.8 / 3.6 V | >= 50 dB | 65.25 / 57.06 dB | 67.18 / 60.71 dB | 46.88 / 52.54 dB | CI, model |
+| model_g_gnd (own row): GATE's conductance to ground at 10 mA, VIN 1.8 / 3.6 V | <= 120 nS | 50.8 / 65.6 nS | 44.4 / 50.6 nS | 52.0 / 82.1 nS | CI, block fit |
+| lvlshift_dead_min, lvlshift_dead_max (own rows): dead time of both phase pairs, block bench | 0.3-3 ns | 0.63-0.88 ns | 2.14-2.76 ns | 0.70-0.97 ns | CI, schematic |
+| lvlshift_overlap (own row) | 0 | 0 | 0 | 0 | CI, schematic |
+| lvlshift_vgs, lvlshift_vgd, lvlshift_vds (own rows): largest of lvlshift's HV devices, VIN 3.6 V | <= 3.65 V | 3.702 V | 3.706 V | 3.698 V | CI, schematic |
 | logic_bench: failures of the decoder's bench around the model, 32 codes, RTL and gates | 0 | 0 | | | CI |
 | logic_reset: unknown outputs in the Icarus reset test, TRIM driven and undriven | 0 | 0 | | | CI |
 | flow_slack_slow, flow_slack_fast: worst slack, 5 % derate (hold binds) | >= 0 ns | 0.4313 / 0.1768 ns | | | CI, routed |
 | flow_route: violations after detailed routing | 0 | 0 | | | CI, routed |
 
-The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off, the trim bench's settling) and their runs
-are in doc/design_review.rst. D10 (the line step with the chopper running) and D8 (device
-stress) are open there and in signoff/pending.
+The chopper runs in the rows above except where a row says "held". The line step with the
+chopper running (psrr_chopped) reads 3.6-5.2 dB below the same step held, and its area term tau
+is 1.30-1.90 times the held one: the running amplifier delivers 0.55-0.80 of its held-phase Gm
+(gm_ratio), against the 0.85 aimed at. The demodulator and the NMOS mirror's switches change
+phase a delay after the input chopper (clkin's starved stages, lvlshift's delayed shifter);
+the 4 fF that ended the simulator's stops on the starved stages' series nodes share charge
+with them and cut that delay to 1.7 / 3.7 / 0.3 ns at tt / slow_cold / fast_hot, and larger
+stage capacitors that restore it brought the stops back (doc/design_notes.rst). The model takes
+the chopped Gm, so its PSRR is that of the running loop and lies 1.9-5.7 dB under the held
+.ac that model_psrr compares it with; the three model rows are missed where the ratio is
+lowest. The row `model_g_gnd` was added to catch the second planted circuit fault
+(tests/faults/ea_cascode_lost.patch, the output NMOS cascodes' gates strapped to VIN), which it
+does (243.5-414.0 nS against 120 nS at every corner and VIN in the CI). It guards GATE's conductance to ground, which sets the
+PSRR at low frequency and the line error. The level shifter's devices see 3.70-3.71 V on clock
+edges against 3.65 V (F2); its dead time and the absence of overlap are met.
+
+The records outside CI (crossings, D1, D2, D8, D10, E7, the trim with VREF off, the trim bench's
+settling) and their runs are in doc/design_review.rst. D8 (device stress) is open there and in
+signoff/pending; D10 (the line step with the chopper running) is now the row psrr_chopped.
 
 ## Use
 
@@ -113,34 +139,47 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## CI time (D9)
 
-The clean-clone CI of 3d025f8 took 57 min on this machine (8 cores): the unit tests and the
-builds under a minute, then the two sign-offs side by side, signoff/ldo.toml on all cores (57
-min) and signoff/ea.toml on three (43 min). The table gives each bench's runs as they ran
-there, up to eleven ngspice runs sharing eight cores. A run's time is taken from its folder
-(first file written to last); the sum is over its runs.
+The clean-clone CI of 4b10990 took 82 min on this machine (8 cores, 4945 s), against the 60 min
+asked; the finding stays open in signoff/pending (d9_ci_time). The unit tests and the builds
+took under a minute, then the two sign-offs ran side by side: signoff/ldo.toml on all cores
+(82 min: 4531 s of rows and 403 s of faults) and signoff/ea.toml on three (61 min).
+The table gives each bench's runs as they ran there, up to eleven ngspice runs sharing eight
+cores. A run's time is taken from its folder (first file written to last); the sum is over its
+runs, 733 min in all.
 
 | configuration | bench | runs | sum of run times | longest run |
 |---|---|---|---|---|
-| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 238 min | 8.2 min |
-| ldo | start | 3 | 42 min | 14.3 min |
-| ldo | step | 3 | 30 min | 10.6 min |
-| ldo | model | 6 | 21 min | 4.0 min |
-| ldo | reg | 3 | 21 min | 7.2 min |
-| ldo | vin_step | 3 | 21 min | 7.1 min |
-| ldo | dropout | 1 | 13 min | 13.4 min |
-| ldo | psrr | 6 | 12 min | 2.1 min |
-| ldo | stab | 3 | 11 min | 3.8 min |
-| ldo | iq | 1 | 5 min | 5.1 min |
-| ldo | model_fit | 6 | 5 min | 1.0 min |
-| ldo | noise | 3 | 5 min | 1.5 min |
+| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 307 min | 11.4 min |
+| ea | offset under the planted mirror fault | 15 | 81 min | 7.2 min |
+| ldo | psrr_chopped | 6 | 55 min | 11.7 min |
+| ldo | step | 3 | 53 min | 19.6 min |
+| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 53 min | 4.5 min |
+| ldo | model | 6 | 46 min | 8.6 min |
+| ldo | reg | 3 | 28 min | 9.9 min |
+| ldo | model_fit under the planted cascode fault | 6 | 20 min | 3.5 min |
+| ldo | model_fit | 6 | 19 min | 3.6 min |
+| ldo | vin_step | 3 | 17 min | 6.5 min |
+| ldo | iq | 1 | 9 min | 9.1 min |
+| ldo | psrr | 6 | 7 min | 1.3 min |
+| ldo | stab | 3 | 7 min | 2.3 min |
+| ldo | lvlshift_stress | 3 | 6 min | 1.9 min |
+| ldo | blk_lvlshift | 3 | 5 min | 1.9 min |
+| ldo | logic | 1 | 5 min | 5.2 min |
+| ldo | start | 3 | 4 min | 1.5 min |
+| ldo | logic under the planted sign-bit fault | 1 | 3 min | 3.3 min |
 | ldo | codes | 1 | 3 min | 2.8 min |
-| ldo | flow | 1 | 1 min | 0.9 min |
-| ldo | logic | 1 | under 1 min | |
-| ldo | model_fit under the planted cascode fault, logic under the planted sign-bit fault | 7 | 5 min | 1.0 min |
-| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 40 min | 3.5 min |
-| ea | offset under the planted mirror fault | 15 | 57 min | 4.5 min |
+| ldo | noise | 3 | 2 min | 0.9 min |
+| ldo | dropout | 1 | 2 min | 1.5 min |
+| ldo | flow | 1 | 1 min | 1.1 min |
 | ea | DRC, LVS, extraction, the planted layout fault | | under 1 min | |
 
-The CI of 2c69510, with the offset bench still averaging 40 periods from 23 us, took 61 min,
-ended by signoff/ea.toml's planted mirror fault (doc/design_notes.rst, CI time). The 30 minutes
-aimed at are not reached: the trim rows' 38 chopped transients are most of the time.
+The CI of 4583e4d took 90 min. Since then a held clock no longer sets time-step breakpoints
+(``start`` took 14-21 min a run before, ``dropout`` 16 min), the level shifter's block bench and
+its stress run cap their step only where the edges need it (about 6 min a run before), and
+the held line step saves two waveforms instead of every node (doc/design_notes.rst, CI time).
+Most of what is left is chopped transients: a chopped microsecond of the whole regulator costs
+about 75 s of CPU, about a quarter of it in clkin's delay stages (a run without them, as a
+diagnosis), and the
+trim, the offset runs and the line step cannot be shortened until a record shows their
+readings settled sooner. The line step stays at about 9 CPU-min a run: the loop needs 3 us
+after the edge to settle within 10 uV (doc/design_notes.rst).
