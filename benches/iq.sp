@@ -7,6 +7,8 @@
 .param cklo=0 ckhi=1 tck=30u il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
+* KLU (transient only): the same solution, found faster
+.option klu
 .control
 set num_threads=1
 save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids] i(VVIN)

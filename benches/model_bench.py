@@ -284,6 +284,7 @@ Vcck cks 0 PULSE(0 {{vclk}} {tclk!r} 1n 1n {width!r} {period!r})
 Rcck cks clk 1k
 xc vin vout vref vfb gate clk model_ea
 .nodeset {guesses}
+.option klu method=trap
 .control
 set num_threads=1
 save i(vcg) v(vfb) v(xc.iea1)
@@ -299,7 +300,10 @@ GM_COLUMNS = ("time", "i(vcg)", "v(vfb)", "v(xc.iea1)")
 
 def gm_deck(vnom, vdd, vref, vgate, center, beta0, fclk, data):
     """The chopped block stepped from center + GM_STEP to center - GM_STEP on VFB (through
-    the divider at code 0); its waveforms go to the file data."""
+    the divider at code 0); its waveforms go to the file data. KLU and trapezoidal
+    integration (the header sets gear): the fit at tt took 385 CPU-s against 445 with gear and
+    the default solver for both VIN, gm_ratio 0.6276 / 0.7245 against 0.6242 / 0.7224 at 1.8 /
+    3.6 V (signoff sim model_fit --corner tt, 2026-12-25 04:08-04:15)."""
     step, _, _, stop = gm_times(fclk)
     period = 1.0 / fclk
     # the bias and pair guesses only: the others are for VIN up, and VIN starts at 0 here

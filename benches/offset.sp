@@ -54,6 +54,11 @@ IL     vout 0  PWL(0 0 5.1u 0 6.1u 1m)
 * 2026-12-23. The chopped average took 40 periods from 23 us until 2026-12-24:
 * at tt the five samples moved by 0.02 mV at most (doc/design_notes.rst).
 
+* KLU (transient only; integration stays gear): the five samples at tt read the same within
+* 0.004 mV in 660 CPU-s against 886 (signoff sim offset --corner tt, 2026-12-25 04:41-04:45).
+* Trapezoidal integration was dropped here: it read 0.04-0.10 mV lower (sample 2: 0.128 mV,
+* against 0.232 with gear and 0.193 with gear at reltol 1e-4).
+.option klu
 .control
 set num_threads=1
 save v(vout) v(vfb) v(vref)

@@ -10,6 +10,10 @@
 .include $ROOT/benches/fixture.inc
 * VIN 50 mV up to vdd over 5.5-6.5 us: 2 uA into Cc, so the amplifier stays linear
 .param tls=5.5u dls=0.05 tle=1u
+* KLU (transient only; integration stays gear): at tt both VIN read the same figures in
+* 821 CPU-s against 950 (signoff sim psrr_chopped --corner tt, 2026-12-25 04:14-04:57).
+* Trapezoidal integration was dropped here: it read 50.14 against 50.56 dB at 3.6 V.
+.option klu
 .control
 set num_threads=1
 save v(vout) v(vin)

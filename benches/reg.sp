@@ -8,6 +8,10 @@
 .param cklo=0 ckhi=1 tck=30u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
+* KLU and trapezoidal integration (transient only; the header sets gear): at tt this run took
+* 198 CPU-s against 332 with gear and the default solver, VOUT the same to 0.01 mV, ripple
+* 0.655 against 0.648 mVpp (signoff sim reg --corner tt, 2026-12-25 03:55-04:02)
+.option klu method=trap
 .control
 set num_threads=1
 save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]

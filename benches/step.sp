@@ -12,6 +12,11 @@
 .include $ROOT/benches/fixture.inc
 * the clock in two bursts: 101 periods from 30 us, 100 from 41 us (220 periods after 30 us)
 .param ncl=101 tb1=41u nb1=100
+* KLU and trapezoidal integration (transient only; the header sets gear): at tt this run took
+* 457 CPU-s against 797 with gear and the default solver; undershoot 118.79 against 118.84 mV,
+* overshoot 226.3 against 228.8 mV, ripple 0.78 against 0.71 mVpp (signoff sim step --corner
+* tt, 2026-12-25 03:55-04:12)
+.option klu method=trap
 .control
 set num_threads=1
 save v(vout) @n.xdut.xgatectl.xmclamp.nsg13_hv_pmos[ids] @n.xdut.xgatectl.xmsink.nsg13_hv_nmos[ids]

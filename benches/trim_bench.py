@@ -13,7 +13,10 @@
 3. At this point's VIN and temperature, with the same process and seed (so the same mismatch
    draw), one transient reads code 0 and the trimmed code at 0 mA and at 10 mA.
    error_pct is the worst |VOUT - 1.2 V| / 1.2 V of the trimmed code over both loads;
-   untrimmed_error_pct the same at code 0.
+   untrimmed_error_pct the same at code 0. When the trimmed code is 0 itself, the run reads
+   code 0 once at each load (two clock bursts instead of four) and each reading stands for
+   both: the four-burst runs of code 0 read the same code twice in one run, and the two agreed
+   within 0.01 mV at both loads in all 18 runs of 2026-12-25 03:30-03:54 (below).
 
 Settling (records/records.toml, bench settle; doc/design_notes.rst): with CLK held low and no
 load, VOUT settles from the VIN ramp to within 2 uV in 5 us at tt, at ss, -40 C, 1.6 V and at
@@ -35,7 +38,16 @@ doc/design_notes.rst); a 10 ns cap stopped at 1 us into the VIN ramp (time step 
 Solver: KLU (.option klu), transient only: the point run at ff, 125 C, 3.6 V took 213 s against
 245 s with the default solver and printed the same four readings to 7 digits (2026-12-23
 22:02-22:07); the kit's .spiceinit leaves KLU off, since it does not yet work for every
-simulation (it breaks .noise here), so the other benches keep the default.
+simulation (it breaks .noise here), so only transient decks set it.
+
+Integration: trapezoidal (method=trap; the sign-off's header sets gear). On the same trim
+command at tt 125 C 1.6 V, ss -40 C 1.6 V and ff 125 C 3.6 V, each with its five mismatch
+samples (signoff sim, 2026-12-25 03:30-03:54), the 18 runs' readings moved by at most 0.18 mV
+(0.015 %) against gear, and gear stopped in the point run of sample 1 at ff 125 C 3.6 V (time
+step too small at 14.25 us, a clock edge of the second burst), where trap ran through. The
+point run at tt 125 C 1.6 V took 154 CPU-s against 215 with gear (03:55-04:00); a chopped
+microsecond takes about 28 % fewer time steps, most of them rejected ones at the clock edges
+(doc/design_notes.rst, CI time: trapezoidal integration).
 """
 import os
 import re
@@ -54,7 +66,7 @@ CAL = """\
 .param cklo=0 ckhi=1 tck=12u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
-.option klu
+.option klu method=trap
 .control
 set num_threads=1
 save v(vout)
@@ -71,7 +83,7 @@ POINT = """\
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .param k2={code} tk1=11.1u tk2=23.6u ncl=21 tb1=14u nb1=21 tb2=22.5u nb2=21 tb3=26.5u nb3=20
-.option klu
+.option klu method=trap
 .control
 set num_threads=1
 save v(vout)
@@ -94,6 +106,41 @@ echo "code0_10ma_v = $&v010"
 .endc
 .end
 """
+
+
+# The trimmed code is code 0: the same two loads, each read once, with the four-burst run's
+# timing (0.75 us into a burst, 6 us of frozen settling after the load edge).
+POINT_CODE0 = """\
+.param vin0=0 vin1={{vdd}} tv0=0.1u tv1=2.1u acvin=0 acinj=0
+.param cklo=0 ckhi=1 tck=10u il0=0 il1=10m tl1=11.5u tl2=1 k=0 tps=1 tpe=2
+.include {root}/cells/ldo.spice
+.include {root}/benches/fixture.inc
+.param ncl=21 tb1=18.5u nb1=20
+.option klu method=trap
+.control
+set num_threads=1
+save v(vout)
+* Two readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst starts
+* (21 periods from 10 us; from 18.5 us, cut by the run's end at 19.5 us, 20): code 0 at 0 mA,
+* then at 10 mA (load edge 11.5-12.5 us, 6 us of frozen settling as in the four-burst run).
+* Code 0 is the trimmed code and the untrimmed one, so each reading is printed for both.
+tran 1n 19.5u 0 5n
+meas tran v0 avg v(vout) from=10.75u to=11u
+meas tran v10 avg v(vout) from=19.25u to=19.5u
+echo "code0_0ma_v = $&v0"
+echo "trimmed_0ma_v = $&v0"
+echo "trimmed_10ma_v = $&v10"
+echo "code0_10ma_v = $&v10"
+.endc
+.end
+"""
+
+
+def point_deck(code):
+    """The point run's body for a trimmed code: two bursts for code 0, else four."""
+    if code == 0:
+        return POINT_CODE0.format(root=ROOT)
+    return POINT.format(root=ROOT, code=code)
 
 
 def figures(text):
@@ -169,7 +216,7 @@ POINT_FIGURES = ("code0_0ma_v", "trimmed_0ma_v", "trimmed_10ma_v", "code0_10ma_v
 def main():
     cal = calibrate()
     code = trim.code_for(cal["vout_v"], TARGET_V)
-    point = run("point", POINT.format(root=ROOT, code=code))
+    point = run("point", point_deck(code))
     missing = [name for name in POINT_FIGURES if name not in point]
     if missing:
         raise RuntimeError("the point run printed no " + ", ".join(missing))

@@ -1345,3 +1345,45 @@ CI time: 82 min in the CI of 4b10990 (D9)
   burst readings (0.75 us after each burst starts) already lie up to 0.7 mV from longer
   windows in mismatch samples, the offset bench's 2 us of settling moved by up to 0.42 mV when
   cut to 1.5 us, and the line step needs 3 us after its edge.
+
+CI time: trapezoidal integration, KLU and a two-burst trim point (D9)
+---------------------------------------------------------------------
+
+- Seen: a chopped microsecond of the whole regulator (tt, VIN 3.3 V, 1 mA, clock from 7 us;
+  plain ngspice runs to 7 and to 8 us, 2026-12-25 03:19-03:27) took 48 s of CPU in 3915 time
+  steps, 1092 of them rejected at the clock edges; device evaluation was 81 % of the time. As
+  a diagnosis only, the same run with the decoder's 32 outputs held by sources in place of its
+  238 transistors took about 30 % less.
+- Measured (the same microsecond, one option changed at a time, VOUT averaged over 7.25-7.75
+  us; reference gear at reltol 1e-4, 1.200421 V): trapezoidal integration 28 % less CPU,
+  1.200399 V; gear as run, 1.200420 V; chgtol 1e-13 50 % less CPU but 1.200778 V (+0.36 mV)
+  and 5e-14 +0.19 mV, dropped; trtol 10 and bypass no gain.
+- Per bench, each against the same bench with gear and the default solver at tt (signoff sim,
+  2026-12-25):
+
+  - ``trim``: trapezoidal integration (KLU already). 18 commands (tt 125 C 1.6 V, ss -40 C
+    1.6 V, ff 125 C 3.6 V, each with five mismatch samples, 03:30-03:54) read within 0.18 mV
+    (0.015 %) of gear, and gear stopped in sample 1 at ff 125 C 3.6 V (time step too small at
+    14.25 us, a clock edge) where trap ran through. Point run at tt 125 C 1.6 V: 154 against
+    215 CPU-s.
+  - ``trim`` again: every one of those 18 calibrations gave code 0, and the four-burst point
+    run then reads code 0 twice at each load; the two readings agreed within 0.01 mV in all 18.
+    For code 0 the point run now reads each load once (two bursts, the same timing after the
+    burst start and after the load edge; benches/trim_bench.py). Six commands at tt 125 C
+    1.6 V (04:31-04:35) read the same figures as the four-burst runs (error_pct 0.21 %, samples
+    0.1458-0.2858 %), 156 CPU-s a command with its calibration.
+  - ``reg``: trapezoidal and KLU, 198 against 332 CPU-s, VOUT the same to 0.01 mV.
+  - ``step``: trapezoidal and KLU, 457 against 797 CPU-s; undershoot 118.79 against
+    118.84 mV, overshoot 226.3 against 228.8 mV, ripple 0.78 against 0.71 mVpp.
+  - ``model_fit`` (the chopped block transient): trapezoidal and KLU, 385 against 445 CPU-s
+    for both VIN, gm_ratio 0.6276 / 0.7245 against 0.6242 / 0.7224.
+  - ``offset`` (signoff/ea.toml): KLU only, 660 against 886 CPU-s for the five samples, the
+    same within 0.004 mV. Trapezoidal read 0.04-0.10 mV lower; on sample 2 gear read
+    0.232 mV, trap 0.128 mV, gear at reltol 1e-4 0.193 mV and trap at 1e-4 0.185 mV, so gear
+    stays.
+  - ``psrr_chopped``: KLU only, 821 against 950 CPU-s, the same figures. Trapezoidal read
+    50.14 against 50.56 dB at 3.6 V, so gear stays.
+  - ``iq``: KLU only, 146.6 uA as before, 271 CPU-s.
+
+- Scheduling: ``psrr_chopped``'s six runs, the longest of the project's own rows, are listed
+  first among them in signoff/ldo.toml, so that they no longer start last.
