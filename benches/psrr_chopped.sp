@@ -10,10 +10,10 @@
 .include $ROOT/benches/fixture.inc
 * VIN 50 mV up to vdd over 5.5-6.5 us: 2 uA into Cc, so the amplifier stays linear
 .param tls=5.5u dls=0.05 tle=1u
-* KLU (transient only; integration stays gear): at tt both VIN read the same figures in
-* 821 CPU-s against 950 (signoff sim psrr_chopped --corner tt, 2026-12-25 04:14-04:57).
-* Trapezoidal integration was dropped here: it read 50.14 against 50.56 dB at 3.6 V.
-.option klu
+* Gear and the default solver, as the header sets them. Trapezoidal integration read 50.14
+* against 50.56 dB at tt, 3.6 V; KLU read the same at tt in 821 CPU-s against 950, but in the
+* clean-clone CI of 12e7b68 the chopped run at slow_cold, 3.6 V stopped 0.23 us after the VIN
+* step (time step too small at vin, 6.73 us) where the default solver runs through.
 .control
 set num_threads=1
 save v(vout) v(vin)

@@ -1381,8 +1381,12 @@ CI time: trapezoidal integration, KLU and a two-burst trim point (D9)
     same within 0.004 mV. Trapezoidal read 0.04-0.10 mV lower; on sample 2 gear read
     0.232 mV, trap 0.128 mV, gear at reltol 1e-4 0.193 mV and trap at 1e-4 0.185 mV, so gear
     stays.
-  - ``psrr_chopped``: KLU only, 821 against 950 CPU-s, the same figures. Trapezoidal read
-    50.14 against 50.56 dB at 3.6 V, so gear stays.
+  - ``psrr_chopped``: KLU only read the same figures at tt in 821 against 950 CPU-s, and
+    trapezoidal read 50.14 against 50.56 dB at 3.6 V. In the clean-clone CI of 12e7b68
+    (2026-12-25 04:31-05:22, 51 min) the KLU run at slow_cold, 3.6 V stopped 0.23 us after
+    the VIN step (time step too small at vin, 6.73 us; signoff/ldo.toml ended SIGNOFF FAIL on
+    that run alone), so the bench keeps gear and the default solver, with which it ran at
+    every corner in the CI of 4b10990.
   - ``iq``: KLU only, 146.6 uA as before, 271 CPU-s.
 
 - Scheduling: ``psrr_chopped``'s six runs, the longest of the project's own rows, are listed
