@@ -159,7 +159,7 @@ GATE's conductances and the held Gm come from the .ac of the same block with the
 each phase. The model's curves therefore describe the running loop, while the transistors'
 held .ac sees the held Gm, so at 1 kHz the two differ by about 20 log of the Gm ratio.
 
-The following table gives the bench's figures from the clean-clone CI of 4b10990 (2026-12-25,
+The following table gives the bench's figures from the clean-clone CI of 76bc9dc (2026-12-25,
 ea extracted). Each PSRR is the least over 0 and 10 mA and both phases, the difference the
 largest, and the Gm is given at the load with the least ratio.
 
@@ -175,33 +175,33 @@ largest, and the Gm is given at the load with the least ratio.
      - fast_hot 1.8 V
      - fast_hot 3.6 V
    * - Gm chopped (uS)
-     - 113.6
-     - 144.2
-     - 123.8
-     - 145.6
-     - 96.1
-     - 137.3
+     - 114.3
+     - 144.3
+     - 123.6
+     - 145.1
+     - 98.8
+     - 140.8
    * - Gm held, mean of the phases (uS)
      - 182.1
-     - 199.6
+     - 199.2
      - 166.3
-     - 182.3
+     - 182.0
      - 185.7
      - 214.2
    * - Gm ratio, chopped / held
-     - 0.624
-     - 0.722
-     - 0.745
-     - 0.798
-     - 0.518
-     - 0.641
+     - 0.627
+     - 0.725
+     - 0.743
+     - 0.797
+     - 0.532
+     - 0.657
    * - PSRR at 1 kHz, model, running loop (dB)
-     - 51.10
-     - 51.89
-     - 51.11
-     - 52.09
-     - 45.41
-     - 50.12
+     - 51.14
+     - 51.91
+     - 51.09
+     - 52.08
+     - 45.64
+     - 50.30
    * - PSRR at 1 kHz, transistors, held .ac (dB)
      - 55.16
      - 54.71
@@ -210,29 +210,29 @@ largest, and the Gm is given at the load with the least ratio.
      - 51.08
      - 53.96
    * - ``model_psrr``: difference at 1 kHz (dB)
-     - 4.08
-     - 2.82
-     - 2.54
-     - 1.94
-     - 5.67
-     - 3.85
+     - 4.03
+     - 2.79
+     - 2.56
+     - 1.95
+     - 5.43
+     - 3.66
    * - PSRR at 10 Hz, model, running loop (dB)
-     - 65.25
-     - 57.06
-     - 67.18
-     - 60.71
-     - 46.88
-     - 52.54
+     - 65.30
+     - 57.09
+     - 67.16
+     - 60.70
+     - 47.12
+     - 52.72
 
 The design target for the ratio is 0.85 at every corner, which the amplifier does not meet
 yet. ``model_psrr`` (at most 3 dB) now carries the Gm ratio as well as the model's error. It is
-missed at tt, 1.8 V (4.08 dB) and at fast_hot (5.67 / 3.85 dB), as is the project's row on the
-same cases at 10 Hz, and ``model_psrr_10hz`` is missed at fast_hot, 1.8 V (46.88 dB against
+missed at tt, 1.8 V (4.03 dB) and at fast_hot (5.43 / 3.66 dB), as is the project's row on the
+same cases at 10 Hz, and ``model_psrr_10hz`` is missed at fast_hot, 1.8 V (47.12 dB against
 50 dB).
 
 The bench ``model_fit`` prints the main parameters at 10 mA, the larger of the two held phases
 (the pass device's gm the smaller), and the chopped Gm that the model takes. The following
-table gives them from the clean-clone CI of 4b10990.
+table gives them from the clean-clone CI of 76bc9dc.
 
 .. list-table::
    :header-rows: 1
@@ -253,12 +253,12 @@ table gives them from the clean-clone CI of 4b10990.
      - 193.4
      - 214.2
    * - Gm, chopped (uS)
-     - 113.5
-     - 143.9
-     - 123.7
-     - 145.3
-     - 105.6
-     - 137.3
+     - 114.2
+     - 144.3
+     - 123.4
+     - 145.1
+     - 108.5
+     - 140.8
    * - GATE to ground (nS)
      - 50.8
      - 65.6
@@ -311,7 +311,7 @@ The row ``model_g_gnd`` (GATE's conductance to ground at 10 mA, at most 120 nS) 
 catch the second planted circuit fault, ``tests/faults/ea_cascode_lost.patch``, in which the
 gates of the output NMOS cascodes are strapped to VIN. It guards GATE's conductance to ground,
 which sets the PSRR at low frequency and the line error (beta Gm / g_gnd). Under the fault
-it read 243.5-414.0 nS at every corner and VIN in the clean-clone CI of 4b10990.
+it read 243.5-414.0 nS at every corner and VIN in the clean-clone CI of 76bc9dc.
 
 
 The model leaves out the compensation's zero resistor and the pass device's drain capacitance,
@@ -411,7 +411,7 @@ from ``make layout-plot``.
 
    PSRR against frequency from the model of section 5 (``make record-model``). These runs
    predate the chopped Gm and show the held loop. At 1 kHz the running loop's PSRR is lower by
-   20 log of the Gm ratio of section 5 (1.9-5.7 dB in the CI of 4b10990).
+   20 log of the Gm ratio of section 5 (2.0-5.4 dB in the CI of 76bc9dc).
 
 .. figure:: regulation_model.png
 

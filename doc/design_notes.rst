@@ -7,6 +7,12 @@ divider (ideal 3 uA sources, tanh-edged phases, an ideal 11.6k/58.4k divider); s
 not part of the sign-off and were used only to size the error amplifier before the other
 blocks existed.
 
+Commit 4b10990, named in several entries, belongs to a history that was not kept; its circuit,
+benches and configuration were committed again unchanged as 4311684-d5ae572 (with the
+documents in 43e6d2f). The CI of 76bc9dc read the same figures as the CI of 4b10990 on every
+bench that has not changed since (psrr_chopped, psrr, stab, noise, dropout, start, vin_step,
+codes and the level shifter's rows).
+
 ea: a chopped offset that grew with VIN
 ---------------------------------------
 
@@ -1391,3 +1397,12 @@ CI time: trapezoidal integration, KLU and a two-burst trim point (D9)
 
 - Scheduling: ``psrr_chopped``'s six runs, the longest of the project's own rows, are listed
   first among them in signoff/ldo.toml, so that they no longer start last.
+- Result: the clean-clone CI of 76bc9dc (2026-12-25 05:22-06:12) took 2975 s (50 min) against
+  4945 s for 4b10990; both sign-offs ended SIGNOFF OPEN with every miss listed, and every row
+  read what it read in the CI of 12e7b68, and ``psrr_chopped`` what it read in the CI of
+  4b10990. All 38 trim commands calibrated to code 0 and took the two-burst point run; the 38
+  took 156 run-minutes (307 before), the offset runs of signoff/ea.toml 107 (134 before).
+- Open: ``d9_ci_time`` (45 min aimed at next, 30 in the specification). The two sign-offs
+  now end within a minute of each other, so both must shorten: the mirror fault's 15 offset
+  runs (62 run-minutes) and the trim's calibrations, which repeat the same 27 C, 3.3 V run for
+  every point of a corner and sample since no run may read what another wrote.

@@ -127,9 +127,9 @@ README repeats every row after them.
    * - E6
      - 52 min of CI before extraction, the analog configuration and the faults
      - medium
-     - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches; shorter frozen starts where the settle record (2.9) shows them settled; trim readings of 5 periods in clock bursts, on KLU; the two sign-offs side by side
+     - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches; shorter frozen starts where the settle record (2.9) shows them settled; trim readings of 5 periods in clock bursts, on KLU; the two sign-offs side by side; trapezoidal integration and KLU on the chopped transients where they read the same; the trim point in two bursts when the trimmed code is 0
      - the README's CI time table, at most 60 min
-     - met: the clean-clone CI of d3d436f took 54 min (README); 2f290f3 had taken 68 min and 59c32ca 61 min. The shorter trim readings moved mismatch samples by up to 0.7 mV (0.06 %) (doc/design_notes.rst)
+     - met: the clean-clone CI of 76bc9dc took 50 min (README, CI time); d3d436f had taken 54 min, then the running chopper's delay stages and rows brought 4b10990 to 82 min; 2f290f3 had taken 68 min and 59c32ca 61 min. The shorter trim readings moved mismatch samples by up to 0.7 mV (0.06 %) (doc/design_notes.rst)
    * - E7
      - how long the running chopper takes to recover from a load step was never measured
      - medium
@@ -183,13 +183,13 @@ README repeats every row after them.
      - high
      - the demodulator and the NMOS mirror's switches on delayed phases (clkin's starved delay from IEA1, a second shifter in lvlshift); the input chopper on the early phases
      - ``psrr_chopped`` (the project's row, >= 45 dB, every corner, 1.8 and 3.6 V, with tau chopped / held); ``model_fit`` prints the Gm ratio at every corner
-     - ``psrr_chopped`` met at every corner and VIN in the clean-clone CI of 4b10990: 45.92 dB least, at fast_hot, 1.8 V (51.07 / 50.56 dB at tt, 50.22 / 49.74 dB at slow_cold, 49.04 dB at fast_hot, 3.6 V), 3.6-5.2 dB under the same step held; Gm ratio 0.546-0.799 (``model_fit`` in the same CI, least at fast_hot, 1.8 V); the 4 fF on clkin's series nodes that ended the simulator's stops shortened the delay by charge sharing (1.70 / 3.65 / 0.30 ns at tt / slow_cold / fast_hot, against 4.30 / 6.00 / 1.88 ns before), and larger stage capacitors that restore it brought the stops back; the target of 0.85 is not met and stays in signoff/pending with its attempts (doc/design_notes.rst)
+     - ``psrr_chopped`` met at every corner and VIN in the clean-clone CI of 76bc9dc: 45.92 dB least, at fast_hot, 1.8 V (51.07 / 50.56 dB at tt, 50.22 / 49.74 dB at slow_cold, 49.04 dB at fast_hot, 3.6 V), 3.6-5.2 dB under the same step held; Gm ratio 0.561-0.797 (``model_fit`` in the same CI, least at fast_hot, 1.8 V); the 4 fF on clkin's series nodes that ended the simulator's stops shortened the delay by charge sharing (1.70 / 3.65 / 0.30 ns at tt / slow_cold / fast_hot, against 4.30 / 6.00 / 1.88 ns before), and larger stage capacitors that restore it brought the stops back; the target of 0.85 is not met and stays in signoff/pending with its attempts (doc/design_notes.rst)
    * - F2, F12
      - tt, VIN 3.6 V, clocked: the feedback inverters' overshoot put 3.705 V across MN2B
      - high
      - dummies on the delayed shifter, smaller P1/P2 drivers, edge capacitance on X1/X2, E1D/E2D, P1B/P2B, the A/B dummies 2 um; drivers on rails referred to their switches not built
      - ``lvlshift_vgs``, ``lvlshift_vgd``, ``lvlshift_vds`` (largest of lvlshift's HV devices on its block bench, VIN 3.6 V, every corner, 3.65 V); ``lvlshift_dead_min``, ``lvlshift_dead_max``, ``lvlshift_overlap``
-     - not met: 3.702 / 3.706 / 3.698 V at tt / slow_cold / fast_hot (``lvlshift_stress`` in the CI of 4b10990); 3.655 V was reached only with a dead time over 3 ns at VIN 1.5 V (doc/design_notes.rst), so the three rows stay in signoff/pending; dead time 0.63-2.76 ns, no overlap, at every corner (``blk_lvlshift``, same CI)
+     - not met: 3.702 / 3.706 / 3.698 V at tt / slow_cold / fast_hot (``lvlshift_stress`` in the clean-clone CI of 76bc9dc); 3.655 V was reached only with a dead time over 3 ns at VIN 1.5 V (doc/design_notes.rst), so the three rows stay in signoff/pending; dead time 0.63-2.76 ns, no overlap, at every corner (``blk_lvlshift``, same CI)
    * - F4
      - ``reg``, ``d1`` and the trim calibration drew 1 mA from t = 0; VOUT -0.70 V during the ramp and the run stopped
      - medium
@@ -201,13 +201,13 @@ README repeats every row after them.
      - medium
      - the model's Gm from the chopped block transient over whole periods; g_gnd and g_vin from the held .ac; the logic bench's parameters from the same run's block fit
      - ``model``, ``model_fit`` at every corner; tests/test_model_bench.py, tests/test_logic_sim.py
-     - the running loop's PSRR lies 1.9-5.7 dB under the held .ac (``model`` in the CI of 4b10990); ``model_psrr`` and ``model_psrr_10hz_error`` are missed at tt, 1.8 V and at fast_hot, ``model_psrr_10hz`` at fast_hot, 1.8 V (46.88 dB), where the Gm ratio is lowest, and stay in signoff/pending; the cascode fault caught, 243.5-414.0 nS against 120 nS at every corner and VIN (same CI)
+     - the running loop's PSRR lies 2.0-5.4 dB under the held .ac (``model`` in the clean-clone CI of 76bc9dc); ``model_psrr`` and ``model_psrr_10hz_error`` are missed at tt, 1.8 V and at fast_hot, ``model_psrr_10hz`` at fast_hot, 1.8 V (47.12 dB), where the Gm ratio is lowest, and stay in signoff/pending; the cascode fault caught, 243.5-414.0 nS against 120 nS at every corner and VIN (same CI)
    * - F6
      - the PMOS diodes one unit each in different rows; spines sorted by name (DA-DB 17.3 fF, INA-INB 11.2 fF, INB-N1 7.3 fF, GATE-VFB 7.3 fF)
      - medium
      - diodes and copies of one 2 um unit in a two-row common centroid; spines in an explicit order with GND shields round every pair member
      - ``make record-coupling`` (layout/coupling.py, tests/test_coupling.py); DRC, LVS, ``ea_offset``
-     - coupling between pair members 0.11-1.70 fF, one-sided couplings 0, clock nets within 0.09 fF of both members (doc/ea_layout.rst); DRC and LVS clean; ``ea_offset`` met in the clean-clone CI of 4b10990: tt -0.09 to +0.23 mV, slow_cold -0.59 to +0.02 mV, fast_hot +0.51 to +0.83 mV; with the demodulator's first delay (CS1/CS2 1.6 um) fast_hot had missed, 2 of 5 samples at 2.1-2.34 mV; the planted mirror fault is no longer caught (-1.73 to +1.58 mV, same CI; signoff/pending)
+     - coupling between pair members 0.11-1.70 fF, one-sided couplings 0, clock nets within 0.09 fF of both members (doc/ea_layout.rst); DRC and LVS clean; ``ea_offset`` met in the clean-clone CI of 76bc9dc: tt -0.09 to +0.24 mV, slow_cold -0.59 to +0.02 mV, fast_hot +0.51 to +0.82 mV; with the demodulator's first delay (CS1/CS2 1.6 um) fast_hot had missed, 2 of 5 samples at 2.1-2.34 mV; the planted mirror fault is no longer caught (-1.73 to +1.58 mV, same CI; signoff/pending)
    * - F3
      - tt, VIN 3.6 V, 1 mA, VOUT shorted through 1 ohm: 497 mA, GATE at 0 V; on release VOUT 3.59 V
      - high
@@ -225,13 +225,13 @@ README repeats every row after them.
      - medium
      - the GATE clamp's onset lowered (planned)
      - a row on ``overshoot_mv`` (planned)
-     - not built; the release reads 228.8 / 263.7 / 242.2 mV at tt / slow_cold / fast_hot (``step`` in the clean-clone CI of 4b10990, printed, not yet a row)
+     - not built; the release reads 226.3 / 263.8 / 241.8 mV at tt / slow_cold / fast_hot (``step`` in the clean-clone CI of 76bc9dc, printed, not yet a row)
    * - F9
      - CI took 57-68 min against the 30 aimed at
      - medium
      - no time-step breakpoints from a held clock; step caps of the block benches only where the edges need them; fewer chopped microseconds where a record shows them settled (not yet)
      - the README's CI time table
-     - not met: the clean-clone CI of 4b10990 took 82 min (90 min for 4583e4d); ``d9_ci_time`` in signoff/pending
+     - the clean-clone CI of 76bc9dc took 50 min (2975 s; 82 min for 4b10990, 90 min for 4583e4d): trapezoidal integration and KLU on the chopped transients where they read the same, the trim point in two bursts when the trimmed code is 0 (doc/design_notes.rst); within 60 min, not yet within the 45 min aimed at next or the specification's 30, so ``d9_ci_time`` stays in signoff/pending
    * - F10
      - tt, VIN 3.6 V, 1 ohm short: the armed GATE sink and the boost overpower a small limit
      - high
@@ -249,7 +249,7 @@ README repeats every row after them.
      - high
      - the delay in the 1.2 V domain, starved from IEA1; F1 and F3 together within 9 uA of 138.9 uA
      - ``iq``
-     - ``iq`` 146.6 uA with the delay (clean-clone CI of 4b10990): 7.7 uA of the 9 uA taken, 1.3 uA left for F3's limit against its 2 uA idle budget; the limit is not built
+     - ``iq`` 146.6 uA with the delay (clean-clone CI of 76bc9dc): 7.7 uA of the 9 uA taken, 1.3 uA left for F3's limit against its 2 uA idle budget; the limit is not built
    * - F14
      - IEA spans 2.0:1 over corners, so a threshold copied from it cannot hold 20-45 mA
      - high

@@ -58,7 +58,7 @@ Figures are from ngspice. "Extracted" marks runs in which `ea` is simulated as e
 layout (wiring capacitance) and the other blocks as schematics; every row of signoff/ldo.toml
 and signoff/ea.toml runs so; "model" marks figures of the real-number loop model with
 parameters from block simulations at the same corner. "CI" is the clean-clone `.ci/run` of
-commit 4b10990 (2026-12-25 00:19 to 01:41). signoff/ldo.toml ended SIGNOFF OPEN: every row
+commit 76bc9dc (2026-12-25 05:22 to 06:12, exit 0). signoff/ldo.toml ended SIGNOFF OPEN: every row
 has a value at every corner, the rows model_psrr, model_psrr_10hz_error, model_psrr_10hz and
 lvlshift_vgs, lvlshift_vgd, lvlshift_vds are missed and listed in signoff/pending, and both of
 its planted faults are caught. signoff/ea.toml ended SIGNOFF OPEN: DRC, LVS and ea_offset are
@@ -69,30 +69,30 @@ value.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2006 V | 1.2005 V | 1.2012 V | CI, extracted |
-| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.02-0.28 % | 0.02-0.17 % | 0.03-0.62 % | CI, extracted |
+| regulation_tt, regulation: VOUT averaged, chopper running, 1 mA, code 0 | 1.188-1.212 V | 1.2006 V | 1.2005 V | 1.2011 V | CI, extracted |
+| output_error: after the 27 C trim, worst of 0 and 10 mA, VIN 1.6 / 3.6 V, -40 / 27 / 125 C | <= 1 % | 0.02-0.29 % | 0.01-0.16 % | 0.02-0.62 % | CI, extracted |
 | output_error_mismatch: 5 samples at tt, -40 / 125 C, VIN 1.6 / 3.6 V | <= 1 % | 0.01-0.31 % | | | CI, extracted |
-| untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.02-0.28 % | 0.02-0.17 % | 0.03-0.62 % | CI, extracted |
-| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | -0.09 to +0.23 mV | -0.59 to +0.02 mV | +0.51 to +0.83 mV | CI, extracted |
+| untrimmed_error (stretch): code 0, the same points | <= 4 % | 0.02-0.29 % | 0.01-0.16 % | 0.02-0.62 % | CI, extracted |
+| ea_offset: 5 samples (signoff/ea.toml) | +-2 mV | -0.09 to +0.24 mV | -0.59 to +0.02 mV | +0.51 to +0.82 mV | CI, extracted |
 | dropout at 10 mA | <= 250 mV | | 118.6 mV | | CI, extracted |
 | phase_margin, worst 0-10 mA, both phases | >= 45 deg | 70.5 deg | 74.7 deg | 68.9 deg | CI, extracted |
 | psrr at 1 kHz, held phases (.ac), VIN 1.8 / 3.6 V | >= 45 dB | 55.16 / 54.71 dB | 53.65 / 54.03 dB | 51.08 / 53.96 dB | CI, extracted |
 | psrr_chopped (own row): at 1 kHz from a 50 mV line step, chopper running, VIN 1.8 / 3.6 V | >= 45 dB | 51.07 / 50.56 dB | 50.22 / 49.74 dB | 45.92 / 49.04 dB | CI, extracted |
 | the same line step with the chopper held (printed) | | 55.40 / 54.83 dB | 53.80 / 54.10 dB | 50.52 / 54.26 dB | CI, extracted |
-| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 118.8 mV | 115.5 mV | 123.2 mV | CI, extracted |
+| undershoot, 0.1 to 10 mA, 1 us edges | <= 200 mV | 118.8 mV | 115.5 mV | 123.4 mV | CI, extracted |
 | noise, 10 Hz-100 kHz, estimate from .noise | <= 80 uVrms | 31.9 uVrms | 27.5 uVrms | 42.0 uVrms | CI, extracted |
 | iq at no load | <= 150 uA | 146.6 uA | | | CI, extracted |
-| ripple at 10 mA (stretch) | <= 5 mVpp | 0.71 mVpp | 1.01 mVpp | 1.02 mVpp | CI, extracted |
+| ripple at 10 mA (stretch) | <= 5 mVpp | 0.78 mVpp | 1.08 mVpp | 1.07 mVpp | CI, extracted |
 | startup: VOUT after the 100 us ramp | 1.188-1.212 V | 1.2011 V | 1.2005 V | 1.2036 V | CI, extracted |
 | bias_startup | >= 0.25 uA | 0.950 uA | 0.693 uA | 1.371 uA | CI, extracted |
 | vin_step_max (own row) | <= 1.65 V | 1.5796 V | 1.5894 V | 1.5551 V | CI, extracted |
 | vin_step_min (own row) | >= 1.0 V | 1.0456 V | 1.0225 V | 1.0635 V | CI, extracted |
 | trim_codes (own row): spread of VOUT(k) / formula(k), 32 codes | <= 0.15 % | 0.084 % | | | CI, extracted |
 | trim_steps_min (own row): least step between adjacent codes | >= 0.2 % | 0.243 % | | | CI, extracted |
-| gm_ratio (printed, no row): chopped / held Gm of the amplifier block at 10 mA, VIN 1.8 / 3.6 V | target >= 0.85 | 0.624 / 0.722 | 0.745 / 0.799 | 0.546 / 0.641 | CI, block fit |
-| model_psrr: the model's PSRR at 1 kHz (running) against the transistors' (held), VIN 1.8 / 3.6 V | <= 3 dB | 4.08 / 2.82 dB | 2.54 / 1.94 dB | 5.67 / 3.85 dB | CI, model and extracted |
-| model_psrr_10hz_error (own row): the same at 10 Hz | <= 3 dB | 4.10 / 2.86 dB | 2.56 / 1.99 dB | 5.68 / 3.91 dB | CI, model and extracted |
-| model_psrr_10hz (own row): the model's PSRR at 10 Hz, VIN 1.8 / 3.6 V | >= 50 dB | 65.25 / 57.06 dB | 67.18 / 60.71 dB | 46.88 / 52.54 dB | CI, model |
+| gm_ratio (printed, no row): chopped / held Gm of the amplifier block at 10 mA, VIN 1.8 / 3.6 V | target >= 0.85 | 0.628 / 0.725 | 0.743 / 0.797 | 0.561 / 0.657 | CI, block fit |
+| model_psrr: the model's PSRR at 1 kHz (running) against the transistors' (held), VIN 1.8 / 3.6 V | <= 3 dB | 4.03 / 2.79 dB | 2.56 / 1.95 dB | 5.43 / 3.66 dB | CI, model and extracted |
+| model_psrr_10hz_error (own row): the same at 10 Hz | <= 3 dB | 4.06 / 2.84 dB | 2.58 / 2.00 dB | 5.44 / 3.72 dB | CI, model and extracted |
+| model_psrr_10hz (own row): the model's PSRR at 10 Hz, VIN 1.8 / 3.6 V | >= 50 dB | 65.30 / 57.09 dB | 67.16 / 60.70 dB | 47.12 / 52.72 dB | CI, model |
 | model_g_gnd (own row): GATE's conductance to ground at 10 mA, VIN 1.8 / 3.6 V | <= 120 nS | 50.8 / 65.6 nS | 44.4 / 50.6 nS | 52.0 / 82.1 nS | CI, block fit |
 | lvlshift_dead_min, lvlshift_dead_max (own rows): dead time of both phase pairs, block bench | 0.3-3 ns | 0.63-0.88 ns | 2.14-2.76 ns | 0.70-0.97 ns | CI, schematic |
 | lvlshift_overlap (own row) | 0 | 0 | 0 | 0 | CI, schematic |
@@ -104,13 +104,13 @@ value.
 
 The chopper runs in the rows above except where a row says "held". The line step with the
 chopper running (psrr_chopped) reads 3.6-5.2 dB below the same step held, and its area term tau
-is 1.30-1.90 times the held one: the running amplifier delivers 0.55-0.80 of its held-phase Gm
+is 1.30-1.90 times the held one: the running amplifier delivers 0.56-0.80 of its held-phase Gm
 (gm_ratio), against the 0.85 aimed at. The demodulator and the NMOS mirror's switches change
 phase a delay after the input chopper (clkin's starved stages, lvlshift's delayed shifter);
 the 4 fF that ended the simulator's stops on the starved stages' series nodes share charge
 with them and cut that delay to 1.7 / 3.7 / 0.3 ns at tt / slow_cold / fast_hot, and larger
 stage capacitors that restore it brought the stops back (doc/design_notes.rst). The model takes
-the chopped Gm, so its PSRR is that of the running loop and lies 1.9-5.7 dB under the held
+the chopped Gm, so its PSRR is that of the running loop and lies 2.0-5.4 dB under the held
 .ac that model_psrr compares it with; the three model rows are missed where the ratio is
 lowest. The row `model_g_gnd` was added to catch the second planted circuit fault
 (tests/faults/ea_cascode_lost.patch, the output NMOS cascodes' gates strapped to VIN), which it
@@ -139,47 +139,54 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## CI time (D9)
 
-The clean-clone CI of 4b10990 took 82 min on this machine (8 cores, 4945 s), against the 60 min
-asked; the finding stays open in signoff/pending (d9_ci_time). The unit tests and the builds
-took under a minute, then the two sign-offs ran side by side: signoff/ldo.toml on all cores
-(82 min: 4531 s of rows and 403 s of faults) and signoff/ea.toml on three (61 min).
-The table gives each bench's runs as they ran there, up to eleven ngspice runs sharing eight
-cores. A run's time is taken from its folder (first file written to last); the sum is over its
-runs, 733 min in all.
+The clean-clone CI of 76bc9dc took 50 min on this machine (8 cores, 2975 s), within the 60 min
+asked and above the 45 min aimed at next and the specification's 30; the finding stays open in
+signoff/pending (d9_ci_time). The unit tests and the builds took under a minute, then the two
+sign-offs ran side by side: signoff/ldo.toml on all cores (49 min: 2697 s of rows and 269 s of
+faults) and signoff/ea.toml on three (48 min: 969 s of rows, 1908 s of faults). The table
+gives each bench's runs as they ran there, up to eleven ngspice runs sharing eight cores
+(model_fit runs two of its own). A run's time is taken from its folder (first file written to
+last); the sum is over its runs, 476 min in all.
 
 | configuration | bench | runs | sum of run times | longest run |
 |---|---|---|---|---|
-| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 307 min | 11.4 min |
-| ea | offset under the planted mirror fault | 15 | 81 min | 7.2 min |
-| ldo | psrr_chopped | 6 | 55 min | 11.7 min |
-| ldo | step | 3 | 53 min | 19.6 min |
-| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 53 min | 4.5 min |
-| ldo | model | 6 | 46 min | 8.6 min |
-| ldo | reg | 3 | 28 min | 9.9 min |
-| ldo | model_fit under the planted cascode fault | 6 | 20 min | 3.5 min |
-| ldo | model_fit | 6 | 19 min | 3.6 min |
-| ldo | vin_step | 3 | 17 min | 6.5 min |
-| ldo | iq | 1 | 9 min | 9.1 min |
-| ldo | psrr | 6 | 7 min | 1.3 min |
-| ldo | stab | 3 | 7 min | 2.3 min |
-| ldo | lvlshift_stress | 3 | 6 min | 1.9 min |
+| ldo | trim (output_error 18, output_error_mismatch 20) | 38 | 156 min | 5.7 min |
+| ea | offset under the planted mirror fault | 15 | 62 min | 5.4 min |
+| ldo | psrr_chopped | 6 | 52 min | 10.9 min |
+| ea | offset (ea_offset, 3 corners x 5 samples) | 15 | 45 min | 3.8 min |
+| ldo | model | 6 | 32 min | 6.3 min |
+| ldo | step | 3 | 26 min | 9.6 min |
+| ldo | reg | 3 | 16 min | 5.8 min |
+| ldo | model_fit | 6 | 16 min | 3.0 min |
+| ldo | model_fit under the planted cascode fault | 6 | 14 min | 2.6 min |
+| ldo | vin_step | 3 | 13 min | 4.7 min |
+| ldo | iq | 1 | 6 min | 6.0 min |
+| ldo | psrr | 6 | 6 min | 1.0 min |
+| ldo | lvlshift_stress | 3 | 6 min | 2.0 min |
+| ldo | stab | 3 | 5 min | 1.7 min |
 | ldo | blk_lvlshift | 3 | 5 min | 1.9 min |
-| ldo | logic | 1 | 5 min | 5.2 min |
-| ldo | start | 3 | 4 min | 1.5 min |
-| ldo | logic under the planted sign-bit fault | 1 | 3 min | 3.3 min |
-| ldo | codes | 1 | 3 min | 2.8 min |
-| ldo | noise | 3 | 2 min | 0.9 min |
-| ldo | dropout | 1 | 2 min | 1.5 min |
+| ldo | start | 3 | 4 min | 1.4 min |
+| ldo | logic | 1 | 3 min | 3.0 min |
+| ldo | codes | 1 | 2 min | 2.5 min |
+| ldo | logic under the planted sign-bit fault | 1 | 2 min | 2.3 min |
+| ldo | noise | 3 | 2 min | 0.8 min |
+| ldo | dropout | 1 | 1 min | 1.4 min |
 | ldo | flow | 1 | 1 min | 1.1 min |
 | ea | DRC, LVS, extraction, the planted layout fault | | under 1 min | |
 
-The CI of 4583e4d took 90 min. Since then a held clock no longer sets time-step breakpoints
-(``start`` took 14-21 min a run before, ``dropout`` 16 min), the level shifter's block bench and
-its stress run cap their step only where the edges need it (about 6 min a run before), and
-the held line step saves two waveforms instead of every node (doc/design_notes.rst, CI time).
-Most of what is left is chopped transients: a chopped microsecond of the whole regulator costs
-about 75 s of CPU, about a quarter of it in clkin's delay stages (a run without them, as a
-diagnosis), and the
-trim, the offset runs and the line step cannot be shortened until a record shows their
-readings settled sooner. The line step stays at about 9 CPU-min a run: the loop needs 3 us
-after the edge to settle within 10 uV (doc/design_notes.rst).
+The CI of 4b10990 took 82 min (733 run-minutes). Since then the chopped transients of
+`trim`, `reg`, `step` and the model's block fit integrate with the trapezoidal rule and
+solve with KLU, `offset` and `iq` with KLU alone, and when the calibration gives code 0 (all
+38 trim commands in this CI) the trim's point run reads each load once in two clock bursts
+instead of reading code 0 twice in four; each change was run against the old bench first, and
+its readings and CPU time are in doc/design_notes.rst (CI time: trapezoidal integration, KLU
+and a two-burst trim point). `psrr_chopped` keeps gear and the default solver: with KLU its
+chopped run at slow_cold, 3.6 V stopped in the CI of 12e7b68 (51 min, SIGNOFF FAIL on that run
+alone), and the trapezoidal rule moved its figure by 0.4 dB. A chopped microsecond of the
+whole regulator (tt, 3.3 V, 1 mA) costs 48 s of CPU with gear and about 35 s with the
+trapezoidal rule; about a quarter of it goes to clkin's delay stages, and a diagnosis run with
+the decoder's outputs held by sources in place of its 238 transistors, which sit still in the
+runs, took 30 % less (doc/design_notes.rst); what is left of
+the time is chopped transients, with the planted mirror fault's 15 offset runs, which the
+fault does not move out of ea_offset, now second only to the trim.
+
