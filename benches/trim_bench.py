@@ -61,16 +61,20 @@ import trim  # noqa: E402  (trim/trim.py, the product's trim procedure)
 TARGET_V = 1.2
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
+# The solver, integration and saved vector of every deck here (see Solver and Integration above)
+RUN = """\
+.option klu method=trap
+.control
+set num_threads=1
+save v(vout)
+"""
+
 CAL = """\
 .param vin0=0 vin1=3.3 tv0=0.1u tv1=2.1u acvin=0 acinj=0
 .param cklo=0 ckhi=1 tck=12u il0=1m il1=1m tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
-.option klu method=trap
-.control
-set num_threads=1
-save v(vout)
-tran 1n 13u 0 5n
+{run}tran 1n 13u 0 5n
 meas tran vcal avg v(vout) from=12.75u to=13u
 echo "vout_v = $&vcal"
 .endc
@@ -83,11 +87,7 @@ POINT = """\
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .param k2={code} tk1=11.1u tk2=23.6u ncl=21 tb1=14u nb1=21 tb2=22.5u nb2=21 tb3=26.5u nb3=20
-.option klu method=trap
-.control
-set num_threads=1
-save v(vout)
-* Four readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst
+{run}* Four readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst
 * starts (bursts of 21 periods from 10, 14, 22.5 and 26.5 us; the last, cut by the run's end at
 * 27.5 us, has 20). Between the bursts CLK stays low (chopper frozen in phase 2) while the code
 * or the load changes and the loop settles: code 0 at 0 mA, the trimmed code at 0 mA (code
@@ -116,11 +116,7 @@ POINT_CODE0 = """\
 .include {root}/cells/ldo.spice
 .include {root}/benches/fixture.inc
 .param ncl=21 tb1=18.5u nb1=20
-.option klu method=trap
-.control
-set num_threads=1
-save v(vout)
-* Two readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst starts
+{run}* Two readings, each over the last 5 of a burst's whole periods, 0.75 us after the burst starts
 * (21 periods from 10 us; from 18.5 us, cut by the run's end at 19.5 us, 20): code 0 at 0 mA,
 * then at 10 mA (load edge 11.5-12.5 us, 6 us of frozen settling as in the four-burst run).
 * Code 0 is the trimmed code and the untrimmed one, so each reading is printed for both.
@@ -139,8 +135,8 @@ echo "code0_10ma_v = $&v10"
 def point_deck(code):
     """The point run's body for a trimmed code: two bursts for code 0, else four."""
     if code == 0:
-        return POINT_CODE0.format(root=ROOT)
-    return POINT.format(root=ROOT, code=code)
+        return POINT_CODE0.format(root=ROOT, run=RUN)
+    return POINT.format(root=ROOT, code=code, run=RUN)
 
 
 def figures(text):
@@ -204,7 +200,7 @@ def run(name, body, temp=None, vdd=None):
 
 def calibrate():
     """VOUT at the calibration point (27 C, VIN 3.3 V, 1 mA, code 0), run by this command."""
-    cal = run("calibrate", CAL.format(root=ROOT), temp=27, vdd=3.3)
+    cal = run("calibrate", CAL.format(root=ROOT, run=RUN), temp=27, vdd=3.3)
     if "vout_v" not in cal:
         raise RuntimeError("calibration printed no vout_v")
     return cal

@@ -70,7 +70,7 @@ def test_point_readings_cover_whole_periods_at_the_end_of_each_burst():
     # every reading window is 5 whole 50 ns periods, starts 0.75 us after its clock burst starts
     # and ends with the burst; each burst starts a whole number of periods after the first (a
     # swapped window or burst, or one shifted by half a period, would show)
-    deck = trim_bench.POINT.format(root="/r", code=3)
+    deck = trim_bench.point_deck(3)
     starts = [float(x) for x in re.findall(r"from=([\d.]+)u", deck)]
     ends = [float(x) for x in re.findall(r"to=([\d.]+)u", deck)]
     tck = float(re.search(r"tck=([\d.]+)u", deck).group(1))
