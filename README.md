@@ -63,8 +63,8 @@ has a value at every corner, the rows model_psrr, model_psrr_10hz_error, model_p
 lvlshift_vgs, lvlshift_vgd, lvlshift_vds are missed and listed in signoff/pending, and both of
 its planted faults are caught. signoff/ea.toml ended SIGNOFF OPEN: DRC, LVS and ea_offset are
 met and the planted layout fault is caught, but the planted mirror fault stays inside
-ea_offset and is listed in signoff/pending as a miss. The commits after it change documents
-only. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest
+ea_offset and is listed in signoff/pending as a miss. The commits after it change documents,
+and the trim bench's Python without changing the text of its decks (compared with the CI's). The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest
 value.
 
 | row | limit | tt | slow_cold | fast_hot | run |
