@@ -377,11 +377,14 @@ over the kit's 3.3 V VGS rating, at rated lengths (PMOS at least 0.5 um, NMOS at
 stays at or below 1.65 V on 1 us VIN edges and start ramps at every corner (row
 ``vin_step_max``).
 
-The stress record (``make record-stress``, commit 9610db8, schematic ea) found the level
-shifter's switching devices at up to 3.71 V (3 % over 3.6 V) at their clock edges at VIN
-3.6 V, and a reading of 4.3-4.5 V across the divider's LV TRIM
-pull-downs during the VIN ramp that a node between two grounded-bulk NMOS cannot hold; the
-latter is not explained. Both stay open (doc/design_review.rst, D8).
+The stress record (the commands of ``make record-stress`` on 76bc9dc, extracted ea,
+2026-12-25 06:12-06:35; doc/design_review.rst 2.3) finds the level shifter's switching devices
+at up to 3.93 V (9 % over 3.6 V) on the clock edges of the load step at fast_hot, VIN 3.6 V,
+and 3.70-3.71 V on its block bench at every corner; gatectl and bias devices within 18 mV of
+3.6 V while VIN steps to 3.6 V; and a reading of 3.48-4.04 V across the divider's LV TRIM
+pull-downs during the start ramps, from a middle node between two grounded-bulk NMOS that the
+simulator leaves floating; the latter is not explained. Both stay open (doc/design_review.rst,
+D8).
 
 10. Typical curves
 ------------------

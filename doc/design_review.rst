@@ -81,7 +81,7 @@ README repeats every row after them.
      - medium
      - rated lengths wherever VGS or VDS can exceed 1.65 V (pass L 0.5 um); the datasheet states the 9 % over 3.3 V
      - ``make record-stress``: largest abs(VGS), abs(VDS) per device over the transient benches, each corner
-     - open: lvlshift's switching devices reach 3.99 V against the HV 3.6 V at fast_hot; fbdiv's TRIM pull-downs read 3.48-3.89 V from a floating node; tt stops in ``step`` on clkin's S3 (``make record-stress`` on fec17e3 with the benches of b741815, 16:34-18:09, extracted ea; 2.3; signoff/pending)
+     - open: lvlshift's switching devices reach 3.93 V against the HV 3.6 V at fast_hot; fbdiv's TRIM pull-downs read 3.48-4.04 V from a floating node; every run completes (the record's commands on 76bc9dc, 2026-12-25 06:12-06:35, extracted ea; 2.3; signoff/pending)
    * - D9
      - ~550 PSP devices chopped at 20 MHz: 240-440 CPU-min of trim runs
      - medium
@@ -195,7 +195,7 @@ README repeats every row after them.
      - medium
      - the fixture's load held at 0 until 3 us after the ramp, then a 1 us edge; ``codes``, ``offset`` and ``plot_codes`` alike; stress.py refuses every reading of a run that stopped
      - every deck and record; tests/test_stress.py
-     - met in the decks; the remaining stop on the schematic ea taken apart (N1 without wiring capacitance at the bias start, doc/design_notes.rst) and not mended, so ``ramp_abort_schematic_ea`` stays open; the stress record at every corner is not yet rerun on this circuit (``d8_over_rating``)
+     - met in the decks; the remaining stop on the schematic ea taken apart (N1 without wiring capacitance at the bias start, doc/design_notes.rst) and not mended, so ``ramp_abort_schematic_ea`` stays open; the stress record ran at every corner on 76bc9dc with no run stopped, and devices still exceed their ratings (2.3, ``d8_over_rating``)
    * - F5
      - the model took Gm from the held .ac, so ``model_psrr`` compared held with held
      - medium
@@ -453,9 +453,10 @@ between the VIN ends is 0.030-0.131 %, against 0.27 % at tt before the E1 fix.
 
 ``make record-stress`` runs ``reg``, ``step``, ``start`` and ``vin_step`` with every node saved
 and reads the largest abs(VGS), abs(VGD) and abs(VDS) of each MOS device. A run that stopped gives no
-reading, and the record then prints none. The following table gives the runs on fec17e3 with
-the benches with no load current while VIN ramps (commit b741815), extracted ea, each corner at its
-own VIN (2026-12-24).
+reading, and the record then prints none. The following table gives the three corners of the
+record run side by side on 76bc9dc (``signoff sim records/records.toml stress --corner C``, the
+commands of ``make record-stress``, 2026-12-25 06:12-06:35), extracted ea, each corner at its
+own VIN.
 
 .. list-table::
    :header-rows: 1
@@ -465,31 +466,31 @@ own VIN (2026-12-24).
      - HV devices over 3.6 V
      - LV largest (V)
      - LV devices over 1.65 V
-   * - slow_cold, 1.5 V (16:34-17:20)
+   * - slow_cold, 1.5 V
      - 3.618 (VDS xgatectl.xmpac, vin_step)
-     - 14
-     - 3.477 (VDS xfb.xmpdb[0], vin_step)
+     - 13
+     - 3.477 (VDS xfb.xmpdb[2], vin_step)
      - 10
-   * - tt, 3.3 V (16:59-17:35)
-     - none: ``step`` stopped at 33.38 us
-     - 
-     - 
-     - 
-   * - fast_hot, 3.6 V (17:20-18:09)
-     - 3.991 (VGD xlvl.xmng1b, step)
+   * - tt, 3.3 V
+     - 3.615 (VDS xgatectl.xmpac, vin_step)
+     - 17
+     - 4.042 (VDS xfb.xmpdb[0], vin_step)
+     - 10
+   * - fast_hot, 3.6 V
+     - 3.926 (VGD xlvl.xmng1, step)
      - 66
-     - 3.893 (VDS xfb.xmpdb[2], vin_step)
+     - 3.889 (VDS xfb.xmpdb[2], vin_step)
      - 10
 
-At fast_hot the level shifter's switching devices reach 3.99 V (11 % over 3.6 V) on the clock
-edges of ``step``. Its own record on the block bench (``stress_lvlshift``, HV devices inside
-lvlshift only, tt, ``--at vdd=3.6``, 16:25-16:29) gives 3.914 V with 233 devices over
-3.6 V. The rest of the HV devices over 3.6 V are within 18 mV of it (``gatectl`` and ``bias``
-devices that see the whole rail while VIN steps to 3.6 V). The LV devices over 1.65 V are the
-ten TRIM pull-downs of ``fbdiv``, whose floating middle node the simulator leaves loose in the
-start ramps into 120 ohm (design notes). At tt ``step`` stops on a clkin node, S3, 7 ns after
-a falling CLK edge, both with these benches and with the fixture as it was before. 10 fF on S3
-lets it run (18:00-18:09), so the tt figures wait for the reworked clkin (design notes).
+Every run completed; at tt ``step`` runs through since clkin's S3 has its 10 fF (it stopped at
+33.38 us in the record on fec17e3 of 2026-12-24, which read 3.991 V at fast_hot). At fast_hot
+the level shifter's switching devices reach 3.93 V (9 % over 3.6 V) on the clock edges of
+``step``; its own rows on the block bench (``lvlshift_vgs``, ``lvlshift_vgd``,
+``lvlshift_vds``) read 3.70-3.71 V and stay in signoff/pending. The other HV devices over
+3.6 V are within 18 mV of it (``gatectl``, ``bias`` and ``lvlshift`` devices that see the whole
+rail while VIN steps to 3.6 V in ``vin_step``). The LV devices over 1.65 V are the ten TRIM
+pull-downs of ``fbdiv`` (xmpda, xmpdb), whose middle node floats in the start ramps of
+``vin_step`` (design notes); they read up to 4.04 V at tt. D8 stays open in signoff/pending.
 
 2.4 Review case 2: trim with VREF 3 % off
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
