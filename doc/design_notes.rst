@@ -1401,7 +1401,11 @@ CI time: trapezoidal integration, KLU and a two-burst trim point (D9)
   4945 s for 4b10990; both sign-offs ended SIGNOFF OPEN with every miss listed, and every row
   read what it read in the CI of 12e7b68, and ``psrr_chopped`` what it read in the CI of
   4b10990. All 38 trim commands calibrated to code 0 and took the two-burst point run; the 38
-  took 156 run-minutes (307 before), the offset runs of signoff/ea.toml 107 (134 before).
+  took 156 run-minutes (307 before), the offset runs of signoff/ea.toml 107 (134 before). The
+  clean-clone CI of 1e006e5 (documents, the stress record and the trim bench's templates since,
+  with the same deck text) printed the same figures for every row in 2545 s (42 min,
+  06:36-07:18, 404 run-minutes against 476): the same runs vary by up to a fifth in time from
+  one CI to the next.
 - Open: ``d9_ci_time`` (45 min aimed at next, 30 in the specification). The two sign-offs
   now end within a minute of each other, so both must shorten: the mirror fault's 15 offset
   runs (62 run-minutes) and the trim's calibrations, which repeat the same 27 C, 3.3 V run for

@@ -129,7 +129,7 @@ README repeats every row after them.
      - medium
      - code 0 and the trimmed code in one point run; no bench waiting on a failing operating point; faults on short benches; shorter frozen starts where the settle record (2.9) shows them settled; trim readings of 5 periods in clock bursts, on KLU; the two sign-offs side by side; trapezoidal integration and KLU on the chopped transients where they read the same; the trim point in two bursts when the trimmed code is 0
      - the README's CI time table, at most 60 min
-     - met: the clean-clone CI of 76bc9dc took 50 min (README, CI time); d3d436f had taken 54 min, then the running chopper's delay stages and rows brought 4b10990 to 82 min; 2f290f3 had taken 68 min and 59c32ca 61 min. The shorter trim readings moved mismatch samples by up to 0.7 mV (0.06 %) (doc/design_notes.rst)
+     - met: the clean-clone CIs of 76bc9dc and 1e006e5 took 50 and 42 min (README, CI time); d3d436f had taken 54 min, then the running chopper's delay stages and rows brought 4b10990 to 82 min; 2f290f3 had taken 68 min and 59c32ca 61 min. The shorter trim readings moved mismatch samples by up to 0.7 mV (0.06 %) (doc/design_notes.rst)
    * - E7
      - how long the running chopper takes to recover from a load step was never measured
      - medium
@@ -231,7 +231,7 @@ README repeats every row after them.
      - medium
      - no time-step breakpoints from a held clock; step caps of the block benches only where the edges need them; fewer chopped microseconds where a record shows them settled (not yet)
      - the README's CI time table
-     - the clean-clone CI of 76bc9dc took 50 min (2975 s; 82 min for 4b10990, 90 min for 4583e4d): trapezoidal integration and KLU on the chopped transients where they read the same, the trim point in two bursts when the trimmed code is 0 (doc/design_notes.rst); within 60 min, not yet within the 45 min aimed at next or the specification's 30, so ``d9_ci_time`` stays in signoff/pending
+     - the clean-clone CIs of 76bc9dc and 1e006e5 took 50 and 42 min with the same figures (2975 and 2545 s; 82 min for 4b10990, 90 min for 4583e4d): trapezoidal integration and KLU on the chopped transients where they read the same, the trim point in two bursts when the trimmed code is 0 (doc/design_notes.rst); within 60 min, not yet within the 45 min aimed at next or the specification's 30, so ``d9_ci_time`` stays in signoff/pending
    * - F10
      - tt, VIN 3.6 V, 1 ohm short: the armed GATE sink and the boost overpower a small limit
      - high

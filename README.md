@@ -141,7 +141,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The clean-clone CI of 76bc9dc took 50 min on this machine (8 cores, 2975 s), within the 60 min
 asked and above the 45 min aimed at next and the specification's 30; the finding stays open in
-signoff/pending (d9_ci_time). The unit tests and the builds took under a minute, then the two
+signoff/pending (d9_ci_time). A second clean-clone CI, of 1e006e5 (these documents and the
+stress record since, and the trim bench's templates with the same deck text), printed the same
+figures for every row in 2545 s (42 min, 2026-12-25 06:36-07:18; 404 run-minutes): the same
+runs take up to a fifth longer or shorter from one CI to the next on this machine, so the
+table below is one sample. The unit tests and the builds took under a minute, then the two
 sign-offs ran side by side: signoff/ldo.toml on all cores (49 min: 2697 s of rows and 269 s of
 faults) and signoff/ea.toml on three (48 min: 969 s of rows, 1908 s of faults). The table
 gives each bench's runs as they ran there, up to eleven ngspice runs sharing eight cores
