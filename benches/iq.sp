@@ -7,7 +7,8 @@
 .param cklo=0 ckhi=1 tck=30u il0=0 il1=0 tl1=1 tl2=2 k=0 tps=1 tpe=2
 .include $ROOT/cells/ldo.spice
 .include $ROOT/benches/fixture.inc
-* KLU (transient only): the same solution, found faster
+* KLU (transient only; integration stays gear): iq 146.6 uA at tt, as with the default solver in
+* the CI of 4b10990 (signoff sim iq --corner tt, 2026-12-25, 271 CPU-s)
 .option klu
 .control
 set num_threads=1

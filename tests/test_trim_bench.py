@@ -66,17 +66,22 @@ def test_header_replaces_temp_and_vdd(monkeypatch, tmp_path):
     assert "-40" not in text and "1.6" not in text
 
 
-def test_point_readings_cover_whole_periods_at_the_end_of_each_burst():
-    # every reading window is 5 whole 50 ns periods, starts 0.75 us after its clock burst starts
-    # and ends with the burst; each burst starts a whole number of periods after the first (a
-    # swapped window or burst, or one shifted by half a period, would show)
-    deck = trim_bench.point_deck(3)
-    starts = [float(x) for x in re.findall(r"from=([\d.]+)u", deck)]
-    ends = [float(x) for x in re.findall(r"to=([\d.]+)u", deck)]
+def _bursts(deck):
+    """(tck, [(start in us, periods)]) of the deck's clock bursts, the first from tck."""
     tck = float(re.search(r"tck=([\d.]+)u", deck).group(1))
     bursts = [(tck, int(re.search(r"ncl=(\d+)", deck).group(1)))]
     bursts += [(float(a), int(b)) for a, b in re.findall(r"tb\d=([\d.]+)u nb\d=(\d+)", deck)]
-    assert [b[0] for b in bursts] == [10.0, 14.0, 22.5, 26.5]
+    return tck, bursts
+
+
+def _check_windows(deck, n_windows):
+    """Every reading window is 5 whole 50 ns periods, starts 0.75 us after its clock burst
+    starts and ends with the burst (or the run); each burst starts a whole number of periods
+    after the first. Returns the bursts and the windows' (start, end)."""
+    tck, bursts = _bursts(deck)
+    starts = [float(x) for x in re.findall(r"from=([\d.]+)u", deck)]
+    ends = [float(x) for x in re.findall(r"to=([\d.]+)u", deck)]
+    assert len(starts) == len(ends) == len(bursts) == n_windows
     run_end = float(re.search(r"tran 1n ([\d.]+)u", deck).group(1))
     for (a, b), (t0, n) in zip(zip(starts, ends), bursts):
         assert round((b - a) / 0.05, 6) == 5
@@ -84,34 +89,26 @@ def test_point_readings_cover_whole_periods_at_the_end_of_each_burst():
         assert round((t0 - tck) / 0.05, 6) == int(round((t0 - tck) / 0.05))
         assert b <= min(t0 + n * 0.05, run_end) + 1e-9
         assert b >= min(t0 + (n - 1) * 0.05, run_end) - 1e-9
+    return bursts, list(zip(starts, ends))
+
+
+def test_point_readings_cover_whole_periods_at_the_end_of_each_burst():
+    # a swapped window or burst, or one shifted by half a period, would show
+    deck = trim_bench.point_deck(3)
+    bursts, _ = _check_windows(deck, 4)
+    assert [b[0] for b in bursts] == [10.0, 14.0, 22.5, 26.5]
     assert ".param k2=3 " in deck
 
 
-def _bursts(deck):
-    tck = float(re.search(r"tck=([\d.]+)u", deck).group(1))
-    bursts = [(tck, int(re.search(r"ncl=(\d+)", deck).group(1)))]
-    bursts += [(float(a), int(b)) for a, b in re.findall(r"tb\d=([\d.]+)u nb\d=(\d+)", deck)]
-    return tck, bursts
-
-
 def test_code0_point_reads_each_load_once_over_whole_periods():
-    # code 0: two bursts (0 mA from 10 us, 10 mA from 18.5 us), each window 5 whole periods
-    # from 0.75 us after its burst starts; the load edge falls between them, 6 us before the
-    # second burst; each reading is printed for the trimmed and the untrimmed code
+    # code 0: two bursts (0 mA from 10 us, 10 mA from 18.5 us), the windows as in the
+    # four-burst run; the load edge falls between them, 6 us before the second burst; each
+    # reading is printed for the trimmed and the untrimmed code
     deck = trim_bench.point_deck(0)
-    tck, bursts = _bursts(deck)
+    bursts, windows = _check_windows(deck, 2)
     assert [b[0] for b in bursts] == [10.0, 18.5]
-    starts = [float(x) for x in re.findall(r"from=([\d.]+)u", deck)]
-    ends = [float(x) for x in re.findall(r"to=([\d.]+)u", deck)]
-    run_end = float(re.search(r"tran 1n ([\d.]+)u", deck).group(1))
-    assert len(starts) == len(ends) == 2
-    for (a, b), (t0, n) in zip(zip(starts, ends), bursts):
-        assert round((b - a) / 0.05, 6) == 5
-        assert round(a - t0, 6) == 0.75
-        assert round((t0 - tck) / 0.05, 6) == int(round((t0 - tck) / 0.05))
-        assert b <= min(t0 + n * 0.05, run_end) + 1e-9
     tl1 = float(re.search(r"tl1=([\d.]+)u", deck).group(1))
-    assert ends[0] < tl1 and round(bursts[1][0] - (tl1 + 1.0), 6) == 6.0
+    assert windows[0][1] < tl1 and round(bursts[1][0] - (tl1 + 1.0), 6) == 6.0
     assert re.search(r'"code0_0ma_v = \$&v0"', deck) and re.search(r'"trimmed_0ma_v = \$&v0"', deck)
     assert re.search(r'"code0_10ma_v = \$&v10"', deck)
     assert re.search(r'"trimmed_10ma_v = \$&v10"', deck)
