@@ -326,8 +326,10 @@ The trim is taken once, at 27 C.
 1. Apply VIN 3.3 V, VREF 1.0 V, the clock, a 1 mA load, and TRIM = 00000 (or leave TRIM open).
 2. Measure VOUT averaged over whole clock periods (at least 1 us).
 3. Write ``vout_v = <volts>`` to a file and run ``python3 trim/trim.py FILE``. It prints the code
-   k whose VOUT is nearest 1.2 V, from VOUT(k) = VOUT0 (1 + 0.0026 (k + 1/2)) / 1.0013, clamped
-   to -16..+15. A reading outside 0.5-2.0 V is refused.
+   k nearest 1.2 V on the straight line VOUT(k) = VOUT0 (1 + 0.0026 (k + 1/2)) / 1.0013, clamped
+   to -16..+15. The divider's codes follow VOUT0 x 384 / (384 - k) instead, so for some readings
+   the printed code is the neighbour of the one nearest 1.2 V and leaves up to about one step at
+   27 C. A reading outside 0.5-2.0 V is refused.
 4. Program TRIM4..TRIM0 with the 5-bit two's complement of k (``trim.bits(k)``).
 
 One code moves VOUT by 0.250 % (k = -16) to 0.271 % (k = +15). The code map is the divider's

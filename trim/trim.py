@@ -9,9 +9,11 @@
 FILE holds a line `vout_v = <number>` (the form the benches print; other lines are ignored).
 Prints k (-16..+15) as a decimal integer and exits 0, or exits 1 with a message on stderr.
 
-Model (the divider fbdiv): VOUT(k) = VOUT0 (1 + A (k + 1/2)) / (1 + A / 2), A = 0.0026 a step,
-VOUT0 being VOUT at k = 0. The code is the k whose VOUT(k) is nearest the target, clamped to
--16..+15. TRIM4..TRIM0 take the 5-bit two's complement of k (bits()).
+A straight line that approximates the codes of the divider fbdiv: VOUT(k) = VOUT0 (1 + A (k + 1/2))
+/ (1 + A / 2), A = 0.0026 a step, VOUT0 being VOUT at k = 0. The code is the k nearest the target
+on that line, clamped to -16..+15. The divider's codes follow VOUT0 x 384 / (384 - k), so for
+some readings this is the neighbour of the code nearest the target. TRIM4..TRIM0 take the 5-bit
+two's complement of k (bits()).
 """
 import math
 import re
@@ -24,7 +26,8 @@ LINE = re.compile(r"^\s*vout_v\s*=\s*(\S+)\s*$")
 
 
 def code_for(vout0_v: float, target_v: float = 1.2) -> int:
-    """The trim code whose VOUT is nearest target_v, given VOUT0 measured at code 0."""
+    """The code nearest target_v on the straight line that approximates the divider's codes,
+    given VOUT0 measured at code 0."""
     if not (vout0_v > 0 and target_v > 0):
         raise ValueError("voltages must be positive")
     k = (target_v / vout0_v * (1 + STEP / 2) - 1) / STEP - 0.5  # VOUT(k) = target_v, k real
