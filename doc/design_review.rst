@@ -179,11 +179,11 @@ README repeats every row after them.
      - ``codes`` at tt; ``make record-trim-vref``
      - ``codes`` at tt: met in the clean-clone CI of d3d436f, 0.084 % worst and 0.243 % least step (extracted ea; it now starts from VIN = 0, since its first operating point with VIN up had failed in the CI of 2f290f3); the trim with VREF 0.97 / 1.03 V at tt, 27 C: 0.19-0.22 % after the trim (``make record-trim-vref`` on 9610db8, 12:57-13:21; 2.4); with five mismatch samples each, 0.011-0.246 % (``make record-trim-vref-mismatch`` on 042711c, 2026-12-24 05:46-06:06, extracted ea; 2.4)
    * - Trim code
-     - VOUT0 1.156 V: trim.py prints +15; the nearest is +14
+     - VOUT0 1.156 V: trim.py prints +15, the nearest tap +14
      - low
      - datasheet 6 and trim.py name the straight line
-     - trim.py against the taps' formula (doc/trim.rst)
-     - 5 of 25 readings 1.152-1.248 V: the neighbour, up to one step off
+     - trim.py against the taps' formula, computed
+     - 5 of 25 readings 1.152-1.248 V take the neighbour, about one step off
    * - F1
      - tt, VIN 3.6 V, extracted ea with its neighbours, GATE held, VFB stepped: chopped Gm 0.56 of held; the chopped line step 44.4 dB at fast_hot, 1.8 V
      - high

@@ -9,11 +9,11 @@
 FILE holds a line `vout_v = <number>` (the form the benches print; other lines are ignored).
 Prints k (-16..+15) as a decimal integer and exits 0, or exits 1 with a message on stderr.
 
-A straight line that approximates the codes of the divider fbdiv: VOUT(k) = VOUT0 (1 + A (k + 1/2))
-/ (1 + A / 2), A = 0.0026 a step, VOUT0 being VOUT at k = 0. The code is the k nearest the target
-on that line, clamped to -16..+15. The divider's codes follow VOUT0 x 384 / (384 - k), so for
-some readings this is the neighbour of the code nearest the target. TRIM4..TRIM0 take the 5-bit
-two's complement of k (bits()).
+A straight line that approximates the codes of the divider fbdiv:
+VOUT(k) = VOUT0 (1 + A (k + 1/2)) / (1 + A / 2), A = 0.0026 a step, VOUT0 being VOUT at k = 0.
+The code is the k nearest the target on that line, clamped to -16..+15. The divider's codes
+follow VOUT0 x 384 / (384 - k), so for some readings this is the neighbour of the code nearest
+the target. TRIM4..TRIM0 take the 5-bit two's complement of k (bits()).
 """
 import math
 import re
